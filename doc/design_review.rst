@@ -1,0 +1,231 @@
+=============
+Design review
+=============
+
+1 Findings on the plan
+======================
+
+The plan of the library was reviewed before any design work for ordinary
+operation, for limits and mode changes, and for the budgets. Each finding is
+given in the following table with the case that failed, its severity, the fix
+taken into the plan, and the test or run that covers it. Where that test does
+not exist yet, the row names the step of the order of work that builds it, and
+signoff/pending holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At a swing of VDD/4 the lower pair of a two-level cell steers only 78
+       to 93% at the slow corner, and a chain of AND2 cells loses its level by
+       the fourth stage.
+     - high
+     - Swing of VDD/3, lower pairs sized from a steering bench with inputs at
+       the weakest guaranteed levels, steer_pct rows of at least 95%.
+     - Rows and2_steer and dlat_steer, and the six-stage chain bench at the
+       slow corner (step 4, pending).
+   * - R2
+     - Ideal output levels given to signoff fail the logic check of every cell,
+       because a real high output sits 7.7 mV below VDD at the slow corner.
+     - high
+     - Inputs driven at VDD - 0.03 V and VDD - 0.30 V, outputs judged against
+       VDD - 0.05 V and VDD - 0.25 V.
+     - signoff logic on ipcalm_buf_1 and ipcalm_and2_1 at both corners
+       (steps 1 and 3, pending).
+   * - R3
+     - Liberty delays taken at the pair crossing differ by 7 to 12% from the
+       single-ended delays that signoff re-simulates.
+     - high
+     - Every arc measured on each single-ended pin and edge at the thresholds
+       written in the file, crossing delay kept for delay_ps only.
+     - signoff arcs on ipcalm_buf_1 with loads of 10 fF and more (step 3,
+       pending).
+   * - R4
+     - A power-grid via stack over a logic cell meets its Metal2 jumpers and
+       shorts VBN to VSS.
+     - high
+     - Straps only over tap columns, the tap keeps its Metal2 free, and a
+       project check lists every power-grid via inside an instance other than
+       a tap.
+     - The tap holds no Metal2 and no Via1, held by the template check and its
+       case ``metal2_in_tap``. The via-location check on the routed block
+       comes with step 5 (pending).
+   * - R5
+     - A full-size replica draws 164 uA at the fast corner, and 10 pF of rail
+       needs 130 to 170 ns of slewing, so the current and start-up limits fail.
+     - high
+     - Replica at one quarter size, rail load from 20 fF to 30 pF, start-up
+       within 1 us, amplifier current sized from the start-up charge.
+     - The rbias bench at every corner with 20 fF and 30 pF (step 2,
+       pending). See also finding B5.
+   * - R6
+     - OpenROAD's tapcell leaves the first 25 um of a row without a tie, so a
+       row-end device lies more than 20 um from a substrate tie.
+     - high
+     - Taps at both ends of every row and in aligned columns, placed by the
+       block's own script.
+     - Kit DRC of the routed block and the tie-distance check with a case just
+       past 20 um (step 5, pending).
+   * - R7
+     - The stage budgets with a 1.5 times tolerance add up to 79 minutes while
+       each passes, and 5 x 5 constraint tables take about 28 minutes.
+     - high
+     - No timed test, stage times printed and held to 60 minutes at review,
+       3 x 3 constraint tables.
+     - .ci/run and ``make test`` print each stage's time. The characterisation
+       stage comes with step 3. See also finding S4.
+   * - R8
+     - A 2 um tail carries 20% less at 0.20 V than at 0.38 V, and two-level
+       tails sit below the replica's.
+     - medium
+     - Tail sized for a saturation voltage below 0.15 V, itail_ratio rows
+       between 0.95 and 1.05.
+     - itail_ratio rows of every logic cell (steps 1 to 4, pending). See also
+       finding B5.
+   * - R9
+     - The latch's second-method check compares clock-to-Q plus setup (64 ps)
+       with a minimum D-Q of 31.9 ps, a factor of 2 apart on a correct latch.
+     - medium
+     - The latch's minimum D-Q is compared with the Liberty D-to-Q arc.
+     - The clocked-storage study's comparison test with a doubled value
+       (step 6, pending).
+
+2 Findings of the second review
+===============================
+
+A second reading of the plan raised four cases. Each was run in the shortest
+simulation that shows it where a simulation serves. The results are given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The VSS drop along rails and straps of a large bias region reaches a far
+       tail but not the replica, and every bench uses one common VSS. The
+       study ``bench/studies/vss_drop.sp`` holds a drive 1 tail's gate fixed
+       and raises its source: the tail loses 0.65 to 0.67% per mV at the
+       typical corner and 0.49 to 0.50% per mV at the slow corner (bulk on the
+       local VSS), less than the 1% per mV of the case but enough that 8 to
+       10 mV costs the 5% that itail_ratio allows.
+     - high
+     - A region is limited by the VSS difference between its replica and any
+       tail as well as by its VBN load, and the VSS straps are spaced to meet
+       it. See also finding B1, which binds first.
+     - A check of that difference on the routed block (step 5, pending).
+   * - S2
+     - The loop corrects the replica's own swing exactly, so the replica's
+       mismatch passes to every cell of its region. With the kit's mismatch
+       models (``mos_tt_mismatch``, 100 samples, seed 1), the quarter-size
+       replica half-cell at fixed VBN swings 0.403 V with a sigma of 38.2 mV
+       at the typical corner and 0.363 V with 40.1 mV at the slow corner. A
+       full-size half-cell gives 25.7 and 24.5 mV. Three sigma of the replica
+       alone spans about 0.11 V against the 0.30 to 0.48 V row.
+     - high
+     - The replica is built from larger unit devices within the 150 uA budget,
+       and a fixed-seed mismatch row holds cell swing between 0.30 and 0.48 V
+       at three sigma over a stated number of samples at every corner.
+     - The mismatch row comes with ipcalm_rbias_1 (step 2, pending).
+   * - S3
+     - A drive 4 flip-flop needs about 28 um of gates and cannot fit between
+       tap columns, which leave 21.16 um.
+     - medium
+     - The template limits a cell to 44 sites (21.12 um) and the generator
+       refuses a wider source. Drive 4 sequential cells are built from drive 1
+       latches and a scaled output buffer.
+     - gen's reader test ``too_wide`` and the template number max_sites.
+   * - S4
+     - Characterising every cell in CI breaks the 60 minute limit once the
+       flip-flop is added: 3 x 3 constraint tables take about 10 minutes per
+       sequential cell at two corners, 15 at three.
+     - high
+     - Full characterisation runs outside CI when a cell, a netlist, the
+       replica or a model changes, and its Liberty files are committed with
+       the run that made them and the hashes of their inputs. CI re-simulates
+       a fixed set of points of every cell, at every corner, against those
+       files.
+     - Built with the characteriser (step 3, pending).
+
+3 Findings while building the template
+=======================================
+
+Building the template and the tap, and a review of the resulting changes to
+the template, gave the findings in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Metal1 carries at most 1 mA per um of width by the kit's technology
+       LEF, so a 0.44 um rail carries 0.44 mA. A CML cell draws its tail
+       current all the time, and three drive 1 cells in each of the two rows
+       beside a strap (600 uA) already exceed it, long before the VSS drop of
+       S1 matters.
+     - high
+     - Open. The rail width, a rail-current limit with a cap on cell density
+       between straps, or extra supply metal over the rows must be settled in
+       the template before the buffer is drawn, with a check of every rail
+       segment's current at the fast corner on the routed block.
+     - pending row plan:template:rail_current.
+   * - B2
+     - Rows alternate, so two cells meet bottom edge to bottom edge across the
+       VSS rail. The first abutment run put the tap's substrate tie 0.10 um
+       from its mirror (Act.b and pSD.b failed).
+     - high
+     - Bottom and top keep-outs in the template, ties inside the cell, and
+       the tie's pSD run down to the edge so that mirrored ties merge.
+     - signoff abutment on ipcalm_tap_1 and the template check's keep-out
+       cases.
+   * - B3
+     - A P+ Activ 0.24 um below the top edge misses NW.c (0.31 um) where the
+       NWell ends at a block's top row, and a PFET gate misses pSD.i
+       (0.30 um). An NFET gate 0.18 um above the bottom edge misses pSD.j
+       (0.30 um) from a mirrored tie's pSD.
+     - medium
+     - P+ Activ and PFET gates keep 0.31 um from the top edge, NFET gates
+       0.30 um from the bottom edge.
+     - The template check's keep-out cases.
+   * - B4
+     - Layers kept only inside the cell outline can meet a mirrored cell's at
+       less than their spacing, for example two Metal2 jumpers 0.10 um apart.
+     - low
+     - Half-spacing keep-outs at the bottom and top edges for GatPoly, Cont,
+       Via1, Metal1 and Metal2, except supply Metal2 that ends on the edge on
+       a Metal2 track.
+     - The template check's keep-out cases.
+   * - B5
+     - The quarter-size replica does not track a drive 1 cell. At the same
+       swing it needs VBN of 0.637 V against 0.538 V for a full half-cell at
+       the typical corner, because a narrow load conducts about 1.6 times more
+       per um of width, and a nominal full half-cell at the replica's VBN
+       swings 0.97 V.
+     - high
+     - Open. The replica must be scaled by units of the cell's own devices
+       (whole devices in parallel or in series), not by shrinking W, and its
+       ratio to a drive 1 cell checked by the itail_ratio rows.
+     - Built with ipcalm_rbias_1 (step 2, pending).
+   * - B6
+     - 25 um is no whole number of sites, so the 44-site limit holds only for
+       a fixed column pitch.
+     - medium
+     - Tap columns stand every 52 sites (24.96 um).
+     - The template number tap_pitch_sites. The block's tapcell script comes
+       with step 5.

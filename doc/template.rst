@@ -1,0 +1,125 @@
+==============
+Cell template
+==============
+
+1 Rows and tracks
+=================
+
+Every row cell of ipcalm is 7.56 um high, which is 18 Metal1 pitches and
+exactly two rows of the kit's own cells. Cells are whole numbers of the
+0.48 um site ``ipcalm_site`` (``lef/ipcalm_site.lef``), and rows alternate in
+orientation, so two rows share each VSS and each VDD rail. Numbers are given
+for the R0 orientation, with y measured from the cell's bottom edge.
+
+The routing grid is given in the following table.
+
+=================  ==========================================================
+Item               Value
+=================  ==========================================================
+Cell height        7.56 um
+Site               ``ipcalm_site``, 0.48 x 7.56 um, CLASS CORE
+Cell width         a whole number of sites, at most 44 sites (21.12 um)
+Metal1 tracks      horizontal, pitch 0.42 um, y = 0.42 k for k = 0 to 18
+Metal2 tracks      vertical, pitch 0.48 um, x = 0.24 + 0.48 i, one per site
+Signal tracks      Metal1 tracks 3 to 16
+=================  ==========================================================
+
+The widest cell fits between two tap columns. Columns stand every 25 um and a
+tap is 3.84 um wide, which leaves 21.16 um, so no cell may be wider than 44
+sites. Because 25 um is no whole number of sites, the columns stand every 52
+sites (24.96 um).
+
+2 Rails and wells
+=================
+
+The supply rails and the bias rail are drawn in every row cell across its
+whole width. The bias never runs on a VDD or VSS shape. The rails and wells
+are given in the following table.
+
+===========  =============  =============  ===================================
+Shape        Layer          Width          Position
+===========  =============  =============  ===================================
+VSS rail     Metal1         0.44 um        centred on y = 0
+VDD rail     Metal1         0.44 um        centred on y = 7.56 um
+VBN rail     Metal1         0.24 um        centred on y = 0.84 um (track 2)
+NWell        NWell          whole width    y = 4.62 um (track 11) to the top
+pSD          pSD            whole width    y = 4.62 um to the top, opened only
+                                           over the tap's NWell tie
+===========  =============  =============  ===================================
+
+VDD, VSS and VBN are pins on their rails and are labelled on Metal1 text
+(8/25) in the top cell. Signal pins are Metal1 shapes on tracks 3 to 16.
+A cell may widen a rail's own metal inside its outline (the tap does, to
+reach its ties), but never narrow or cut it. Within 0.12 um of each side edge
+only the three rails are drawn, and the rails are measured there. Note that
+the tap's VDD tab also blocks track 16, which lies 0.20 um below it.
+
+Each rail carries the tail currents of two rows, because a CML cell draws its
+tail current all the time. The kit allows 1 mA per um of Metal1 width, so a
+0.44 um rail carries at most 0.44 mA. How the rows stay within that limit is
+not settled yet and stands on the list of open items.
+
+3 Keep-outs
+===========
+
+Every cell abuts every other in every flip, because the rails, NWell and pSD
+edges are at one height in every cell and all other layers keep out of the
+cell's margins. The keep-outs are given in the following table.
+
+=========================================  ===================================
+Layer                                      Distance from the edge
+=========================================  ===================================
+Activ, side edges                          0.24 um
+GatPoly, Cont, Metal1, Via1, Metal2,       0.12 um
+side edges
+Activ, bottom edge                         0.11 um
+N+ Activ outside NWell, bottom edge        0.18 um
+NFET gate, bottom edge                     0.30 um
+Activ, top edge                            0.24 um
+P+ Activ and PFET gate, top edge           0.31 um
+GatPoly and Cont, bottom and top edges     0.09 um
+Via1, bottom and top edges                 0.11 um
+Metal2, bottom and top edges               0.105 um, or on the edge for VSS
+                                           and VDD Metal2 on a Metal2 track
+=========================================  ===================================
+
+The bottom and top keep-outs come from mirrored rows. Two cells meet across
+the VSS rail bottom edge to bottom edge, so every layer keeps half of its
+spacing from that edge (Activ half of Act.b). A tap's substrate-tie pSD runs
+down to the edge so that the pSD of two mirrored ties merges, and N+ Activ
+keeps pSD.d (0.18 um) and an NFET gate pSD.j (0.30 um) from it. The NWell ends
+at the top edge of a block's top row, so the NWell tie keeps NW.e (0.24 um)
+from it, P+ Activ keeps NW.c (0.31 um) and a PFET gate keeps pSD.i
+(0.30 um).
+
+4 Taps
+======
+
+No logic cell holds a tie. ``ipcalm_tap_1`` is 8 sites (3.84 um) wide and
+holds a substrate tie under VSS, an NWell tie under VDD and a MOS capacitor
+from VBN to VSS. It draws no Metal2 and no Via1, so a power-grid strap of up
+to 2.2 um with its via stack lands on it. Taps stand at both ends of every row
+and in aligned columns every 52 sites (24.96 um), so no device lies more than
+13 um from a tie (rules LU.a and LU.b allow 20 um).
+
+The tap's parts are placed as given in the following table.
+
+====================  =======================================================
+Part                  Placement
+====================  =======================================================
+Substrate tie         P+ Activ, y = 0.11 to 0.41 um, pSD down to the edge
+NWell tie             N+ Activ, y = 7.02 to 7.32 um, pSD opened from 6.84 um
+Rail tabs             Metal1 from the VSS rail to y = 0.50 um and from
+                      y = 7.00 um to the VDD rail
+MOS capacitor         two horizontal gates of W 2.65 um and L 1.0 um above
+                      the bias rail, gate on VBN through a GatPoly contact
+                      under the rail, source on VSS through an N+ tongue
+                      under the rail
+====================  =======================================================
+
+5 Checks
+========
+
+``gen/check/template.py`` checks every number of this template on every
+generated GDS and LEF, and ``gen/src/rules.hpp`` holds the same numbers for
+the generator. A test keeps the two equal.

@@ -1,0 +1,292 @@
+// ============================================================================
+// build.cpp           template and device placement of one cell
+// ============================================================================
+
+#include "build.hpp"
+
+#include <algorithm>
+#include <map>
+
+namespace ipcalm {
+
+namespace {
+
+// ----------------------------------------------------------------------------
+// Fixed heights of the template's devices (nm)
+// ----------------------------------------------------------------------------
+
+constexpr Coord ptie_bottom   = tmpl::keepout_bottom_activ;
+constexpr Coord ptie_top      = ptie_bottom + 2 * rule::activ_over_cont + rule::cont_size;
+constexpr Coord ntie_top      = tmpl::cell_height - tmpl::keepout_top_activ;
+constexpr Coord ntie_bottom   = ntie_top - 2 * rule::activ_over_cont - rule::cont_size;
+constexpr Coord tab_reach     = 500;     // rail tab edge, M1.e from the bias rail
+constexpr Coord tongue_bottom = tmpl::keepout_bottom_nactiv;
+constexpr Coord tongue_offset = 950;     // room for a tie and the gate pad
+constexpr Coord cont_pitch    = rule::cont_size + rule::cont_space;
+constexpr Coord strip         = rule::cont_gate_space * 2 + rule::cont_size;  // contacted diffusion between gates
+constexpr Coord strip_end     = rule::activ_over_cont + rule::cont_size + rule::cont_gate_space;
+constexpr Coord spine_width   = rule::cont_size + 2 * rule::poly_over_cont;
+
+Coord column_x(int column) { return poly::origin - rule::activ_over_cont - rule::cont_size / 2 + column * poly::pitch; }
+
+Coord bias_bottom() { return tmpl::bias_centre - tmpl::bias_width / 2; }
+Coord bias_top() { return tmpl::bias_centre + tmpl::bias_width / 2; }
+
+// A row of contacts from x0 to x1 inside diffusion; returns the x of each left edge.
+std::vector<Coord> contact_columns(Coord x0, Coord x1) {
+    std::vector<Coord> found;
+    for (Coord x = x0 + rule::activ_over_cont; x + rule::cont_size <= x1 - rule::activ_over_cont; x += cont_pitch)
+        found.push_back(x);
+    return found;
+}
+
+void contacts(Cell &cell, const std::vector<Coord> &columns, Coord y, const std::string &net) {
+    for (Coord x : columns)
+        cell.add(layer::Cont, {x, y, x + rule::cont_size, y + rule::cont_size}, net);
+}
+
+// Metal1 bar over a row of contacts, with the endcap enclosure at its ends
+void contact_bar(Cell &cell, const std::vector<Coord> &columns, Coord y, const std::string &net) {
+    if (columns.empty()) return;
+    cell.add(layer::Metal1,
+             {columns.front() - rule::m1_endcap_cont, y, columns.back() + rule::cont_size + rule::m1_endcap_cont,
+              y + rule::cont_size},
+             net);
+}
+
+[[noreturn]] void refuse(const Symbolic &source, const SymDevice &device, const std::string &reason) {
+    throw SourceError(source.file, device.line, "device '" + device.name + "': " + reason);
+}
+
+// ----------------------------------------------------------------------------
+// Template
+// ----------------------------------------------------------------------------
+
+void draw_template(Cell &cell) {
+    const Coord w = cell.width, h = cell.height, half = tmpl::rail_width / 2;
+    const Rect vss{0, -half, w, half}, vdd{0, h - half, w, h + half}, vbn{0, bias_bottom(), w, bias_top()};
+
+    cell.add(layer::prBoundary, {0, 0, w, h});
+    cell.add(layer::Metal1, vss, "VSS");
+    cell.add(layer::Metal1, vdd, "VDD");
+    cell.add(layer::Metal1, vbn, "VBN");
+    cell.add(layer::Metal1Pin, vss, "VSS");
+    cell.add(layer::Metal1Pin, vdd, "VDD");
+    cell.add(layer::Metal1Pin, vbn, "VBN");
+    cell.labels.push_back({"VSS", layer::Metal1Text, w / 2, 0});
+    cell.labels.push_back({"VBN", layer::Metal1Text, w / 2, tmpl::bias_centre});
+    cell.labels.push_back({"VDD", layer::Metal1Text, w / 2, h});
+    cell.add(layer::NWell, {0, tmpl::nwell_bottom, w, h});
+}
+
+// pSD over the NWell band, opened across the cell over each NWell tie
+void draw_psd(Cell &cell, const std::vector<Rect> &openings) {
+    Coord top = cell.height;
+    for (const Rect &opening : openings) top = std::min(top, opening.y0);
+    if (top > tmpl::nwell_bottom) cell.add(layer::pSD, {0, tmpl::nwell_bottom, cell.width, top});
+}
+
+// ----------------------------------------------------------------------------
+// Ties
+// ----------------------------------------------------------------------------
+
+void draw_ptap(Cell &cell, const SymDevice &device) {
+    const Coord x0 = column_x(device.column), x1 = x0 + device.w;
+    const auto columns = contact_columns(x0, x1);
+    const Coord cy = ptie_bottom + rule::activ_over_cont;
+
+    cell.add(layer::Activ, {x0, ptie_bottom, x1, ptie_top}, device.net);
+    cell.add(layer::pSD, {x0 - rule::psd_over_pactiv, 0, x1 + rule::psd_over_pactiv, ptie_top + rule::psd_over_pactiv});
+    contacts(cell, columns, cy, device.net);
+    cell.add(layer::Metal1, {x0, 0, x1, tab_reach}, device.net);
+}
+
+Rect draw_ntap(Cell &cell, const SymDevice &device) {
+    const Coord x0 = column_x(device.column), x1 = x0 + device.w;
+    const auto columns = contact_columns(x0, x1);
+    const Coord cy = ntie_bottom + rule::activ_over_cont;
+
+    cell.add(layer::Activ, {x0, ntie_bottom, x1, ntie_top}, device.net);
+    contacts(cell, columns, cy, device.net);
+    cell.add(layer::Metal1, {x0, cy - rule::activ_over_cont - 20, x1, cell.height}, device.net);
+    return {0, ntie_bottom - rule::psd_activ_space, cell.width, cell.height};
+}
+
+// ----------------------------------------------------------------------------
+// MOS capacitor
+// ----------------------------------------------------------------------------
+
+// Horizontal gates over one Activ body. The gate reaches the bias rail
+// through a GatPoly spine and a contact under the rail, and the source
+// reaches VSS through a diffusion tongue under the bias rail, so that no
+// Metal2 is used and the cell's Metal2 stays free.
+void draw_moscap(const Symbolic &source, Cell &cell, const SymDevice &device, const SymRow &row) {
+    if (device.gate != "VBN") refuse(source, device, "a moscap's gate must be on VBN, the bias rail it reaches");
+    if (device.source != "VSS") refuse(source, device, "a moscap's source must be on VSS, the rail its tongue reaches");
+    if (device.w < tongue_offset + rule::activ_over_cont * 2 + rule::cont_size)
+        refuse(source, device, "w is too small to leave room for the tongue to VSS");
+    if (row.y < tmpl::bias_centre + rule::cont_size / 2 + rule::poly_cont_activ)
+        refuse(source, device, "its row lies too close to the bias rail for the gate contact (Cnt.e)");
+
+    const Coord x0 = column_x(device.column);
+    const Coord spine0 = x0 + 150, spine1 = spine0 + spine_width;
+    const Coord body0 = x0 + 600, body1 = body0 + device.w;
+    const Coord y0 = row.y;
+    const Coord y1 = y0 + device.fingers * (strip + device.l) + strip_end;
+
+    cell.add(layer::Activ, {body0, y0, body1, y1}, device.source);
+
+    // gates and spine
+    Coord gate_top = y0;
+    for (int finger = 0; finger < device.fingers; ++finger) {
+        const Coord g0 = y0 + strip + finger * (device.l + strip);
+        cell.add(layer::GatPoly, {spine0, g0, body1 + rule::poly_endcap, g0 + device.l}, device.gate);
+        gate_top = g0 + device.l;
+    }
+    const Coord pad = tmpl::bias_centre - rule::cont_size / 2;
+    cell.add(layer::GatPoly, {spine0, pad - rule::poly_over_cont, spine1, gate_top}, device.gate);
+    cell.add(layer::Cont, {spine0 + rule::poly_over_cont, pad, spine1 - rule::poly_over_cont, pad + rule::cont_size},
+             device.gate);
+
+    // source and drain strips, joined on Metal1 along the right
+    const auto columns = contact_columns(body0, body1);
+    for (int k = 0; k <= device.fingers; ++k) {
+        const Coord cy = y0 + k * (device.l + strip) + rule::cont_gate_space;
+        contacts(cell, columns, cy, device.source);
+        contact_bar(cell, columns, cy, device.source);
+    }
+    const Coord last = columns.back();
+    cell.add(layer::Metal1,
+             {last, y0 + rule::cont_gate_space, last + rule::cont_size + rule::m1_endcap_cont,
+              y1 - rule::activ_over_cont},
+             device.source);
+
+    // tongue to VSS under the bias rail
+    const Coord tongue0 = body0 + tongue_offset;
+    const auto under = contact_columns(tongue0, body1);
+    cell.add(layer::Activ, {tongue0, tongue_bottom, body1, y0}, device.source);
+    contacts(cell, under, tongue_bottom + rule::activ_over_cont, device.source);
+    cell.add(layer::Metal1, {tongue0, 0, body1, tab_reach}, device.source);
+}
+
+// ----------------------------------------------------------------------------
+// MOS transistor with vertical gates
+// ----------------------------------------------------------------------------
+
+// Contacted diffusion at every column; gates between them. The gate fingers
+// are joined by a GatPoly bar on the side away from the Activ row's rail
+// (above an NMOS, below a PMOS), where the router picks up the gate.
+void draw_mos(Cell &cell, const SymDevice &device, const SymRow &row) {
+    const bool pmos = device.type == "pmos";
+    const int steps = int((device.l + strip + poly::pitch - 1) / poly::pitch);
+    const Coord y0 = row.y, y1 = row.y + device.w;
+    const Coord first = poly::origin + device.column * poly::pitch;
+    const Coord last = first + device.fingers * steps * poly::pitch;
+    const Coord half = rule::cont_size / 2;
+
+    cell.add(layer::Activ, {first - half - rule::activ_over_cont, y0, last + half + rule::activ_over_cont, y1});
+
+    // contacted diffusion at each column, alternating source and drain
+    for (int k = 0; k <= device.fingers; ++k) {
+        const Coord cx = first + k * steps * poly::pitch;
+        const std::string &net = k % 2 ? device.drain : device.source;
+        for (Coord cy = y0 + rule::activ_over_cont; cy + rule::cont_size <= y1 - rule::activ_over_cont; cy += cont_pitch)
+            cell.add(layer::Cont, {cx - half, cy, cx + half, cy + rule::cont_size}, net);
+        cell.add(layer::Metal1, {cx - half, y0 + rule::activ_over_cont - rule::m1_endcap_cont, cx + half,
+                                 y1 - rule::activ_over_cont + rule::m1_endcap_cont},
+                 net);
+    }
+
+    // gates, centred between contact columns
+    const Coord bar = rule::cont_size + 2 * rule::poly_over_cont;
+    const Coord reach = rule::poly_endcap + rule::poly_cont_activ - rule::poly_over_cont;
+    const Coord bar0 = pmos ? y0 - reach - bar : y1 + reach;
+    Coord left = 0, right = 0;
+    for (int finger = 0; finger < device.fingers; ++finger) {
+        const Coord centre = first + (2 * finger + 1) * steps * poly::pitch / 2;
+        const Coord g0 = centre - device.l / 2, g1 = g0 + device.l;
+        cell.add(layer::GatPoly, {g0, std::min(y0 - rule::poly_endcap, bar0), g1, std::max(y1 + rule::poly_endcap, bar0 + bar)},
+                 device.gate);
+        if (finger == 0) left = g0;
+        right = g1;
+    }
+    const Coord mid = (left + right) / 2 / tmpl::grid * tmpl::grid;
+    cell.add(layer::GatPoly, {std::min(left, mid - bar / 2), bar0, std::max(right, mid + bar / 2), bar0 + bar}, device.gate);
+    cell.add(layer::Cont, {mid - half, bar0 + rule::poly_over_cont, mid + half, bar0 + rule::poly_over_cont + rule::cont_size},
+             device.gate);
+    cell.add(layer::Metal1, {mid - half - rule::m1_endcap_cont, bar0 + rule::poly_over_cont,
+                             mid + half + rule::m1_endcap_cont, bar0 + rule::poly_over_cont + rule::cont_size},
+             device.gate);
+}
+
+// Rails, NWell and pSD run to the side edges, every other layer keeps out.
+bool clear_of_sides(const Cell &cell, const Shape &shape) {
+    Coord keepout = 0;
+    if (shape.layer == layer::Activ)
+        keepout = tmpl::keepout_activ;
+    else if (shape.layer == layer::GatPoly || shape.layer == layer::Cont || shape.layer == layer::Via1 ||
+             shape.layer == layer::Metal2)
+        keepout = tmpl::keepout_inner;
+    else if (shape.layer == layer::Metal1 && !(shape.rect.x0 == 0 && shape.rect.x1 == cell.width))
+        keepout = tmpl::keepout_inner;
+    return shape.rect.x0 >= keepout && shape.rect.x1 <= cell.width - keepout;
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
+// Cell
+// ----------------------------------------------------------------------------
+
+Cell build_cell(const Symbolic &source) {
+    Cell cell;
+    cell.name = source.cell;
+    cell.lef_class = source.lef_class == "welltap" ? "CORE WELLTAP" : "CORE";
+    cell.width = source.sites * tmpl::site_width;
+    cell.height = tmpl::cell_height;
+    draw_template(cell);
+
+    std::map<std::string, const SymRow *> rows;
+    for (const SymRow &row : source.rows) rows[row.name] = &row;
+
+    std::vector<Rect> openings;
+    for (const SymDevice &device : source.devices) {
+        const std::size_t before = cell.shapes.size();
+        if (device.type == "ptap") {
+            draw_ptap(cell, device);
+        } else if (device.type == "ntap") {
+            openings.push_back(draw_ntap(cell, device));
+        } else {
+            auto found = rows.find(device.row);
+            if (found == rows.end()) refuse(source, device, "unknown row '" + device.row + "'");
+            const std::string kind = device.type == "pmos" ? "p" : "n";
+            if (found->second->kind != kind)
+                refuse(source, device, "a " + device.type + " cannot stand in row '" + device.row + "' of kind " +
+                                           found->second->kind);
+            if (device.type == "moscap")
+                draw_moscap(source, cell, device, *found->second);
+            else
+                draw_mos(cell, device, *found->second);
+        }
+        for (std::size_t k = before; k < cell.shapes.size(); ++k)
+            if (!clear_of_sides(cell, cell.shapes[k]))
+                refuse(source, device, "a " + std::to_string(cell.shapes[k].layer.number) + "/" +
+                                           std::to_string(cell.shapes[k].layer.datatype) +
+                                           " shape reaches into the side keep-out");
+    }
+    draw_psd(cell, openings);
+
+    // pins in port order
+    for (const std::string &port : source.ports) {
+        Pin pin{port, "INOUT", "SIGNAL", false};
+        if (port == "VDD" || port == "VBN") pin.use = "POWER";
+        if (port == "VSS") pin.use = "GROUND";
+        pin.abutment = port == "VDD" || port == "VSS";
+        for (const SymPin &sym : source.pins)
+            if (sym.name == port) pin.direction = sym.direction == "input" ? "INPUT" : "OUTPUT";
+        cell.pins.push_back(pin);
+    }
+    return cell;
+}
+
+}  // namespace ipcalm

@@ -1,0 +1,65 @@
+// ============================================================================
+// symbolic.hpp        symbolic cell source and its reader
+// ============================================================================
+#pragma once
+
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "rules.hpp"
+
+namespace ipcalm {
+
+// "file:line: reason"
+class SourceError : public std::runtime_error {
+  public:
+    SourceError(const std::string &file, int line, const std::string &reason)
+        : std::runtime_error(file + ":" + std::to_string(line) + ": " + reason) {}
+};
+
+// a device row: the bottom edge of its Activ, and the device kind it holds
+struct SymRow {
+    std::string name;
+    std::string kind;  // n, p
+    Coord y = 0;
+    int line = 0;
+};
+
+struct SymDevice {
+    std::string name;
+    std::string type;  // nmos, pmos, moscap, ptap, ntap
+    std::string row;   // empty for ties, which sit under their rail
+    int column = 0;    // poly grid column of the device's left edge
+    Coord w = 0;       // gate width of one finger, or a tie's length
+    Coord l = 0;       // gate length
+    int fingers = 1;
+    std::string drain, gate, source;  // MOS devices
+    std::string net;                  // ties
+    int line = 0;
+};
+
+struct SymPin {
+    std::string name;
+    std::string direction;  // input, output
+    int track = 0;          // Metal1 track
+    int from = 0, to = 0;   // span in Metal2 tracks
+    int line = 0;
+};
+
+struct Symbolic {
+    std::string file;
+    std::string cell;
+    std::string lef_class;  // core, welltap
+    int sites = 0;
+    std::vector<std::string> ports;  // order of the schematic's .subckt line
+    std::vector<SymRow> rows;
+    std::vector<SymDevice> devices;
+    std::vector<SymPin> pins;
+};
+
+// Throws SourceError naming the file, the line and the reason.
+Symbolic read_symbolic(const std::string &path);
+Symbolic parse_symbolic(const std::string &text, const std::string &path);
+
+}  // namespace ipcalm

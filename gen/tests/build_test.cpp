@@ -1,0 +1,176 @@
+// ============================================================================
+// build_test.cpp      template and device placement cases
+// ============================================================================
+
+#include <string>
+
+#include <gtest/gtest.h>
+
+#include "build.hpp"
+
+using namespace ipcalm;
+
+namespace {
+
+std::string case_path(const std::string &name) { return std::string(IPCALM_CASES) + "/" + name; }
+
+Cell built(const std::string &name) { return build_cell(read_symbolic(case_path(name))); }
+
+std::string refusal(const std::string &text) {
+    try {
+        build_cell(parse_symbolic(text, "inline.sym"));
+    } catch (const SourceError &error) {
+        return error.what();
+    }
+    ADD_FAILURE() << "the source was built";
+    return "";
+}
+
+std::vector<Rect> on(const Cell &cell, LayerId layer) {
+    std::vector<Rect> found;
+    for (const Shape &shape : cell.shapes)
+        if (shape.layer == layer) found.push_back(shape.rect);
+    return found;
+}
+
+bool is_rail(const Cell &cell, const Rect &rect) { return rect.x0 == 0 && rect.x1 == cell.width; }
+
+const std::string moscap_head = R"(
+cell  = "case_cap"
+class = "welltap"
+sites = 8
+ports = ["VBN", "VDD", "VSS"]
+
+[[row]]
+name = "cap"
+kind = "n"
+)";
+
+std::string moscap(const std::string &y, const std::string &gate) {
+    return moscap_head + "y = " + y + R"(
+[[device]]
+name    = "cap"
+type    = "moscap"
+row     = "cap"
+column  = 0
+w       = 2.65
+l       = 1.0
+fingers = 2
+gate    = ")" + gate + R"("
+source  = "VSS"
+)";
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
+// Tap
+// ----------------------------------------------------------------------------
+
+TEST(Build, TapKeepsTemplate) {
+    const Cell cell = build_cell(read_symbolic(std::string(IPCALM_CASES) + "/../../../sym/ipcalm_tap_1.sym"));
+    EXPECT_EQ(cell.width, 8 * tmpl::site_width);
+    EXPECT_EQ(cell.height, tmpl::cell_height);
+    EXPECT_EQ(cell.lef_class, "CORE WELLTAP");
+    EXPECT_TRUE(on(cell, layer::Metal2).empty());
+    EXPECT_TRUE(on(cell, layer::Via1).empty());
+
+    for (const Shape &shape : cell.shapes) {
+        const Rect &r = shape.rect;
+        EXPECT_EQ(r.x0 % tmpl::grid, 0);
+        EXPECT_EQ(r.y0 % tmpl::grid, 0);
+        EXPECT_EQ(r.x1 % tmpl::grid, 0);
+        EXPECT_EQ(r.y1 % tmpl::grid, 0);
+    }
+    for (const Rect &r : on(cell, layer::Activ)) {
+        EXPECT_GE(r.x0, tmpl::keepout_activ);
+        EXPECT_LE(r.x1, cell.width - tmpl::keepout_activ);
+        EXPECT_GE(r.y0, tmpl::keepout_bottom_activ);
+        EXPECT_LE(r.y1, cell.height - tmpl::keepout_top_activ);
+    }
+    for (LayerId inner : {layer::GatPoly, layer::Cont}) {
+        for (const Rect &r : on(cell, inner)) {
+            EXPECT_GE(r.x0, tmpl::keepout_inner);
+            EXPECT_LE(r.x1, cell.width - tmpl::keepout_inner);
+            EXPECT_GE(r.y0, tmpl::keepout_edge_cont);
+        }
+    }
+    for (const Rect &r : on(cell, layer::Metal1))
+        if (!is_rail(cell, r)) {
+            EXPECT_GE(r.x0, tmpl::keepout_inner);
+            EXPECT_LE(r.x1, cell.width - tmpl::keepout_inner);
+        }
+}
+
+TEST(Build, TapDrawsBothTiesAndTheCapacitor) {
+    const Cell cell = build_cell(read_symbolic(std::string(IPCALM_CASES) + "/../../../sym/ipcalm_tap_1.sym"));
+    int gates = 0, under_rail = 0;
+    for (const Shape &shape : cell.shapes) {
+        if (shape.layer == layer::GatPoly && shape.rect.height() == 1000) ++gates;
+        if (shape.layer == layer::Cont && shape.rect.y1 <= 500) ++under_rail;
+    }
+    EXPECT_EQ(gates, 2);
+    EXPECT_GT(under_rail, 4);  // substrate tie and tongue contacts under the VSS tab
+    ASSERT_EQ(cell.pins.size(), 3u);
+    EXPECT_EQ(cell.pins[0].name, "VBN");
+    EXPECT_EQ(cell.pins[1].use, "POWER");
+    EXPECT_EQ(cell.pins[2].use, "GROUND");
+}
+
+// ----------------------------------------------------------------------------
+// MOS capacitor limits
+// ----------------------------------------------------------------------------
+
+TEST(Build, MoscapRowAtCntE) {
+    // the gate contact under the bias rail ends at 0.92 um; Cnt.e asks 0.14 um to Activ
+    EXPECT_NO_THROW(build_cell(parse_symbolic(moscap("1.06", "VBN"), "inline.sym")));
+    EXPECT_NE(refusal(moscap("1.055", "VBN")).find("too close to the bias rail"), std::string::npos);
+}
+
+TEST(Build, MoscapGateOnlyOnBias) {
+    EXPECT_NE(refusal(moscap("1.20", "VSS")).find("gate must be on VBN"), std::string::npos);
+}
+
+// ----------------------------------------------------------------------------
+// MOS transistors
+// ----------------------------------------------------------------------------
+
+TEST(Build, MosFingersOnThePolyGrid) {
+    const Cell cell = built("good.sym");
+    int fingers_013 = 0;
+    for (const Rect &r : on(cell, layer::GatPoly))
+        if (r.width() == 130) {
+            ++fingers_013;
+            // a minimum gate's centre lies halfway between contact columns
+            EXPECT_EQ((r.x0 + r.x1) / 2 % (poly::pitch / 2), (poly::origin + poly::pitch / 2) % (poly::pitch / 2));
+        }
+    EXPECT_GT(fingers_013, 0);
+    for (const Rect &r : on(cell, layer::Cont)) {
+        EXPECT_EQ(r.width(), rule::cont_size);
+        EXPECT_EQ(r.height(), rule::cont_size);
+    }
+}
+
+TEST(Build, RefusesDeviceInKeepout) {
+    // a tie whose Activ runs past the right keep-out of an 8-site cell
+    const std::string text = moscap_head + R"(y = 1.20
+[[device]]
+name   = "tie_sub"
+type   = "ptap"
+column = 0
+w      = 3.40
+net    = "VSS"
+)";
+    EXPECT_NE(refusal(text).find("side keep-out"), std::string::npos);
+}
+
+TEST(Reader, RefusesCellWiderThanTapGap) {
+    try {
+        read_symbolic(case_path("too_wide.sym"));
+        ADD_FAILURE() << "a 45-site source was accepted";
+    } catch (const SourceError &error) {
+        EXPECT_EQ(std::string(error.what()),
+                  case_path("too_wide.sym") + ":7: 'sites' is 45, wider than the 44 sites that fit between tap columns");
+    }
+    EXPECT_EQ(read_symbolic(case_path("widest.sym")).sites, 44);
+}

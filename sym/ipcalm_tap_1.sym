@@ -1,0 +1,40 @@
+# ============================================================================
+# ipcalm_tap_1.sym    well ties and VBN decoupling capacitor
+# ============================================================================
+
+cell  = "ipcalm_tap_1"
+class = "welltap"
+sites = 8
+ports = ["VBN", "VDD", "VSS"]
+
+[[row]]
+name = "cap"
+kind = "n"
+y    = 1.20
+
+# ties
+[[device]]
+name   = "tie_sub"
+type   = "ptap"
+column = 0
+w      = 0.98
+net    = "VSS"
+
+[[device]]
+name   = "tie_well"
+type   = "ntap"
+column = 0
+w      = 3.18
+net    = "VDD"
+
+# decoupling capacitor, horizontal gates
+[[device]]
+name    = "cap"
+type    = "moscap"
+row     = "cap"
+column  = 0
+w       = 2.65
+l       = 1.0
+fingers = 2
+gate    = "VBN"
+source  = "VSS"

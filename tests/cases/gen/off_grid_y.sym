@@ -1,0 +1,24 @@
+# ============================================================================
+# off_grid_y.sym      a row off the 5 nm grid
+# ============================================================================
+
+cell  = "case_off_grid_y"
+class = "core"
+sites = 4
+ports = ["A", "VDD", "VSS", "VBN"]
+
+[[row]]
+name = "nrow"
+kind = "n"
+y    = 1.202
+
+[[device]]
+name   = "tail"
+type   = "nmos"
+row    = "nrow"
+column = 0
+w      = 2.0
+l      = 0.5
+drain  = "VSS"
+gate   = "A"
+source = "VSS"

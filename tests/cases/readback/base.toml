@@ -1,0 +1,1 @@
+about = "unmutated tap cell"

@@ -1,0 +1,3 @@
+about        = "no summary"
+json_missing = true
+fails        = "no such file"

@@ -1,0 +1,3 @@
+about         = "GDS library without any cell"
+drop_top_cell = true
+fails         = "0 top cells"

@@ -1,0 +1,3 @@
+about       = "no GDS"
+gds_missing = true
+fails       = "input error"

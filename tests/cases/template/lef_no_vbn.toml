@@ -1,0 +1,4 @@
+about       = "LEF without the VBN pin"
+lef_replace = "VBN"
+lef_by      = "VBIAS"
+fails       = "input error"
