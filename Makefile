@@ -22,7 +22,7 @@ define timed
  echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all gen cells checks extract views test unit signoff bench clean
+.PHONY: all gen cells checks extract views test unit benchtest signoff bench clean
 .SECONDARY:
 
 all: cells checks extract
@@ -74,11 +74,15 @@ views: $(LEF)
 test:
 	$(call timed,1 build gen and unit tests,$(MAKE) --no-print-directory unit)
 	$(call timed,2 generate read back and extract,$(MAKE) --no-print-directory all)
+	$(call timed,3 bench tests on extracted netlists,$(MAKE) --no-print-directory benchtest)
 	$(call timed,5 signoff run,$(MAKE) --no-print-directory signoff)
 
 unit: $(GEN)
 	ctest --test-dir build/gen --output-on-failure
-	$(PYTHON) -m pytest -q gen/check/tests bench/tests
+	$(PYTHON) -m pytest -q gen/check/tests bench/tests/test_figures.py
+
+benchtest: $(EXTRACTED)
+	$(PYTHON) -m pytest -q bench/tests/test_tap.py
 
 signoff: all
 	signoff run $(CONFIG)
