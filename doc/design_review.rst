@@ -54,7 +54,7 @@ signoff/pending holds it.
        project check lists every power-grid via inside an instance other than
        a tap.
      - The tap holds no Metal2 and no Via1, held by the template check and its
-       case ``metal2_in_tap``. The via-location check on the routed block
+       case ``tap_metal2``. The via-location check on the routed block
        comes with step 5 (pending).
    * - R5
      - A full-size replica draws 164 uA at the fast corner, and 10 pF of rail
@@ -145,7 +145,7 @@ the following table.
      - The template limits a cell to 44 sites (21.12 um) and the generator
        refuses a wider source. Drive 4 sequential cells are built from drive 1
        latches and a scaled output buffer.
-     - gen's reader test ``too_wide`` and the template number max_sites.
+     - The generator test Reader.RefusesCellWiderThanTapGap (cases ``too_wide.sym`` and ``widest.sym``) and the template number max_sites.
    * - S4
      - Characterising every cell in CI breaks the 60 minute limit once the
        flip-flop is added: 3 x 3 constraint tables take about 10 minutes per
@@ -192,8 +192,8 @@ the template, gave the findings in the following table.
      - high
      - Bottom and top keep-outs in the template, ties inside the cell, and
        the tie's pSD run down to the edge so that mirrored ties merge.
-     - signoff abutment on ipcalm_tap_1 and the template check's keep-out
-       cases.
+     - signoff abutment on ipcalm_tap_1 and the template check's cases
+       ``activ_bottom_0105`` and ``nactiv_bottom_0175``.
    * - B3
      - A P+ Activ 0.24 um below the top edge misses NW.c (0.31 um) where the
        NWell ends at a block's top row, and a PFET gate misses pSD.i
@@ -202,15 +202,18 @@ the template, gave the findings in the following table.
      - medium
      - P+ Activ and PFET gates keep 0.31 um from the top edge, NFET gates
        0.30 um from the bottom edge.
-     - The template check's keep-out cases.
+     - The template check's cases ``pactiv_top_0305`` and
+       ``ngate_bottom_0295``, each with a passing case at the limit.
    * - B4
      - Layers kept only inside the cell outline can meet a mirrored cell's at
        less than their spacing, for example two Metal2 jumpers 0.10 um apart.
      - low
      - Half-spacing keep-outs at the bottom and top edges for GatPoly, Cont,
-       Via1, Metal1 and Metal2, except supply Metal2 that ends on the edge on
-       a Metal2 track.
-     - The template check's keep-out cases.
+       Via1 and Metal2, except supply Metal2 that ends on the edge on a Metal2
+       track over a via to its rail.
+     - The template check's cases ``gatpoly_top_0085``, ``cont_bottom_0085``,
+       ``via1_bottom_0105``, ``metal2_bottom_0100``,
+       ``metal2_off_track_on_edge`` and the passing ``metal2_vss_on_edge``.
    * - B5
      - The quarter-size replica does not track a drive 1 cell. At the same
        swing it needs VBN of 0.637 V against 0.538 V for a full half-cell at
