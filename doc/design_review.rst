@@ -115,8 +115,9 @@ the following table.
    * - S1
      - The VSS drop along rails and straps of a large bias region reaches a far
        tail but not the replica, and every bench uses one common VSS. The
-       study ``bench/studies/vss_drop.sp`` holds a drive 1 tail's gate fixed
-       and raises its source: the tail loses 0.65 to 0.67% per mV at the
+       study ``bench/studies/vss_drop.sp`` (mos_tt at 1.20 V and 25 C, and the
+       same deck with mos_ss at 1.08 V and 125 C) holds a drive 1 tail's gate
+       fixed and raises its source: the tail loses 0.65 to 0.67% per mV at the
        typical corner and 0.49 to 0.50% per mV at the slow corner (bulk on the
        local VSS), less than the 1% per mV of the case but enough that 8 to
        10 mV costs the 5% that itail_ratio allows.
@@ -127,8 +128,10 @@ the following table.
      - A check of that difference on the routed block (step 5, pending).
    * - S2
      - The loop corrects the replica's own swing exactly, so the replica's
-       mismatch passes to every cell of its region. With the kit's mismatch
-       models (``mos_tt_mismatch``, 100 samples, seed 1), the quarter-size
+       mismatch passes to every cell of its region. The study
+       ``bench/studies/replica_mismatch.sp`` uses the kit's mismatch models
+       (``mos_tt_mismatch``, 100 samples, seed 1, and the same deck with
+       ``mos_ss_mismatch`` at 1.08 V and 125 C). The quarter-size
        replica half-cell at fixed VBN swings 0.403 V with a sigma of 38.2 mV
        at the typical corner and 0.363 V with 40.1 mV at the slow corner. A
        full-size half-cell gives 25.7 and 24.5 mV. Three sigma of the replica
@@ -215,11 +218,12 @@ the template, gave the findings in the following table.
        ``via1_bottom_0105``, ``metal2_bottom_0100``,
        ``metal2_off_track_on_edge`` and the passing ``metal2_vss_on_edge``.
    * - B5
-     - The quarter-size replica does not track a drive 1 cell. At the same
-       swing it needs VBN of 0.637 V against 0.538 V for a full half-cell at
-       the typical corner, because a narrow load conducts about 1.6 times more
-       per um of width, and a nominal full half-cell at the replica's VBN
-       swings 0.97 V.
+     - The quarter-size replica does not track a drive 1 cell. In
+       ``bench/studies/replica_mismatch.sp`` at the typical corner the quarter
+       replica needs VBN of 0.637 V and 34.8 uA for a swing of VDD/3, against
+       0.538 V and 87.5 uA for a full half-cell, so four replicas draw 139 uA
+       where one cell draws 87.5 uA. The narrow load conducts about 1.6 times
+       more per um of width than the full one.
      - high
      - Open. The replica must be scaled by units of the cell's own devices
        (whole devices in parallel or in series), not by shrinking W, and its

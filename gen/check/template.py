@@ -91,13 +91,13 @@ class Template:
     def check_size(self):
         sites = self.width / tmpl.site_width
         ok = (self.height == tmpl.cell_height and isinstance(self.width, int)
-              and self.width > 0 and self.width % tmpl.site_width == 0)
+              and 0 < self.width <= tmpl.max_sites * tmpl.site_width and self.width % tmpl.site_width == 0)
         detail = f"SIZE {um(self.width)} BY {um(self.height)}"
         if ok:
             detail += f" ({int(sites)} sites)"
         else:
             detail += (f", expected a height of {um(tmpl.cell_height)} um and a width of "
-                       f"whole {um(tmpl.site_width)} um sites")
+                       f"1 to {tmpl.max_sites} whole {um(tmpl.site_width)} um sites")
         self.report(ok, "LEF size", detail)
 
         origin = self.macro.origin or (0, 0)

@@ -26,8 +26,15 @@ constexpr Coord cont_pitch    = rule::cont_size + rule::cont_space;
 constexpr Coord strip         = rule::cont_gate_space * 2 + rule::cont_size;  // contacted diffusion between gates
 constexpr Coord strip_end     = rule::activ_over_cont + rule::cont_size + rule::cont_gate_space;
 constexpr Coord spine_width   = rule::cont_size + 2 * rule::poly_over_cont;
+constexpr Coord m1_min_length = 565;     // M1.d: 0.09 um2 at the 0.16 um minimum width
 
 Coord column_x(int column) { return poly::origin - rule::activ_over_cont - rule::cont_size / 2 + column * poly::pitch; }
+
+// half of a length, rounded up to the grid; nothing for a length below zero
+Coord half_up(Coord length) {
+    if (length <= 0) return 0;
+    return (length / 2 + tmpl::grid - 1) / tmpl::grid * tmpl::grid;
+}
 
 Coord bias_bottom() { return tmpl::bias_centre - tmpl::bias_width / 2; }
 Coord bias_top() { return tmpl::bias_centre + tmpl::bias_width / 2; }
@@ -192,8 +199,9 @@ void draw_mos(Cell &cell, const SymDevice &device, const SymRow &row) {
         const std::string &net = k % 2 ? device.drain : device.source;
         for (Coord cy = y0 + rule::activ_over_cont; cy + rule::cont_size <= y1 - rule::activ_over_cont; cy += cont_pitch)
             cell.add(layer::Cont, {cx - half, cy, cx + half, cy + rule::cont_size}, net);
-        cell.add(layer::Metal1, {cx - half, y0 + rule::activ_over_cont - rule::m1_endcap_cont, cx + half,
-                                 y1 - rule::activ_over_cont + rule::m1_endcap_cont},
+        const Coord stretch = half_up(m1_min_length - (device.w - 2 * rule::activ_over_cont + 2 * rule::m1_endcap_cont));
+        cell.add(layer::Metal1, {cx - half, y0 + rule::activ_over_cont - rule::m1_endcap_cont - stretch, cx + half,
+                                 y1 - rule::activ_over_cont + rule::m1_endcap_cont + stretch},
                  net);
     }
 
@@ -214,8 +222,8 @@ void draw_mos(Cell &cell, const SymDevice &device, const SymRow &row) {
     cell.add(layer::GatPoly, {std::min(left, mid - bar / 2), bar0, std::max(right, mid + bar / 2), bar0 + bar}, device.gate);
     cell.add(layer::Cont, {mid - half, bar0 + rule::poly_over_cont, mid + half, bar0 + rule::poly_over_cont + rule::cont_size},
              device.gate);
-    cell.add(layer::Metal1, {mid - half - rule::m1_endcap_cont, bar0 + rule::poly_over_cont,
-                             mid + half + rule::m1_endcap_cont, bar0 + rule::poly_over_cont + rule::cont_size},
+    const Coord pad = half_up(m1_min_length);
+    cell.add(layer::Metal1, {mid - pad, bar0 + rule::poly_over_cont, mid + pad, bar0 + rule::poly_over_cont + rule::cont_size},
              device.gate);
 }
 

@@ -174,3 +174,31 @@ TEST(Reader, RefusesCellWiderThanTapGap) {
     }
     EXPECT_EQ(read_symbolic(case_path("widest.sym")).sites, 44);
 }
+
+TEST(Build, MetalPadsMeetMinimumArea) {
+    // a narrow device's contact strips are stretched to 0.09 um2 (M1.d)
+    const std::string text = R"(
+cell  = "case_narrow"
+class = "core"
+sites = 4
+ports = ["A", "Y", "VDD", "VSS", "VBN"]
+
+[[row]]
+name = "nrow"
+kind = "n"
+y    = 1.30
+
+[[device]]
+name   = "switch"
+type   = "nmos"
+row    = "nrow"
+column = 0
+w      = 0.30
+l      = 0.13
+drain  = "Y"
+gate   = "A"
+source = "VSS"
+)";
+    for (const Cell &cell : {build_cell(parse_symbolic(text, "inline.sym")), built("good.sym")})
+        for (const Rect &r : on(cell, layer::Metal1)) EXPECT_GE(r.area(), 90000) << r.x0 << "," << r.y0;
+}
