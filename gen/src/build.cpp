@@ -26,14 +26,14 @@ constexpr Coord cont_pitch    = rule::cont_size + rule::cont_space;
 constexpr Coord strip         = rule::cont_gate_space * 2 + rule::cont_size;  // contacted diffusion between gates
 constexpr Coord strip_end     = rule::activ_over_cont + rule::cont_size + rule::cont_gate_space;
 constexpr Coord spine_width   = rule::cont_size + 2 * rule::poly_over_cont;
-constexpr Coord m1_min_length = 565;     // M1.d: 0.09 um2 at the 0.16 um minimum width
+constexpr Coord m1_min_length = (rule::m1_area + rule::m1_width - 1) / rule::m1_width;  // M1.d at minimum width
 
 Coord column_x(int column) { return poly::origin - rule::activ_over_cont - rule::cont_size / 2 + column * poly::pitch; }
 
 // half of a length, rounded up to the grid; nothing for a length below zero
 Coord half_up(Coord length) {
     if (length <= 0) return 0;
-    return (length / 2 + tmpl::grid - 1) / tmpl::grid * tmpl::grid;
+    return (length + 2 * tmpl::grid - 1) / (2 * tmpl::grid) * tmpl::grid;
 }
 
 Coord bias_bottom() { return tmpl::bias_centre - tmpl::bias_width / 2; }

@@ -115,6 +115,7 @@ inline constexpr Coord m1_width           = 160;   // M1.a
 inline constexpr Coord m1_space           = 180;   // M1.b
 inline constexpr Coord m1_over_cont       = 0;     // M1.c
 inline constexpr Coord m1_endcap_cont     = 50;    // M1.c1
+inline constexpr Coord m1_area            = 90000; // M1.d, nm2
 inline constexpr Coord via1_size          = 190;   // V1.a
 inline constexpr Coord via1_space         = 220;   // V1.b
 inline constexpr Coord m1_over_via1       = 10;    // V1.c

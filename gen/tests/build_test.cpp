@@ -200,5 +200,5 @@ gate   = "A"
 source = "VSS"
 )";
     for (const Cell &cell : {build_cell(parse_symbolic(text, "inline.sym")), built("good.sym")})
-        for (const Rect &r : on(cell, layer::Metal1)) EXPECT_GE(r.area(), 90000) << r.x0 << "," << r.y0;
+        for (const Rect &r : on(cell, layer::Metal1)) EXPECT_GE(r.area(), rule::m1_area) << r.x0 << "," << r.y0;
 }
