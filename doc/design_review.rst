@@ -60,10 +60,12 @@ signoff/pending holds it.
      - A full-size replica draws 164 uA at the fast corner, and 10 pF of rail
        needs 130 to 170 ns of slewing, so the current and start-up limits fail.
      - high
-     - Replica at one quarter size, rail load from 20 fF to 30 pF, start-up
-       within 1 us, amplifier current sized from the start-up charge.
+     - Rail load from 20 fF to 30 pF, start-up within 1 us, amplifier current
+       sized from the start-up charge. The replica was first cut to one
+       quarter size, which B5 showed does not track a cell, and now runs at
+       half current from series pairs of unit devices (C1).
      - The rbias bench at every corner with 20 fF and 30 pF (step 2,
-       pending). See also finding B5.
+       pending). See also findings B5 and C1.
    * - R6
      - OpenROAD's tapcell leaves the first 25 um of a row without a tie, so a
        row-end device lies more than 20 um from a substrate tie.
@@ -123,9 +125,11 @@ the following table.
        10 mV costs the 5% that itail_ratio allows.
      - high
      - A region is limited by the VSS difference between its replica and any
-       tail as well as by its VBN load, and the VSS straps are spaced to meet
-       it. See also finding B1, which binds first.
-     - A check of that difference on the routed block (step 5, pending).
+       tail as well as by its VBN load. The difference must stay below 3 mV,
+       checked at the fast and at the slow corner, and TopMetal1 stripes
+       re-feed the straps (C3).
+     - The VSS-difference check on the routed block (step 5, pending row
+       plan:block:vss_difference).
    * - S2
      - The loop corrects the replica's own swing exactly, so the replica's
        mismatch passes to every cell of its region. The study
@@ -137,10 +141,12 @@ the following table.
        full-size half-cell gives 25.7 and 24.5 mV. Three sigma of the replica
        alone spans about 0.11 V against the 0.30 to 0.48 V row.
      - high
-     - The replica is built from larger unit devices within the 150 uA budget,
-       and a fixed-seed mismatch row holds cell swing between 0.30 and 0.48 V
-       at three sigma over a stated number of samples at every corner.
-     - The mismatch row comes with ipcalm_rbias_1 (step 2, pending).
+     - The replica is built from whole unit devices of a drive 1 half-cell
+       (C1), and the locked row rbias_cell_swing holds the swing of a drive 1
+       half-cell on the replica's VBN between 0.30 and 0.48 V at three sigma
+       over 100 mismatch samples.
+     - The rbias mismatch bench (step 2, pending row
+       ipcalm:spec:rbias_cell_swing).
    * - S3
      - A drive 4 flip-flop needs about 28 um of gates and cannot fit between
        tap columns, which leave 21.16 um.
@@ -154,12 +160,12 @@ the following table.
        flip-flop is added: 3 x 3 constraint tables take about 10 minutes per
        sequential cell at two corners, 15 at three.
      - high
-     - Full characterisation runs outside CI when a cell, a netlist, the
-       replica or a model changes, and its Liberty files are committed with
-       the run that made them and the hashes of their inputs. CI re-simulates
-       a fixed set of points of every cell, at every corner, against those
-       files.
-     - Built with the characteriser (step 3, pending).
+     - First answered by characterising outside CI with committed input
+       hashes. That was replaced (C2): CI characterises every cell in full on
+       every landing, drive 4 sequential cells are not built, and constraint
+       points step the data-to-clock offset across clock cycles.
+     - Stage 3 time printed by .ci/run, with the characteriser (step 3,
+       pending).
 
 3 Findings while building the template
 =======================================
@@ -183,11 +189,16 @@ the template, gave the findings in the following table.
        beside a strap (600 uA) already exceed it, long before the VSS drop of
        S1 matters.
      - high
-     - Open. The rail width, a rail-current limit with a cap on cell density
-       between straps, or extra supply metal over the rows must be settled in
-       the template before the buffer is drawn, with a check of every rail
-       segment's current at the fast corner on the routed block.
-     - pending row plan:template:rail_current.
+     - VSS and VDD rails 1.00 um wide (1.00 mA) and at most 20 uA of tail
+       current per site at the fast corner, so a full 44-site gap in two rows
+       puts 0.88 mA into either end of a rail (C5). The tap keeps a landing
+       for two 1.5 um straps with 2 x 4 Via1 cuts on each rail.
+     - The template check on every cell (rail items, cases
+       ``vss_rail_narrow``, ``vdd_rail_narrow``, ``vss_rail_down``,
+       ``vdd_rail_up``) and signoff drc, lvs and abutment on ipcalm_tap_1.
+       The tail current per site (pending row plan:bench:tail_per_site, from
+       the buffer) and the routed block's rail-current check (pending row
+       plan:block:rail_current_check, step 5).
    * - B2
      - Rows alternate, so two cells meet bottom edge to bottom edge across the
        VSS rail. The first abutment run put the tap's substrate tie 0.10 um
@@ -225,10 +236,11 @@ the template, gave the findings in the following table.
        where one cell draws 87.5 uA. The narrow load conducts about 1.6 times
        more per um of width than the full one.
      - high
-     - Open. The replica must be scaled by units of the cell's own devices
-       (whole devices in parallel or in series), not by shrinking W, and its
-       ratio to a drive 1 cell checked by the itail_ratio rows.
-     - Built with ipcalm_rbias_1 (step 2, pending).
+     - The replica is built from whole unit devices of a drive 1 half-cell at
+       its own gate lengths, at half current from series pairs (C1), and
+       tracks a drive 1 cell within 2% of tail current at every corner.
+     - The rbias bench with ipcalm_rbias_1 (step 2, pending row
+       plan:rbias:replica_tracking) and the itail_ratio rows.
    * - B6
      - 25 um is no whole number of sites, so the 44-site limit holds only for
        a fixed column pitch.
@@ -236,3 +248,76 @@ the template, gave the findings in the following table.
      - Tap columns stand every 52 sites (24.96 um).
      - The template number tap_pitch_sites. The block's tapcell script comes
        with step 5.
+
+4 Findings of the change review
+===============================
+
+The rails and the replica were changed after B1 and B5, together with the
+power grid and the characterisation in CI, and the change was reviewed
+before it was built. Its findings are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A replica made of a whole drive 1 half-cell draws 150 uA at the fast
+       corner at the reference swing (172 uA when sized for 100 uA typical),
+       over the rbias cell's 150 uA limit before its amplifier is counted.
+     - high
+     - The replica runs at half current from series pairs of unit devices
+       (two loads and two tails in series), which keeps a full half-cell's
+       device area and matching. Its tracking of a drive 1 cell is held
+       within 2% of tail current at every corner.
+     - Row rbias_idd at every corner, and at the fast corner from the
+       project's own operating point, with ipcalm_rbias_1 (step 2, pending
+       rows ipcalm:spec:rbias_idd and plan:rbias:replica_tracking).
+   * - C2
+     - Full characterisation of six sequential cells at three corners needs
+       180 core-minutes of constraint runs, past the 120 of stage 3.
+     - high
+     - No drive 4 latch or flip-flop. Each constraint point is one transient
+       whose data-to-clock offset steps across successive clock cycles, with
+       bisection only in the cycle that first fails. A core-minute budget for
+       the whole library is replaced by measured figures as cells are added.
+       Nothing is taken from a cache.
+     - Stage 3 time printed by .ci/run and the characteriser's cost per cell
+       and corner (step 3, pending row plan:char:characteriser).
+   * - C3
+     - A 1.5 um strap carries 3 mA, which feeds three rows at full density,
+       and straps fed only from the block edge give 28 mV of VSS difference
+       in a 30-row region.
+     - high
+     - Horizontal TopMetal1 stripes re-feed every tap column at least every
+       six rows, the size of a bias region comes from a worked voltage-drop
+       budget, and the 3 mV limit is checked at the fast and the slow corner.
+     - The routed block's rail-current and VSS-difference checks (step 5,
+       pending rows plan:block:topmetal_stripes, plan:block:region_budget,
+       plan:block:rail_current_check and plan:block:vss_difference).
+   * - C4
+     - At 20 uA a site a drive 4 flip-flop needs 45 to 52 sites, over the
+       44-site limit, and the limit was first to be checked at step 9.
+     - medium
+     - Latches and flip-flops are built at drives 1 and 2 only. Every cell's
+       bench runs a fast-corner operating point and prints its tail current
+       per site, from the buffer on.
+     - The buffer's fast-corner bench and its test at 20 uA per site (pending
+       row plan:bench:tail_per_site) and the generator test
+       Reader.RefusesCellWiderThanTapGap.
+   * - C5
+     - Rails first widened to 0.90 um carry 0.90 mA, so a full gap's 0.88 mA
+       leaves 2%, which a replica that sets the swing at 0.48 V (9% more
+       current) uses up.
+     - medium
+     - Rails 1.00 um wide, which leaves exactly M1.e (0.22 um) to the bias
+       rail and 0.26 um from a track-16 wire to the VDD rail.
+     - The template check's rail items (cases ``vss_rail_narrow``,
+       ``vdd_rail_narrow``, ``vss_rail_down``, ``vdd_rail_up``) and its bias
+       space item (cases ``bias_space_0215``, ``bias_pad_down`` and the
+       passing ``bias_space_0220``), and the routed block's rail-current
+       check (step 5, pending).

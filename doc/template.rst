@@ -39,8 +39,8 @@ are given in the following table.
 ===========  =============  =============  ===================================
 Shape        Layer          Width          Position
 ===========  =============  =============  ===================================
-VSS rail     Metal1         0.44 um        centred on y = 0
-VDD rail     Metal1         0.44 um        centred on y = 7.56 um
+VSS rail     Metal1         1.00 um        centred on y = 0
+VDD rail     Metal1         1.00 um        centred on y = 7.56 um
 VBN rail     Metal1         0.24 um        centred on y = 0.84 um (track 2)
 NWell        NWell          whole width    y = 4.62 um (track 11) to the top
 pSD          pSD            whole width    y = 4.62 um to the top, opened only
@@ -50,14 +50,48 @@ pSD          pSD            whole width    y = 4.62 um to the top, opened only
 VDD, VSS and VBN are pins on their rails and are labelled on Metal1 text
 (8/25) in the top cell. Signal pins are Metal1 shapes on tracks 3 to 16.
 A cell may widen a rail's own metal inside its outline (the tap does, to
-reach its ties), but never narrow or cut it. Within 0.12 um of each side edge
-only the three rails are drawn, and the rails are measured there. Note that
-the tap's VDD tab also blocks track 16, which lies 0.20 um below it.
+reach its NWell tie), but never narrow or cut it. Within 0.12 um of each side
+edge only the three rails are drawn, and the rails are measured there.
 
-Each rail carries the tail currents of two rows, because a CML cell draws its
-tail current all the time. The kit allows 1 mA per um of Metal1 width, so a
-0.44 um rail carries at most 0.44 mA. How the rows stay within that limit is
-not settled yet and stands on the list of open items.
+The VSS rail ends 0.22 um below the bias rail, which is exactly the
+wide-metal spacing M1.e. Metal1 of every other net keeps at least that
+distance from the bias net's Metal1, so a minimum-width wire on track 3 sits
+exactly at the limit and track 1 lies inside the VSS rail. A track-16 wire
+keeps 0.26 um from the VDD rail. Note that the tap's VDD tab reaches 0.06 um
+below the rail and leaves 0.20 um to a track-16 wire, so track 16 is blocked
+over the tap.
+
+2.1 Rail current
+----------------
+
+A CML cell draws its tail current all the time, and each rail carries the
+tail currents of the two rows that share it. The rails are fed only at the
+tap columns, where the VDD and VSS straps land. The numbers of the rule are
+given in the following table.
+
+==================================  ==========================================
+Item                                Value
+==================================  ==========================================
+Metal1 current density              1 mA per um of width (kit technology LEF,
+                                    DC average), so 1.00 mA for a rail
+Via1 current                        0.4 mA per cut (kit technology LEF)
+Tail current per site               at most 20 uA at the fast corner, summed
+                                    over a cell's tails and divided by its
+                                    width in sites
+Worst rail segment                  a full gap of 44 sites in each of the two
+                                    rows, fed from both ends: 2 x 44 x 20 uA
+                                    over two ends, 0.88 mA into either end
+Current at a strap landing          0.88 mA from each side, 1.76 mA
+Cuts at a strap landing             at least 2 x 4 Via1 on each rail, 3.2 mA
+==================================  ==========================================
+
+The 12% left on the rail covers a bias region whose replica sets the swing at
+the top of its range (0.48 V against 0.44 V at the fast corner). A drive 1
+half-cell at the reference swing carries 150 uA at the fast corner
+(schematic), so a drive 1 cell is at least 8 sites wide. Every cell's bench
+prints its tail current per site from a fast-corner operating point on the
+extracted netlist, and the routed block's check reads the current of every
+rail segment.
 
 3 Keep-outs
 ===========
@@ -97,20 +131,23 @@ from it, P+ Activ keeps NW.c (0.31 um) and a PFET gate keeps pSD.i
 
 No logic cell holds a tie. ``ipcalm_tap_1`` is 8 sites (3.84 um) wide and
 holds a substrate tie under VSS, an NWell tie under VDD and a MOS capacitor
-from VBN to VSS. It draws no Metal2 and no Via1, so a power-grid strap of up
-to 2.2 um with its via stack lands on it. Taps stand at both ends of every row
-and in aligned columns every 52 sites (24.96 um), so no device lies more than
-13 um from a tie (rules LU.a and LU.b allow 20 um).
+from VBN to VSS. It draws no Metal2 and no Via1, so its free width of 3.60 um
+inside the side keep-outs takes a VSS strap and a VDD strap, each up to
+1.5 um wide with at least 2 x 4 Via1 cuts on every rail of its net. Taps
+stand at both ends of every row and in aligned columns every 52 sites
+(24.96 um), so no device lies more than 13 um from a tie (rules LU.a and LU.b
+allow 20 um).
 
 The tap's parts are placed as given in the following table.
 
 ====================  =======================================================
 Part                  Placement
 ====================  =======================================================
-Substrate tie         P+ Activ, y = 0.11 to 0.41 um, pSD down to the edge
+Substrate tie         P+ Activ, y = 0.11 to 0.41 um, under the VSS rail, pSD
+                      down to the edge
 NWell tie             N+ Activ, y = 7.02 to 7.32 um, pSD opened from 6.84 um
-Rail tabs             Metal1 from the VSS rail to y = 0.50 um and from
-                      y = 7.00 um to the VDD rail
+VDD tab               Metal1 from y = 7.00 um to the VDD rail, over the NWell
+                      tie's contacts
 MOS capacitor         two horizontal gates of W 2.65 um and L 1.0 um above
                       the bias rail, gate on VBN through a GatPoly contact
                       under the rail, source on VSS through an N+ tongue

@@ -73,6 +73,7 @@ class Template:
         for name in RAIL_PINS:
             self.check_rail_label(name)
         self.check_bias_isolation()
+        self.check_bias_space()
         self.check_signal_pins()
         self.check_nwell()
         self.check_psd()
@@ -189,6 +190,18 @@ class Template:
         detail = ("bias rail Metal1 touches " + " and ".join(touched) + " Metal1") if touched \
             else "bias rail Metal1 clear of VSS and VDD"
         self.report(not touched, "bias isolation", detail)
+
+    def check_bias_space(self):
+        bias = self.metal1.interacting(db.Region(self.rails["VBN"]))
+        others = self.metal1 - bias
+        close = bias.separation_check(others, tmpl.bias_space)
+        if close.is_empty():
+            detail = f"other Metal1 at least {um(tmpl.bias_space)} um from the bias net"
+        else:
+            nearest = min(pair.distance() for pair in close.each())
+            detail = (f"Metal1 {um(nearest)} um from the bias net at {box_text(close.bbox())} "
+                      f"(at least {um(tmpl.bias_space)}, M1.e)")
+        self.report(close.is_empty(), "bias space", detail)
 
     # ------------------------------------------------------------------------
     # Signal pins

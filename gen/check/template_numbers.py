@@ -19,9 +19,10 @@ last_signal_track  = 16
 m2_pitch           = 480
 m2_offset          = 240
 
-rail_width         = 440
+rail_width         = 1000
 bias_width         = 240
 bias_centre        = 840
+bias_space         = 220
 
 nwell_bottom       = 4620
 

@@ -19,7 +19,6 @@ constexpr Coord ptie_bottom   = tmpl::keepout_bottom_activ;
 constexpr Coord ptie_top      = ptie_bottom + 2 * rule::activ_over_cont + rule::cont_size;
 constexpr Coord ntie_top      = tmpl::cell_height - tmpl::keepout_top_activ;
 constexpr Coord ntie_bottom   = ntie_top - 2 * rule::activ_over_cont - rule::cont_size;
-constexpr Coord tab_reach     = 500;     // rail tab edge, M1.e from the bias rail
 constexpr Coord tongue_bottom = tmpl::keepout_bottom_nactiv;
 constexpr Coord tongue_offset = 950;     // room for a tie and the gate pad
 constexpr Coord cont_pitch    = rule::cont_size + rule::cont_space;
@@ -27,6 +26,12 @@ constexpr Coord strip         = rule::cont_gate_space * 2 + rule::cont_size;  //
 constexpr Coord strip_end     = rule::activ_over_cont + rule::cont_size + rule::cont_gate_space;
 constexpr Coord spine_width   = rule::cont_size + 2 * rule::poly_over_cont;
 constexpr Coord m1_min_length = (rule::m1_area + rule::m1_width - 1) / rule::m1_width;  // M1.d at minimum width
+
+// The VSS rail itself covers the contacts of the substrate tie and of the
+// moscap's tongue, with the endcap enclosure, so neither needs a tab.
+constexpr Coord vss_rail_top  = tmpl::rail_width / 2;
+static_assert(ptie_bottom + rule::activ_over_cont + rule::cont_size + rule::m1_endcap_cont <= vss_rail_top);
+static_assert(tongue_bottom + rule::activ_over_cont + rule::cont_size + rule::m1_endcap_cont <= vss_rail_top);
 
 Coord column_x(int column) { return poly::origin - rule::activ_over_cont - rule::cont_size / 2 + column * poly::pitch; }
 
@@ -105,7 +110,6 @@ void draw_ptap(Cell &cell, const SymDevice &device) {
     cell.add(layer::Activ, {x0, ptie_bottom, x1, ptie_top}, device.net);
     cell.add(layer::pSD, {x0 - rule::psd_over_pactiv, 0, x1 + rule::psd_over_pactiv, ptie_top + rule::psd_over_pactiv});
     contacts(cell, columns, cy, device.net);
-    cell.add(layer::Metal1, {x0, 0, x1, tab_reach}, device.net);
 }
 
 Rect draw_ntap(Cell &cell, const SymDevice &device) {
@@ -173,7 +177,6 @@ void draw_moscap(const Symbolic &source, Cell &cell, const SymDevice &device, co
     const auto under = contact_columns(tongue0, body1);
     cell.add(layer::Activ, {tongue0, tongue_bottom, body1, y0}, device.source);
     contacts(cell, under, tongue_bottom + rule::activ_over_cont, device.source);
-    cell.add(layer::Metal1, {tongue0, 0, body1, tab_reach}, device.source);
 }
 
 // ----------------------------------------------------------------------------

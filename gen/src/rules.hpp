@@ -53,9 +53,10 @@ inline constexpr int   last_signal_track  = 16;
 inline constexpr Coord m2_pitch      = 480;      // vertical tracks x = 240 + 480 i
 inline constexpr Coord m2_offset     = 240;
 
-inline constexpr Coord rail_width    = 440;      // VSS at y = 0, VDD at y = cell_height
+inline constexpr Coord rail_width    = 1000;     // VSS at y = 0, VDD at y = cell_height
 inline constexpr Coord bias_width    = 240;
 inline constexpr Coord bias_centre   = 840;      // track 2
+inline constexpr Coord bias_space    = 220;      // M1.e, any other net's Metal1 to the bias net's
 
 inline constexpr Coord nwell_bottom  = 4620;     // track 11, NWell and pSD up to the top edge
 
@@ -116,6 +117,7 @@ inline constexpr Coord m1_space           = 180;   // M1.b
 inline constexpr Coord m1_over_cont       = 0;     // M1.c
 inline constexpr Coord m1_endcap_cont     = 50;    // M1.c1
 inline constexpr Coord m1_area            = 90000; // M1.d, nm2
+inline constexpr Coord m1_wide_space      = 220;   // M1.e, beside Metal1 wider than 0.30 um
 inline constexpr Coord via1_size          = 190;   // V1.a
 inline constexpr Coord via1_space         = 220;   // V1.b
 inline constexpr Coord m1_over_via1       = 10;    // V1.c
@@ -125,6 +127,10 @@ inline constexpr Coord m2_space           = 210;   // M2.b
 inline constexpr Coord m2_over_via1       = 5;     // M2.c
 inline constexpr Coord m2_endcap_via1     = 50;    // M2.c1
 }  // namespace rule
+
+// The VSS rail's wide Metal1 ends exactly M1.e below the bias rail.
+static_assert(tmpl::bias_space == rule::m1_wide_space);
+static_assert(tmpl::rail_width / 2 + tmpl::bias_space == tmpl::bias_centre - tmpl::bias_width / 2);
 
 // ----------------------------------------------------------------------------
 // Poly grid

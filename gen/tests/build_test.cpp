@@ -110,11 +110,30 @@ TEST(Build, TapDrawsBothTiesAndTheCapacitor) {
         if (shape.layer == layer::Cont && shape.rect.y1 <= 500) ++under_rail;
     }
     EXPECT_EQ(gates, 2);
-    EXPECT_GT(under_rail, 4);  // substrate tie and tongue contacts under the VSS tab
+    EXPECT_GT(under_rail, 4);  // substrate tie and tongue contacts under the VSS rail
     ASSERT_EQ(cell.pins.size(), 3u);
     EXPECT_EQ(cell.pins[0].name, "VBN");
     EXPECT_EQ(cell.pins[1].use, "POWER");
     EXPECT_EQ(cell.pins[2].use, "GROUND");
+}
+
+TEST(Build, RailsAtTemplateWidthAndBiasSpace) {
+    const Cell cell = build_cell(read_symbolic(std::string(IPCALM_CASES) + "/../../../sym/ipcalm_tap_1.sym"));
+    std::vector<Rect> rails;
+    for (const Rect &r : on(cell, layer::Metal1))
+        if (is_rail(cell, r)) rails.push_back(r);
+    ASSERT_EQ(rails.size(), 3u);
+    EXPECT_EQ(rails[0].y0, -500);
+    EXPECT_EQ(rails[0].y1, 500);
+    EXPECT_EQ(rails[1].y0, tmpl::cell_height - 500);
+    EXPECT_EQ(rails[1].y1, tmpl::cell_height + 500);
+    EXPECT_EQ(rails[2].y0 - rails[0].y1, rule::m1_wide_space);
+
+    // nothing but the bias rail's own metal comes nearer to it than M1.e
+    for (const Rect &r : on(cell, layer::Metal1)) {
+        if (r.y1 <= rails[2].y0) EXPECT_GE(rails[2].y0 - r.y1, rule::m1_wide_space);
+        if (r.y0 >= rails[2].y1) EXPECT_GE(r.y0 - rails[2].y1, rule::m1_wide_space);
+    }
 }
 
 // ----------------------------------------------------------------------------

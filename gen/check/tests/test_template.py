@@ -90,4 +90,4 @@ def test_layers_agree_with_rules():
 
 def test_rules_parser_refuses_an_unknown_line():
     with pytest.raises(AssertionError):
-        constants("inline constexpr Coord rail_width = 440;\nCoord bias_width = 240;")
+        constants("inline constexpr Coord rail_width = 1000;\nCoord bias_width = 240;")

@@ -31,7 +31,3 @@ add   = {x0 = 1.105, y0 = 0.0, x1 = 1.305, y1 = 2.0}
 [[edit]]
 layer = "19/0"
 add   = {x0 = 1.11, y0 = 0.11, x1 = 1.3, y1 = 0.30}
-
-[[edit]]
-layer = "8/0"
-add   = {x0 = 1.06, y0 = 0.0, x1 = 1.35, y1 = 0.35}

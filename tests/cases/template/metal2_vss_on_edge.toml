@@ -1,4 +1,4 @@
-about = "VSS Metal2 on a track ending on the bottom edge over a via to a rail tab, in a core cell"
+about = "VSS Metal2 on a track ending on the bottom edge over a via to the VSS rail, in a core cell"
 lef_replace = "CLASS CORE WELLTAP"
 lef_by      = "CLASS CORE"
 
@@ -29,7 +29,3 @@ add   = {x0 = 1.1, y0 = 0.0, x1 = 1.3, y1 = 2.0}
 [[edit]]
 layer = "19/0"
 add   = {x0 = 1.105, y0 = 0.11, x1 = 1.295, y1 = 0.30}
-
-[[edit]]
-layer = "8/0"
-add   = {x0 = 1.055, y0 = 0.0, x1 = 1.345, y1 = 0.35}

@@ -1,5 +1,5 @@
-about  = "VSS rail 5 nm narrower, its top edge hidden by tie metal inside the cell"
+about  = "VSS rail 5 nm narrower, its top edge at 0.495 um"
 layer  = "8/0"
-select = {y0 = -0.22, y1 = 0.22}
-set    = {y1 = 0.215}
+select = {y0 = -0.5, y1 = 0.5}
+set    = {y1 = 0.495}
 fails  = "VSS rail"
