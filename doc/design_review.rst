@@ -195,7 +195,9 @@ the template, gave the findings in the following table.
        for two 1.5 um straps with 2 x 4 Via1 cuts on each rail.
      - The template check on every cell (rail items, cases
        ``vss_rail_narrow``, ``vdd_rail_narrow``, ``vss_rail_down``,
-       ``vdd_rail_up``) and signoff drc, lvs and abutment on ipcalm_tap_1.
+       ``vdd_rail_up``), signoff drc, lvs and abutment on ipcalm_tap_1, and
+       the kit DRC of a strap landing on a column of taps
+       (``gen/check/tests/test_landing.py``, with a case 5 nm under V1.b).
        The tail current per site (pending row plan:bench:tail_per_site, from
        the buffer) and the routed block's rail-current check (pending row
        plan:block:rail_current_check, step 5).

@@ -49,17 +49,15 @@ pSD          pSD            whole width    y = 4.62 um to the top, opened only
 
 VDD, VSS and VBN are pins on their rails and are labelled on Metal1 text
 (8/25) in the top cell. Signal pins are Metal1 shapes on tracks 3 to 16.
-A cell may widen a rail's own metal inside its outline (the tap does, to
-reach its NWell tie), but never narrow or cut it. Within 0.12 um of each side
-edge only the three rails are drawn, and the rails are measured there.
+A cell may widen a rail's own metal inside its outline, but never narrow or
+cut it. Within 0.12 um of each side edge only the three rails are drawn, and
+the rails are measured there.
 
 The VSS rail ends 0.22 um below the bias rail, which is exactly the
 wide-metal spacing M1.e. Metal1 of every other net keeps at least that
 distance from the bias net's Metal1, so a minimum-width wire on track 3 sits
 exactly at the limit and track 1 lies inside the VSS rail. A track-16 wire
-keeps 0.26 um from the VDD rail. Note that the tap's VDD tab reaches 0.06 um
-below the rail and leaves 0.20 um to a track-16 wire, so track 16 is blocked
-over the tap.
+keeps 0.26 um from the VDD rail.
 
 2.1 Rail current
 ----------------
@@ -138,16 +136,25 @@ stand at both ends of every row and in aligned columns every 52 sites
 (24.96 um), so no device lies more than 13 um from a tie (rules LU.a and LU.b
 allow 20 um).
 
+The straps stand against the side keep-outs, VSS on the left and VDD on the
+right, 0.60 um apart. Each landing is an array of 2 x 4 Via1 cuts centred on
+its rail. The four columns keep V1.b (0.22 um), but the two rows are 0.32 um
+apart, because the kit's technology LEF asks 0.29 um of any cut with three
+neighbours within 0.311 um, and the power-grid generator keeps to it. The
+array is then 1.42 x 0.70 um, inside a 1.5 um strap and a 1.00 um rail.
+``gen/check/landing.py`` builds a column of four taps in alternating rows with
+both straps and every landing, and runs the kit's default and maximal DRC
+decks on it.
+
 The tap's parts are placed as given in the following table.
 
 ====================  =======================================================
 Part                  Placement
 ====================  =======================================================
-Substrate tie         P+ Activ, y = 0.11 to 0.41 um, under the VSS rail, pSD
-                      down to the edge
-NWell tie             N+ Activ, y = 7.02 to 7.32 um, pSD opened from 6.84 um
-VDD tab               Metal1 from y = 7.00 um to the VDD rail, over the NWell
-                      tie's contacts
+Substrate tie         P+ Activ, y = 0.11 to 0.41 um, contacted by the VSS
+                      rail, pSD down to the edge
+NWell tie             N+ Activ, y = 7.02 to 7.32 um, contacted by the VDD
+                      rail, pSD opened from 6.84 um
 MOS capacitor         two horizontal gates of W 2.65 um and L 1.0 um above
                       the bias rail, gate on VBN through a GatPoly contact
                       under the rail, source on VSS through an N+ tongue

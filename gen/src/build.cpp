@@ -27,11 +27,14 @@ constexpr Coord strip_end     = rule::activ_over_cont + rule::cont_size + rule::
 constexpr Coord spine_width   = rule::cont_size + 2 * rule::poly_over_cont;
 constexpr Coord m1_min_length = (rule::m1_area + rule::m1_width - 1) / rule::m1_width;  // M1.d at minimum width
 
-// The VSS rail itself covers the contacts of the substrate tie and of the
-// moscap's tongue, with the endcap enclosure, so neither needs a tab.
-constexpr Coord vss_rail_top  = tmpl::rail_width / 2;
+// The rails themselves cover the contacts of both ties and of the moscap's
+// tongue, so no tie needs a Metal1 tab. The NWell tie's contacts sit 0.03 um
+// inside the VDD rail, which M1.c allows because the rail runs on past them.
+constexpr Coord vss_rail_top    = tmpl::rail_width / 2;
+constexpr Coord vdd_rail_bottom = tmpl::cell_height - tmpl::rail_width / 2;
 static_assert(ptie_bottom + rule::activ_over_cont + rule::cont_size + rule::m1_endcap_cont <= vss_rail_top);
 static_assert(tongue_bottom + rule::activ_over_cont + rule::cont_size + rule::m1_endcap_cont <= vss_rail_top);
+static_assert(ntie_bottom + rule::activ_over_cont - rule::m1_over_cont >= vdd_rail_bottom);
 
 Coord column_x(int column) { return poly::origin - rule::activ_over_cont - rule::cont_size / 2 + column * poly::pitch; }
 
@@ -119,7 +122,6 @@ Rect draw_ntap(Cell &cell, const SymDevice &device) {
 
     cell.add(layer::Activ, {x0, ntie_bottom, x1, ntie_top}, device.net);
     contacts(cell, columns, cy, device.net);
-    cell.add(layer::Metal1, {x0, cy - rule::activ_over_cont - 20, x1, cell.height}, device.net);
     return {0, ntie_bottom - rule::psd_activ_space, cell.width, cell.height};
 }
 
