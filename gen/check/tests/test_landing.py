@@ -69,7 +69,9 @@ def test_gds_missing(tmp_path):
 
 
 def test_gds_garbled(tmp_path):
-    assert_fails(run(CASES / "garbled.gds", tmp_path), "input error", "not a GDSII stream")
+    garbled = tmp_path / "ipcalm_tap_1.gds"
+    garbled.write_text("GDS written as text\n")
+    assert_fails(run(garbled, tmp_path), "input error", "not a GDSII stream")
 
 
 def test_klayout_missing(base, tmp_path):
