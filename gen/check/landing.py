@@ -17,7 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import klayout.db as db                  # noqa: E402
 
 import template_numbers as tmpl          # noqa: E402
-from layout import GdsCell, InputError   # noqa: E402
+from layout import GdsCell, InputError, plural   # noqa: E402
 
 DRC_TIMEOUT = 600                        # seconds per deck
 
@@ -42,10 +42,6 @@ LAYERS = {name: tmpl.layers[name] for name in ("Metal2", "Via1")}
 
 class DrcError(Exception):
     """A deck that could not be run or whose report cannot be read."""
-
-
-def plural(count, word):
-    return f"{count} {word}" if count == 1 else f"{count} {word}s"
 
 
 def decks():

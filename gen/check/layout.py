@@ -9,6 +9,10 @@ import klayout.db as db
 GDS_HEADER = b"\x00\x06\x00\x02"   # HEADER record, first in every GDSII stream
 
 
+def plural(count, word):
+    return f"{count} {word}" if count == 1 else f"{count} {word}s"
+
+
 class InputError(Exception):
     """An input that cannot be read or lacks a required part."""
 

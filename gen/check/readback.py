@@ -12,7 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from layout import GdsCell, InputError          # noqa: E402
+from layout import GdsCell, InputError, plural          # noqa: E402
 from template_numbers import layer_name, layers  # noqa: E402
 
 SECTIONS = ("cell", "width_nm", "height_nm", "bbox", "layers", "labels")
@@ -21,10 +21,6 @@ LAYER_KEY = re.compile(r"^(\d+)/(\d+)$")
 
 def is_number(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool)
-
-
-def plural(count, word):
-    return f"{count} {word}" if count == 1 else f"{count} {word}s"
 
 
 # ----------------------------------------------------------------------------
