@@ -2,9 +2,16 @@
 # Makefile            build, test and sign off the ipcalm library
 # ============================================================================
 
-PYTHON  ?= python3
 CONFIG  := signoff/ipcalm.toml
 JOBS    ?= $(shell nproc)
+
+# packages that make installs: Debian with apt-get, Python in a venv
+DEBIAN_PACKAGES := cmake g++ libtomlplusplus-dev nlohmann-json3-dev libgtest-dev python3-venv
+HOST_PYTHON     ?= python3
+VENV            := build/venv
+PYTHON          := $(VENV)/bin/python
+DEBIAN_READY    := build/setup/debian.ok
+PYTHON_READY    := build/setup/python.ok
 
 SOURCES := $(wildcard sym/*.sym)
 CELLS   := $(patsubst sym/%.sym,%,$(SOURCES))
@@ -22,10 +29,25 @@ define timed
  echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all gen cells checks extract views test unit benchtest signoff bench clean
+.PHONY: all setup gen cells checks extract views test unit benchtest signoff bench clean
 .SECONDARY:
 
-all: cells checks extract
+all: setup cells checks extract
+
+# ----------------------------------------------------------------------------
+# Packages
+# ----------------------------------------------------------------------------
+
+setup: $(DEBIAN_READY) $(PYTHON_READY)
+
+$(DEBIAN_READY): setup/debian.sh Makefile
+	@setup/debian.sh $(DEBIAN_PACKAGES)
+	@mkdir -p $(@D) && touch $@
+
+$(PYTHON_READY): requirements.txt | $(DEBIAN_READY)
+	$(HOST_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 # ----------------------------------------------------------------------------
 # Generator
@@ -33,7 +55,7 @@ all: cells checks extract
 
 gen: $(GEN)
 
-$(GEN): $(wildcard gen/src/*.cpp gen/src/*.hpp gen/tests/*.cpp) gen/CMakeLists.txt
+$(GEN): $(wildcard gen/src/*.cpp gen/src/*.hpp gen/tests/*.cpp) gen/CMakeLists.txt | $(DEBIAN_READY)
 	cmake -S gen -B build/gen -DCMAKE_BUILD_TYPE=Release > /dev/null
 	cmake --build build/gen -j $(JOBS)
 
@@ -52,7 +74,7 @@ build/lef/ipcalm_site.lef: $(GEN)
 # read back and template check of every cell
 checks: $(CHECKED)
 
-build/checked/%.ok: build/gds/%.gds build/summary/%.json build/lef/%.lef
+build/checked/%.ok: build/gds/%.gds build/summary/%.json build/lef/%.lef | $(PYTHON_READY)
 	@mkdir -p build/checked
 	$(PYTHON) gen/check/readback.py build/gds/$*.gds build/summary/$*.json
 	$(PYTHON) gen/check/template.py --gds build/gds/$*.gds --lef build/lef/$*.lef
@@ -77,11 +99,11 @@ test:
 	$(call timed,3 bench tests on extracted netlists,$(MAKE) --no-print-directory benchtest)
 	$(call timed,5 signoff run,$(MAKE) --no-print-directory signoff)
 
-unit: $(GEN)
+unit: $(GEN) | $(PYTHON_READY)
 	ctest --test-dir build/gen --output-on-failure
-	$(PYTHON) -m pytest -q gen/check/tests bench/tests/test_figures.py
+	$(PYTHON) -m pytest -q setup/tests gen/check/tests bench/tests/test_figures.py
 
-benchtest: $(EXTRACTED)
+benchtest: $(EXTRACTED) | $(PYTHON_READY)
 	$(PYTHON) -m pytest -q bench/tests/test_tap.py
 
 signoff: all

@@ -22,16 +22,28 @@ built yet, and signoff/pending names each of them.
 
 ## Requirements
 
-- IHP SG13G2 open PDK in `$PDK_ROOT/ihp-sg13g2`
+The following must already be on the machine. `make` does not install them.
+
+- Debian (or a derivative with apt-get and dpkg), GNU Make and Python 3
+- the IHP SG13G2 open PDK in `$PDK_ROOT/ihp-sg13g2`
 - `signoff`, the sign-off command, on the PATH
-- KLayout, Magic, Netgen and ngspice (signoff runs them)
-- cmake, g++ (C++17), toml++, nlohmann-json and GoogleTest (Debian packages
-  `cmake g++ libtomlplusplus-dev nlohmann-json3-dev libgtest-dev`)
-- Python 3 with the packages of requirements.txt
+- KLayout, Magic, Netgen and ngspice on the PATH (signoff runs them)
+
+`make` installs the rest before it builds anything:
+
+- the Debian packages `cmake g++ libtomlplusplus-dev nlohmann-json3-dev
+  libgtest-dev python3-venv`, with apt-get when run as root. Run as another
+  user, `make` stops with one line that gives the apt-get command to run as
+  root.
+- the Python packages of requirements.txt, in a virtual environment in
+  build/venv that every Python step of the Makefile uses.
+
+A second `make` finds both steps done and installs nothing. `make clean`
+removes build/ with the virtual environment.
 
 ## Use
 
-    make          # build the generator and the cells, read back, check, extract
+    make          # install packages, build the generator and cells, check, extract
     make test     # unit tests, then signoff run signoff/ipcalm.toml
 
 `make test` ends with the verdict of `signoff run`. Only a last line of
@@ -54,5 +66,6 @@ lef/, and `make bench` prints the generator's time per cell.
 | gen/          | the C++ generator, its tests and the layout checks   |
 | bench/        | SPICE benches for the specification and the studies  |
 | signoff/      | signoff configuration, locked limits, open items     |
+| setup/        | the Debian package step of `make`                    |
 | doc/          | template, design review                              |
 | tests/cases/  | test inputs written by the project                   |
