@@ -5,7 +5,7 @@
 CONFIG  := signoff/ipcalm.toml
 JOBS    ?= $(shell nproc)
 
-# packages that make installs: Debian with apt-get, Python in a venv
+# packages installed by make, Python ones in a venv
 DEBIAN_PACKAGES := cmake g++ libtomlplusplus-dev nlohmann-json3-dev libgtest-dev python3-venv
 HOST_PYTHON     ?= python3
 VENV            := build/venv
