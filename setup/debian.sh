@@ -16,13 +16,15 @@ fi
 
 # a package counts as installed only in dpkg's "install ok installed" state
 absent() {
+    list=""
     for package in "$@"; do
         status=$(dpkg-query -W -f='${Status}' "$package" 2> /dev/null)
-        [ "$status" = "install ok installed" ] || echo "$package"
+        [ "$status" = "install ok installed" ] || list="$list $package"
     done
+    echo "${list# }"
 }
 
-missing=$(absent "$@" | tr '\n' ' ' | sed 's/ $//')
+missing=$(absent "$@")
 [ -z "$missing" ] && exit 0
 
 if [ "$(id -u)" != "0" ]; then
@@ -37,7 +39,7 @@ if ! apt-get update -qq || ! apt-get install -y -qq $missing > /dev/null; then
     exit 1
 fi
 
-still=$(absent $missing | tr '\n' ' ' | sed 's/ $//')
+still=$(absent $missing)
 if [ -n "$still" ]; then
     echo "still missing after apt-get install: $still" >&2
     exit 1

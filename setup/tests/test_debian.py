@@ -124,7 +124,7 @@ def test_root_package_still_absent_after_apt_stops_make(tree):
 def test_no_dpkg_query_stops_make(tree):
     tools = tree / "tools"
     tools.mkdir()
-    for name in ("make", "bash", "sh", "env", "tr", "sed", "mkdir", "touch"):
+    for name in ("make", "bash", "sh", "env", "mkdir", "touch"):
         (tools / name).symlink_to(shutil.which(name))
     (tools / "id").symlink_to(STUBS / "id")
 
