@@ -15,13 +15,23 @@ PYTHON_READY    := build/setup/python.ok
 
 SOURCES := $(wildcard sym/*.sym)
 CELLS   := $(patsubst sym/%.sym,%,$(SOURCES))
-GEN     := build/gen/gen
+GEN_DIR ?= build/gen
+GEN     := $(GEN_DIR)/gen
 
 GDS      := $(patsubst %,build/gds/%.gds,$(CELLS))
 SUMMARY  := $(patsubst %,build/summary/%.json,$(CELLS))
 LEF      := $(patsubst %,build/lef/%.lef,$(CELLS)) build/lef/ipcalm_site.lef
 CHECKED  := $(patsubst %,build/checked/%.ok,$(CELLS))
 EXTRACTED := $(patsubst %,build/extracted/%.spice,$(CELLS))
+ACCESS   := $(patsubst %,build/access/%.json,$(CELLS))
+
+# kit cells for the pin access comparison, on the track grid that the OpenROAD
+# flow's ihp-sg13g2 platform sets in make_tracks (offset and pitch in um)
+KIT_LEF      := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
+KIT_CELLS    := sg13g2_buf_1 sg13g2_and2_1 sg13g2_dlhq_1
+KIT_M1_TRACK := 0,0.48
+KIT_M2_TRACK := 0,0.42
+KIT_ACCESS   := $(patsubst %,build/access/kit/%.json,$(KIT_CELLS))
 
 # stage timer: prints the seconds a recipe took
 define timed
@@ -29,10 +39,10 @@ define timed
  echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all setup gen cells checks extract views test unit benchtest signoff bench clean
+.PHONY: all setup gen cells checks extract access views test unit benchtest signoff bench clean
 .SECONDARY:
 
-all: setup cells checks extract
+all: setup cells checks extract access
 
 # ----------------------------------------------------------------------------
 # Packages
@@ -56,8 +66,8 @@ $(PYTHON_READY): requirements.txt | $(DEBIAN_READY)
 gen: $(GEN)
 
 $(GEN): $(wildcard gen/src/*.cpp gen/src/*.hpp gen/tests/*.cpp) gen/CMakeLists.txt | $(DEBIAN_READY)
-	cmake -S gen -B build/gen -DCMAKE_BUILD_TYPE=Release > /dev/null
-	cmake --build build/gen -j $(JOBS)
+	cmake -S gen -B $(GEN_DIR) -DCMAKE_BUILD_TYPE=Release > /dev/null
+	cmake --build $(GEN_DIR) -j $(JOBS)
 
 # ----------------------------------------------------------------------------
 # Cells
@@ -65,11 +75,21 @@ $(GEN): $(wildcard gen/src/*.cpp gen/src/*.hpp gen/tests/*.cpp) gen/CMakeLists.t
 
 cells: $(GDS) $(LEF)
 
-build/gds/%.gds build/summary/%.json build/lef/%.lef: sym/%.sym $(GEN)
-	$(GEN) $< --gds build/gds --lef build/lef --summary build/summary
+build/gds/%.gds build/summary/%.json build/lef/%.lef build/access/%.json: sym/%.sym $(GEN)
+	$(GEN) $< --gds build/gds --lef build/lef --summary build/summary --access build/access
 
 build/lef/ipcalm_site.lef: $(GEN)
 	$(GEN) --site-lef $@
+
+# pin access of every cell and of the kit cells, and its report
+access: build/doc/pin_access.rst
+
+build/access/kit/%.json: $(KIT_LEF) $(GEN)
+	$(GEN) --access-lef $(KIT_LEF) --macro $* --m1-track $(KIT_M1_TRACK) --m2-track $(KIT_M2_TRACK) --out $@
+
+build/doc/pin_access.rst: $(ACCESS) $(KIT_ACCESS) gen/check/pin_access.py gen/check/template_numbers.py | $(PYTHON_READY)
+	@mkdir -p $(@D)
+	$(PYTHON) gen/check/pin_access.py --ipcalm $(ACCESS) --kit $(KIT_ACCESS) --out $@
 
 # read back and template check of every cell
 checks: $(CHECKED)
@@ -85,9 +105,10 @@ extract: $(EXTRACTED)
 build/extracted/%.spice: build/gds/%.gds cdl/%.cdl $(CHECKED)
 	signoff extract $(CONFIG) $*
 
-# copy the generated abstracts over the committed ones
-views: $(LEF)
+# copy the generated abstracts and the pin access report over the committed ones
+views: $(LEF) build/doc/pin_access.rst
 	cp $(LEF) lef/
+	cp build/doc/pin_access.rst doc/
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -100,17 +121,17 @@ test:
 	$(call timed,5 signoff run,$(MAKE) --no-print-directory signoff)
 
 unit: $(GEN) | $(PYTHON_READY)
-	ctest --test-dir build/gen --output-on-failure
-	$(PYTHON) -m pytest -q setup/tests gen/check/tests bench/tests/test_figures.py
+	ctest --test-dir $(GEN_DIR) --output-on-failure
+	$(PYTHON) -m pytest -q setup/tests gen/check/tests bench/tests/test_figures.py bench/tests/test_rail.py verilog/tests
 
 benchtest: $(EXTRACTED) | $(PYTHON_READY)
-	$(PYTHON) -m pytest -q bench/tests/test_tap.py
+	$(PYTHON) -m pytest -q bench/tests/test_tap.py bench/tests/test_buf_fast.py
 
 signoff: all
 	signoff run $(CONFIG)
 
 bench: $(GEN)
-	build/gen/gen_bench 200 $(SOURCES)
+	$(GEN_DIR)/gen_bench 200 $(SOURCES)
 
 clean:
 	rm -rf build

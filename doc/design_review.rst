@@ -36,8 +36,9 @@ signoff/pending holds it.
      - high
      - Inputs driven at VDD - 0.03 V and VDD - 0.30 V, outputs judged against
        VDD - 0.05 V and VDD - 0.25 V.
-     - signoff logic on ipcalm_buf_1 and ipcalm_and2_1 at both corners
-       (steps 1 and 3, pending).
+     - signoff logic on ipcalm_buf_1 and ipcalm_and2_1 at both corners. The
+       levels are in ipcalm_buf_1's ``levels`` in signoff/ipcalm.toml; the
+       logic run waits for the buffer's Liberty file (step 3, pending).
    * - R3
      - Liberty delays taken at the pair crossing differ by 7 to 12% from the
        single-ended delays that signoff re-simulates.
@@ -54,8 +55,10 @@ signoff/pending holds it.
        project check lists every power-grid via inside an instance other than
        a tap.
      - The tap holds no Metal2 and no Via1, held by the template check and its
-       case ``tap_metal2``. The via-location check on the routed block
-       comes with step 5 (pending).
+       case ``tap_metal2`` and by the generator test Build.TapKeepsTemplate,
+       which also covers the router (diffusion-joined nets are not routed).
+       The via-location check on the routed block comes with step 5
+       (pending).
    * - R5
      - A full-size replica draws 164 uA at the fast corner, and 10 pF of rail
        needs 130 to 170 ns of slewing, so the current and start-up limits fail.
@@ -308,9 +311,12 @@ before it was built. Its findings are given in the following table.
      - Latches and flip-flops are built at drives 1 and 2 only. Every cell's
        bench runs a fast-corner operating point and prints its tail current
        per site, from the buffer on.
-     - The buffer's fast-corner bench and its test at 20 uA per site (pending
-       row plan:bench:tail_per_site) and the generator test
-       Reader.RefusesCellWiderThanTapGap.
+     - ``bench/tests/test_buf_fast.py`` runs ``bench/buf_fast.sp`` on the
+       extracted ipcalm_buf_1 at mos_ff, 1.32 V and -40 C and holds its tail
+       current to 20 uA per site (16.4 uA on 9 sites with the ideal VBN
+       fixture), with ``bench/tests/test_rail.py`` for the limit itself, and
+       the generator test Reader.RefusesCellWiderThanTapGap. Later cells
+       bring their own fast-corner bench.
    * - C5
      - Rails first widened to 0.90 um carry 0.90 mA, so a full gap's 0.88 mA
        leaves 2%, which a replica that sets the swing at 0.48 V (9% more

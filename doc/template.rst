@@ -48,7 +48,9 @@ pSD          pSD            whole width    y = 4.62 um to the top, opened only
 ===========  =============  =============  ===================================
 
 VDD, VSS and VBN are pins on their rails and are labelled on Metal1 text
-(8/25) in the top cell. Signal pins are Metal1 shapes on tracks 3 to 16.
+(8/25) in the top cell. Signal pins are Metal1 bars on tracks 3 to 16, 0.21 um
+high so that they enclose a Via1 cut (V1.c), and they run from 0.145 um
+before the first Metal2 track of their span to 0.145 um past the last (V1.c1).
 A cell may widen a rail's own metal inside its outline, but never narrow or
 cut it. Within 0.12 um of each side edge only the three rails are drawn, and
 the rails are measured there.
@@ -113,13 +115,18 @@ GatPoly and Cont, bottom and top edges     0.09 um
 Via1, bottom and top edges                 0.11 um
 Metal2, bottom and top edges               0.105 um, or on the edge for VSS
                                            and VDD Metal2 on a Metal2 track
+pSD, bottom edge                           0.155 um
 =========================================  ===================================
 
 The bottom and top keep-outs come from mirrored rows. Two cells meet across
 the VSS rail bottom edge to bottom edge, so every layer keeps half of its
-spacing from that edge (Activ half of Act.b). A tap's substrate-tie pSD runs
-down to the edge so that the pSD of two mirrored ties merges, and N+ Activ
-keeps pSD.d (0.18 um) and an NFET gate pSD.j (0.30 um) from it. The NWell ends
+spacing from that edge (Activ half of Act.b). A tap's substrate-tie pSD
+keeps half of pSD.b (0.155 um) from the edge, because the mirrored row may
+hold a tap at any offset. When the two ties' pSD met at the edge, a tap
+flipped beside another left a pSD neck of 0.04 um (pSD.a) in the abutment
+check of the first buffer's run. N+ Activ keeps 0.18 um and an NFET gate
+0.30 um from the edge, which is pSD.d and pSD.j from a tie's pSD drawn to the
+edge, so both hold with margin. The NWell ends
 at the top edge of a block's top row, so the NWell tie keeps NW.e (0.24 um)
 from it, P+ Activ keeps NW.c (0.31 um) and a PFET gate keeps pSD.i
 (0.30 um).
@@ -151,8 +158,8 @@ The tap's parts are placed as given in the following table.
 ====================  =======================================================
 Part                  Placement
 ====================  =======================================================
-Substrate tie         P+ Activ, y = 0.11 to 0.41 um, contacted by the VSS
-                      rail, pSD down to the edge
+Substrate tie         P+ Activ, y = 0.185 to 0.485 um, contacted by the VSS
+                      rail, pSD from 0.155 um
 NWell tie             N+ Activ, y = 7.02 to 7.32 um, contacted by the VDD
                       rail, pSD opened from 6.84 um
 MOS capacitor         two horizontal gates of W 2.65 um and L 1.0 um above
@@ -161,7 +168,53 @@ MOS capacitor         two horizontal gates of W 2.65 um and L 1.0 um above
                       under the rail
 ====================  =======================================================
 
-5 Checks
+5 Cell wiring
+=============
+
+Devices stand on a poly grid of 0.51 um, which is not the Metal2 pitch. Their
+supply connections are drawn with the devices. A tail (an NMOS on VBN) takes
+each gate finger down to a GatPoly contact under the bias rail, an NMOS
+diffusion on VSS reaches the VSS rail through an N+ tongue under the bias
+rail where a contact fits, and a PMOS diffusion on VDD runs its Metal1 strip
+up into the VDD rail. The load gates reach VSS through the router's Metal2.
+
+Every other connection is made by the router (``gen/src/router.cpp``) on the
+tracks of section 1: Metal1 runs along the horizontal tracks 3 to 16, Metal2
+along the vertical tracks, and Via1 joins them where they cross. A device
+strip is reached along a Metal1 track from the nearest Metal2 track on either
+side, or straight where the track crosses it. Pins are placed first, and the
+Metal2 tracks over each pin are dearer for every other net, so that they stay
+free where another route exists. The wiring rules are given in the following
+table.
+
+=====================================  =======================================
+Item                                   Value
+=====================================  =======================================
+Metal1 wire                            0.16 um on its track
+Metal1 around a cut                    0.29 x 0.21 um, endcaps along the
+                                       track, upright on the first and last
+                                       Metal2 track (side keep-out)
+Metal2 wire                            0.20 um on its track
+Metal2 around a cut                    0.20 x 0.29 um
+Two nets on one Metal2 track           one free track between them, because
+                                       two pads on neighbouring tracks are
+                                       0.13 um apart (M2.b)
+Cut onto the VSS or VDD rail           0.205 um inside the cell's edge, on
+                                       Metal2 that runs to the edge
+Metal1 to the bias net                 0.22 um (M1.e), so no cut on track 3
+Short Metal2                           stretched to 0.144 um2 (M2.d)
+=====================================  =======================================
+
+Nets are routed in order of span, and every pass reroutes every net with the
+cost of shared tracks raised, until no track is shared (negotiated
+congestion). A net that cannot reach one of its pieces stops the build with
+the cell, the net and the place of that piece. A strip that stands between
+two strips of other nets one poly pitch away can only be reached where a
+Metal2 track passes within about 0.15 um of its centre, so a source must place
+such a device where the router can reach it (the test source ``good.sym``
+places but does not route for this reason).
+
+6 Checks
 ========
 
 ``gen/check/template.py`` checks every number of this template on every

@@ -2,6 +2,7 @@
 # layout.py           GDS reading for the cell checks
 # ============================================================================
 
+import json
 from pathlib import Path
 
 import klayout.db as db
@@ -15,6 +16,17 @@ def plural(count, word):
 
 class InputError(Exception):
     """An input that cannot be read or lacks a required part."""
+
+
+def read_json(path):
+    """A JSON file's content; a missing or unreadable file is an InputError."""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: no such file")
+    try:
+        return json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise InputError(f"{path}: unreadable JSON ({error})") from None
 
 
 class GdsCell:

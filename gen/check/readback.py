@@ -4,7 +4,6 @@
 # ============================================================================
 
 import argparse
-import json
 import re
 import sys
 from collections import defaultdict
@@ -12,7 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from layout import GdsCell, InputError, plural          # noqa: E402
+from layout import GdsCell, InputError, plural, read_json  # noqa: E402
 from template_numbers import layer_name, layers  # noqa: E402
 
 SECTIONS = ("cell", "width_nm", "height_nm", "bbox", "layers", "labels")
@@ -37,12 +36,7 @@ def layer_key(text, where):
 def read_summary(path):
     """The generator's summary, with every section checked for its form."""
     path = Path(path)
-    if not path.is_file():
-        raise InputError(f"{path}: no such file")
-    try:
-        data = json.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise InputError(f"{path}: unreadable JSON ({error})") from None
+    data = read_json(path)
     if not isinstance(data, dict):
         raise InputError(f"{path}: not a JSON object")
 

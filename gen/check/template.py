@@ -322,8 +322,11 @@ class Template:
         if not nplus.is_empty() and nplus.bbox().bottom < tmpl.keepout_bottom_nactiv:
             problems.append(f"N+ Activ {um(nplus.bbox().bottom)} um above the bottom edge "
                             f"(at least {um(tmpl.keepout_bottom_nactiv)})")
+        if not psd.is_empty() and psd.bbox().bottom < tmpl.keepout_bottom_psd:
+            problems.append(f"pSD {um(psd.bbox().bottom)} um above the bottom edge "
+                            f"(at least {um(tmpl.keepout_bottom_psd)})")
         self.report(not problems, "bottom keep-out",
-                    "; ".join(problems) or "Activ clear of the bottom edge")
+                    "; ".join(problems) or "Activ and pSD clear of the bottom edge")
 
         problems = []
         if not activ.is_empty():

@@ -33,8 +33,13 @@ tap_pitch_sites    = 52
 tap_sites          = 8
 max_sites          = 44
 
+# pin access minimum, for every signal pin
+access_points      = 3
+access_tracks      = 2
+
 # bottom and top keep-outs, for mirrored rows
 keepout_bottom_activ  = 110
+keepout_bottom_psd    = 155
 keepout_bottom_nactiv = 180
 keepout_top_activ     = 240
 keepout_top_pactiv    = 310

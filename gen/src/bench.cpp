@@ -44,7 +44,17 @@ int main(int argc, char **argv) {
                 name = source.cell;
             }
             const std::chrono::duration<double, std::milli> elapsed = std::chrono::steady_clock::now() - start;
-            std::printf("%s: %.2f ms per cell over %d runs\n", name.c_str(), elapsed.count() / runs, runs);
+
+            // placement alone and placement with routing, so that the router's share shows
+            const Symbolic source = read_symbolic(argv[k]);
+            const auto placing = std::chrono::steady_clock::now();
+            for (int run = 0; run < runs; ++run) place_cell(source);
+            const auto routing = std::chrono::steady_clock::now();
+            for (int run = 0; run < runs; ++run) build_cell(source);
+            const auto done = std::chrono::steady_clock::now();
+            const std::chrono::duration<double, std::milli> placed = routing - placing, routed = done - routing;
+            std::printf("%s: %.2f ms per cell over %d runs, router %.2f ms\n", name.c_str(), elapsed.count() / runs,
+                        runs, (routed.count() - placed.count()) / runs);
         }
     } catch (const SourceError &error) {
         std::cerr << error.what() << "\n";

@@ -6,6 +6,9 @@
 
 #include <algorithm>
 #include <map>
+#include <set>
+
+#include "router.hpp"
 
 namespace ipcalm {
 
@@ -15,7 +18,9 @@ namespace {
 // Fixed heights of the template's devices (nm)
 // ----------------------------------------------------------------------------
 
-constexpr Coord ptie_bottom   = tmpl::keepout_bottom_activ;
+// The substrate tie's pSD keeps pSD.b / 2 from the bottom edge, because a
+// tie of the mirrored row may stand at any offset beside it.
+constexpr Coord ptie_bottom   = tmpl::keepout_bottom_psd + rule::psd_over_pactiv;
 constexpr Coord ptie_top      = ptie_bottom + 2 * rule::activ_over_cont + rule::cont_size;
 constexpr Coord ntie_top      = tmpl::cell_height - tmpl::keepout_top_activ;
 constexpr Coord ntie_bottom   = ntie_top - 2 * rule::activ_over_cont - rule::cont_size;
@@ -111,7 +116,8 @@ void draw_ptap(Cell &cell, const SymDevice &device) {
     const Coord cy = ptie_bottom + rule::activ_over_cont;
 
     cell.add(layer::Activ, {x0, ptie_bottom, x1, ptie_top}, device.net);
-    cell.add(layer::pSD, {x0 - rule::psd_over_pactiv, 0, x1 + rule::psd_over_pactiv, ptie_top + rule::psd_over_pactiv});
+    cell.add(layer::pSD, {x0 - rule::psd_over_pactiv, tmpl::keepout_bottom_psd, x1 + rule::psd_over_pactiv,
+                          ptie_top + rule::psd_over_pactiv});
     contacts(cell, columns, cy, device.net);
 }
 
@@ -185,12 +191,24 @@ void draw_moscap(const Symbolic &source, Cell &cell, const SymDevice &device, co
 // MOS transistor with vertical gates
 // ----------------------------------------------------------------------------
 
+int gate_steps(Coord length) { return int((length + strip + poly::pitch - 1) / poly::pitch); }
+int device_columns(const SymDevice &device) { return device.fingers * gate_steps(device.l); }
+
+// the net on contact column k of a device, drain and source swapped when flipped
+const std::string &column_net(const SymDevice &device, bool flipped, int k) {
+    return (k % 2 == 1) != flipped ? device.drain : device.source;
+}
+
 // Contacted diffusion at every column; gates between them. The gate fingers
 // are joined by a GatPoly bar on the side away from the Activ row's rail
-// (above an NMOS, below a PMOS), where the router picks up the gate.
-void draw_mos(Cell &cell, const SymDevice &device, const SymRow &row) {
+// (above an NMOS, below a PMOS), where the router picks up the gate. A tail
+// (an NMOS on VBN) takes each finger down to a contact under the bias rail
+// instead. An NMOS column on VSS reaches its rail through a diffusion tongue
+// under the bias rail, and a PMOS column on VDD through a Metal1 bar.
+void draw_mos(const Symbolic &source, Cell &cell, const SymDevice &device, const SymRow &row, bool flipped) {
     const bool pmos = device.type == "pmos";
-    const int steps = int((device.l + strip + poly::pitch - 1) / poly::pitch);
+    const bool tail = !pmos && device.gate == "VBN";
+    const int steps = gate_steps(device.l);
     const Coord y0 = row.y, y1 = row.y + device.w;
     const Coord first = poly::origin + device.column * poly::pitch;
     const Coord last = first + device.fingers * steps * poly::pitch;
@@ -198,31 +216,63 @@ void draw_mos(Cell &cell, const SymDevice &device, const SymRow &row) {
 
     cell.add(layer::Activ, {first - half - rule::activ_over_cont, y0, last + half + rule::activ_over_cont, y1});
 
-    // contacted diffusion at each column, alternating source and drain
+    // gate edges, for the tongues between them
+    std::vector<std::pair<Coord, Coord>> gates;
+    for (int finger = 0; finger < device.fingers; ++finger) {
+        const Coord centre = first + (2 * finger + 1) * steps * poly::pitch / 2;
+        gates.push_back({centre - device.l / 2, centre - device.l / 2 + device.l});
+    }
+
+    // contacted diffusion at each column
     for (int k = 0; k <= device.fingers; ++k) {
         const Coord cx = first + k * steps * poly::pitch;
-        const std::string &net = k % 2 ? device.drain : device.source;
+        const std::string &net = column_net(device, flipped, k);
+
+        // a VSS column wide enough for a contact goes down as a tongue;
+        // a narrower one is left to the router's Metal2
+        if (!pmos && net == "VSS") {
+            const Coord left = k > 0 ? gates[k - 1].second + rule::poly_activ_space : first - half - rule::activ_over_cont;
+            const Coord right = k < device.fingers ? gates[k].first - rule::poly_activ_space : last + half + rule::activ_over_cont;
+            const auto under = contact_columns(left, right);
+            if (!under.empty() && right - left >= rule::activ_width) {
+                cell.add(layer::Activ, {left, tongue_bottom, right, y0}, net);
+                contacts(cell, under, tongue_bottom + rule::activ_over_cont, net);
+                continue;
+            }
+        }
+
         for (Coord cy = y0 + rule::activ_over_cont; cy + rule::cont_size <= y1 - rule::activ_over_cont; cy += cont_pitch)
             cell.add(layer::Cont, {cx - half, cy, cx + half, cy + rule::cont_size}, net);
         const Coord stretch = half_up(m1_min_length - (device.w - 2 * rule::activ_over_cont + 2 * rule::m1_endcap_cont));
-        cell.add(layer::Metal1, {cx - half, y0 + rule::activ_over_cont - rule::m1_endcap_cont - stretch, cx + half,
-                                 y1 - rule::activ_over_cont + rule::m1_endcap_cont + stretch},
-                 net);
+        Coord bottom = y0 + rule::activ_over_cont - rule::m1_endcap_cont - stretch;
+        Coord top = y1 - rule::activ_over_cont + rule::m1_endcap_cont + stretch;
+        if (pmos && net == "VDD") top = vdd_rail_bottom + rule::m1_width;
+        cell.add(layer::Metal1, {cx - half, bottom, cx + half, top}, net);
     }
 
-    // gates, centred between contact columns
+    // tail gates, each down to its own contact under the bias rail
+    if (tail) {
+        const Coord pad = tmpl::bias_centre - half;
+        if (device.l < rule::cont_size + 2 * rule::poly_over_cont)
+            refuse(source, device, "a gate on VBN needs l of at least 0.3 um to hold its contact under the bias rail");
+        if (y0 < pad + rule::cont_size + rule::poly_cont_activ)
+            refuse(source, device, "its row lies too close to the bias rail for the gate contacts (Cnt.e)");
+        for (const auto &[g0, g1] : gates) {
+            const Coord mid = (g0 + g1) / 2 / tmpl::grid * tmpl::grid;
+            cell.add(layer::GatPoly, {g0, pad - rule::poly_over_cont, g1, y1 + rule::poly_endcap}, device.gate);
+            cell.add(layer::Cont, {mid - half, pad, mid + half, pad + rule::cont_size}, device.gate);
+        }
+        return;
+    }
+
+    // gates, joined by a bar with one contact
     const Coord bar = rule::cont_size + 2 * rule::poly_over_cont;
     const Coord reach = rule::poly_endcap + rule::poly_cont_activ - rule::poly_over_cont;
     const Coord bar0 = pmos ? y0 - reach - bar : y1 + reach;
-    Coord left = 0, right = 0;
-    for (int finger = 0; finger < device.fingers; ++finger) {
-        const Coord centre = first + (2 * finger + 1) * steps * poly::pitch / 2;
-        const Coord g0 = centre - device.l / 2, g1 = g0 + device.l;
+    for (const auto &[g0, g1] : gates)
         cell.add(layer::GatPoly, {g0, std::min(y0 - rule::poly_endcap, bar0), g1, std::max(y1 + rule::poly_endcap, bar0 + bar)},
                  device.gate);
-        if (finger == 0) left = g0;
-        right = g1;
-    }
+    const Coord left = gates.front().first, right = gates.back().second;
     const Coord mid = (left + right) / 2 / tmpl::grid * tmpl::grid;
     cell.add(layer::GatPoly, {std::min(left, mid - bar / 2), bar0, std::max(right, mid + bar / 2), bar0 + bar}, device.gate);
     cell.add(layer::Cont, {mid - half, bar0 + rule::poly_over_cont, mid + half, bar0 + rule::poly_over_cont + rule::cont_size},
@@ -230,6 +280,126 @@ void draw_mos(Cell &cell, const SymDevice &device, const SymRow &row) {
     const Coord pad = half_up(m1_min_length);
     cell.add(layer::Metal1, {mid - pad, bar0 + rule::poly_over_cont, mid + pad, bar0 + rule::poly_over_cont + rule::cont_size},
              device.gate);
+}
+
+// Devices that share an end column with a neighbour turn so that the shared
+// net lies on it. A device with no neighbour turns its drain towards the
+// nearer side of the cell.
+std::map<const SymDevice *, bool> orientations(const Symbolic &source, Coord width) {
+    std::map<std::string, std::vector<const SymDevice *>> rows;
+    for (const SymDevice &device : source.devices)
+        if (device.type == "nmos" || device.type == "pmos") rows[device.row].push_back(&device);
+
+    std::map<const SymDevice *, bool> flipped;
+    for (auto &[name, devices] : rows) {
+        std::sort(devices.begin(), devices.end(),
+                  [](const SymDevice *a, const SymDevice *b) { return a->column < b->column; });
+        for (std::size_t j = 0; j < devices.size(); ++j) {
+            const SymDevice &device = *devices[j];
+            const SymDevice *left = j > 0 && devices[j - 1]->column + device_columns(*devices[j - 1]) == device.column
+                                        ? devices[j - 1] : nullptr;
+            const SymDevice *right = j + 1 < devices.size() && device.column + device_columns(device) == devices[j + 1]->column
+                                         ? devices[j + 1] : nullptr;
+            auto fits = [&](bool turn) {
+                if (left && column_net(device, turn, 0) != column_net(*left, flipped[left], left->fingers)) return false;
+                if (right && !left) {
+                    const std::string &shared = column_net(device, turn, device.fingers);
+                    if (shared != right->drain && shared != right->source) return false;
+                }
+                return true;
+            };
+            bool turn = false;
+            if (!left && !right) {
+                const Coord centre = poly::origin + (device.column * 2 + device_columns(device)) * poly::pitch / 2;
+                turn = device.fingers % 2 == 1 && centre < width / 2;
+            }
+            if (!fits(turn)) turn = !turn;
+            if (!fits(turn)) refuse(source, device, "no turn of it puts a shared net on the column it shares with its neighbour");
+            flipped[&device] = turn;
+        }
+    }
+    return flipped;
+}
+
+// ----------------------------------------------------------------------------
+// Pins
+// ----------------------------------------------------------------------------
+
+// A pin is a Metal1 bar on its track, tall enough to enclose a cut, from
+// the first to the last Metal2 track of its span.
+constexpr Coord pin_half_height = rule::via1_size / 2 + rule::m1_over_via1;
+constexpr Coord pin_end = rule::via1_size / 2 + rule::m1_endcap_via1;
+
+void draw_pin(Cell &cell, const SymPin &pin) {
+    const Coord x0 = std::max(tmpl::m2_offset + pin.from * tmpl::m2_pitch - pin_end, tmpl::keepout_inner);
+    const Coord x1 = std::min(tmpl::m2_offset + pin.to * tmpl::m2_pitch + pin_end, cell.width - tmpl::keepout_inner);
+    const Coord y = pin.track * tmpl::m1_pitch;
+    const Rect rect{x0, y - pin_half_height, x1, y + pin_half_height};
+    cell.add(layer::Metal1, rect, pin.name);
+    cell.add(layer::Metal1Pin, rect, pin.name);
+    cell.labels.push_back({pin.name, layer::Metal1Text, (x0 + x1) / 2 / tmpl::grid * tmpl::grid, y});
+}
+
+// ----------------------------------------------------------------------------
+// Wiring
+// ----------------------------------------------------------------------------
+
+bool overlap(const Rect &a, const Rect &b) { return a.x0 <= b.x1 && b.x0 <= a.x1 && a.y0 <= b.y1 && b.y0 <= a.y1; }
+
+// True where the Metal1 of a net is in one piece, counting the diffusion of
+// ties and tongues, which carry a net, and the contacts onto it.
+bool joined(const Cell &cell, const std::string &net) {
+    std::vector<const Shape *> pieces;
+    for (const Shape &shape : cell.shapes)
+        if (shape.net == net && (shape.layer == layer::Metal1 || shape.layer == layer::Activ || shape.layer == layer::Cont))
+            pieces.push_back(&shape);
+
+    auto linked = [](const Shape &a, const Shape &b) {
+        if (!overlap(a.rect, b.rect)) return false;
+        return a.layer == b.layer ? !(a.layer == layer::Cont) : a.layer == layer::Cont || b.layer == layer::Cont;
+    };
+    std::vector<char> reached(pieces.size(), 0);
+    std::vector<std::size_t> stack;
+    for (std::size_t k = 0; k < pieces.size() && stack.empty(); ++k)
+        if (pieces[k]->layer == layer::Metal1) {
+            reached[k] = 1;
+            stack.push_back(k);
+        }
+    while (!stack.empty()) {
+        const Shape &here = *pieces[stack.back()];
+        stack.pop_back();
+        for (std::size_t k = 0; k < pieces.size(); ++k)
+            if (!reached[k] && linked(here, *pieces[k])) {
+                reached[k] = 1;
+                stack.push_back(k);
+            }
+    }
+    for (std::size_t k = 0; k < pieces.size(); ++k)
+        if (pieces[k]->layer == layer::Metal1 && !reached[k]) return false;
+    return true;
+}
+
+// Every net whose Metal1 lies in more than one piece goes to the router.
+void route_cell(const Symbolic &source, Cell &cell) {
+    RouteRequest request;
+    request.cell = cell.name;
+    request.width = cell.width;
+    request.fixed = cell.shapes;
+    for (const SymPin &pin : source.pins) request.pins.push_back({pin.name, pin.from, pin.to});
+
+    std::set<std::string> nets;
+    for (const Shape &shape : cell.shapes)
+        if (shape.layer == layer::Metal1 && !shape.net.empty()) nets.insert(shape.net);
+    for (const std::string &net : nets)
+        if (!joined(cell, net)) request.nets.push_back(net);
+    if (request.nets.empty()) return;
+
+    try {
+        const RouteResult result = route(request);
+        cell.shapes.insert(cell.shapes.end(), result.shapes.begin(), result.shapes.end());
+    } catch (const RouteError &error) {
+        throw SourceError(source.file, 0, error.what());
+    }
 }
 
 // Rails, NWell and pSD run to the side edges, every other layer keeps out.
@@ -251,7 +421,7 @@ bool clear_of_sides(const Cell &cell, const Shape &shape) {
 // Cell
 // ----------------------------------------------------------------------------
 
-Cell build_cell(const Symbolic &source) {
+Cell place_cell(const Symbolic &source) {
     Cell cell;
     cell.name = source.cell;
     cell.lef_class = source.lef_class == "welltap" ? "CORE WELLTAP" : "CORE";
@@ -262,6 +432,7 @@ Cell build_cell(const Symbolic &source) {
     std::map<std::string, const SymRow *> rows;
     for (const SymRow &row : source.rows) rows[row.name] = &row;
 
+    const auto flipped = orientations(source, cell.width);
     std::vector<Rect> openings;
     for (const SymDevice &device : source.devices) {
         const std::size_t before = cell.shapes.size();
@@ -279,7 +450,7 @@ Cell build_cell(const Symbolic &source) {
             if (device.type == "moscap")
                 draw_moscap(source, cell, device, *found->second);
             else
-                draw_mos(cell, device, *found->second);
+                draw_mos(source, cell, device, *found->second, flipped.at(&device));
         }
         for (std::size_t k = before; k < cell.shapes.size(); ++k)
             if (!clear_of_sides(cell, cell.shapes[k]))
@@ -288,6 +459,17 @@ Cell build_cell(const Symbolic &source) {
                                            " shape reaches into the side keep-out");
     }
     draw_psd(cell, openings);
+
+    for (const SymPin &pin : source.pins) draw_pin(cell, pin);
+
+    // shared diffusion columns are drawn by both devices
+    std::vector<Shape> unique;
+    for (const Shape &shape : cell.shapes)
+        if (std::none_of(unique.begin(), unique.end(), [&](const Shape &kept) {
+                return kept.layer == shape.layer && kept.rect == shape.rect && kept.net == shape.net;
+            }))
+            unique.push_back(shape);
+    cell.shapes = std::move(unique);
 
     // pins in port order
     for (const std::string &port : source.ports) {
@@ -299,6 +481,13 @@ Cell build_cell(const Symbolic &source) {
             if (sym.name == port) pin.direction = sym.direction == "input" ? "INPUT" : "OUTPUT";
         cell.pins.push_back(pin);
     }
+    return cell;
+}
+
+// pins are placed first, then the nets between them
+Cell build_cell(const Symbolic &source) {
+    Cell cell = place_cell(source);
+    route_cell(source, cell);
     return cell;
 }
 

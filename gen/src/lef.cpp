@@ -57,12 +57,16 @@ void write_lef(const Cell &cell, std::ostream &out) {
     if (cell.name.empty() || cell.lef_class.empty() || cell.width <= 0 || cell.height <= 0)
         throw std::runtime_error("cell '" + cell.name + "' lacks a name, a LEF class or a size");
 
-    auto is_pin = [&](const std::string &net) {
-        return std::any_of(cell.pins.begin(), cell.pins.end(), [&](const Pin &pin) { return pin.name == net; });
+    // Only the pin shapes (8/2) are ports; all other Metal1, the wiring of
+    // the pins' own nets too, is an obstruction.
+    auto is_port = [&](const Shape &metal) {
+        return std::any_of(cell.shapes.begin(), cell.shapes.end(), [&](const Shape &pin) {
+            return pin.layer == layer::Metal1Pin && pin.net == metal.net && pin.rect == metal.rect;
+        });
     };
     std::vector<Rect> blocked_metal1, blocked_metal2;
     for (const Shape &shape : cell.shapes) {
-        if (shape.layer == layer::Metal1 && !is_pin(shape.net)) blocked_metal1.push_back(shape.rect);
+        if (shape.layer == layer::Metal1 && !is_port(shape)) blocked_metal1.push_back(shape.rect);
         if (shape.layer == layer::Metal2) blocked_metal2.push_back(shape.rect);
     }
 
@@ -79,8 +83,8 @@ void write_lef(const Cell &cell, std::ostream &out) {
     for (const Pin &pin : cell.pins) {
         std::vector<Rect> port;
         for (const Shape &shape : cell.shapes)
-            if (shape.layer == layer::Metal1 && shape.net == pin.name) port.push_back(shape.rect);
-        if (port.empty()) throw std::runtime_error(cell.name + ": pin " + pin.name + " has no Metal1 shape");
+            if (shape.layer == layer::Metal1Pin && shape.net == pin.name) port.push_back(shape.rect);
+        if (port.empty()) throw std::runtime_error(cell.name + ": pin " + pin.name + " has no Metal1 pin shape");
         if (pin.direction.empty()) throw std::runtime_error(cell.name + ": pin " + pin.name + " has no direction");
 
         lef << "  PIN " << pin.name << "\n"

@@ -68,8 +68,13 @@ inline constexpr int   tap_pitch_sites = 52;     // tap columns, 24.96 um
 inline constexpr int   tap_sites     = 8;
 inline constexpr int   max_sites     = 44;       // fits between tap columns
 
+// pin access minimum, for every signal pin
+inline constexpr int   access_points = 3;
+inline constexpr int   access_tracks = 2;        // distinct Metal2 tracks among the points
+
 // bottom and top keep-outs, for mirrored rows
 inline constexpr Coord keepout_bottom_activ  = 110;  // Act.b / 2
+inline constexpr Coord keepout_bottom_psd    = 155;  // pSD.b / 2, a tie's pSD from a mirrored row's
 inline constexpr Coord keepout_bottom_nactiv = 180;  // pSD.d from a mirrored tie's pSD
 inline constexpr Coord keepout_top_activ     = 240;  // NW.e, NWell ends at the top edge
 inline constexpr Coord keepout_top_pactiv    = 310;  // NW.c, also pSD.i for PFET gates
@@ -126,6 +131,7 @@ inline constexpr Coord m2_width           = 200;   // M2.a
 inline constexpr Coord m2_space           = 210;   // M2.b
 inline constexpr Coord m2_over_via1       = 5;     // M2.c
 inline constexpr Coord m2_endcap_via1     = 50;    // M2.c1
+inline constexpr Coord m2_area            = 144000; // M2.d, nm2
 }  // namespace rule
 
 // The VSS rail's wide Metal1 ends exactly M1.e below the bias rail.

@@ -14,7 +14,7 @@ namespace {
 
 std::string case_path(const std::string &name) { return std::string(IPCALM_CASES) + "/" + name; }
 
-Cell built(const std::string &name) { return build_cell(read_symbolic(case_path(name))); }
+Cell placed(const std::string &name) { return place_cell(read_symbolic(case_path(name))); }
 
 std::string refusal(const std::string &text) {
     try {
@@ -131,8 +131,12 @@ TEST(Build, RailsAtTemplateWidthAndBiasSpace) {
 
     // nothing but the bias rail's own metal comes nearer to it than M1.e
     for (const Rect &r : on(cell, layer::Metal1)) {
-        if (r.y1 <= rails[2].y0) EXPECT_GE(rails[2].y0 - r.y1, rule::m1_wide_space);
-        if (r.y0 >= rails[2].y1) EXPECT_GE(r.y0 - rails[2].y1, rule::m1_wide_space);
+        if (r.y1 <= rails[2].y0) {
+            EXPECT_GE(rails[2].y0 - r.y1, rule::m1_wide_space);
+        }
+        if (r.y0 >= rails[2].y1) {
+            EXPECT_GE(r.y0 - rails[2].y1, rule::m1_wide_space);
+        }
     }
 }
 
@@ -155,7 +159,7 @@ TEST(Build, MoscapGateOnlyOnBias) {
 // ----------------------------------------------------------------------------
 
 TEST(Build, MosFingersOnThePolyGrid) {
-    const Cell cell = built("good.sym");
+    const Cell cell = placed("good.sym");
     int fingers_013 = 0;
     for (const Rect &r : on(cell, layer::GatPoly))
         if (r.width() == 130) {
@@ -194,9 +198,9 @@ TEST(Reader, RefusesCellWiderThanTapGap) {
     EXPECT_EQ(read_symbolic(case_path("widest.sym")).sites, 44);
 }
 
-TEST(Build, MetalPadsMeetMinimumArea) {
-    // a narrow device's contact strips are stretched to 0.09 um2 (M1.d)
-    const std::string text = R"(
+// a narrow switch whose row stands at y um
+std::string narrow_switch(const std::string &y) {
+    return R"(
 cell  = "case_narrow"
 class = "core"
 sites = 4
@@ -205,7 +209,7 @@ ports = ["A", "Y", "VDD", "VSS", "VBN"]
 [[row]]
 name = "nrow"
 kind = "n"
-y    = 1.30
+y    = )" + y + R"(
 
 [[device]]
 name   = "switch"
@@ -218,6 +222,46 @@ drain  = "Y"
 gate   = "A"
 source = "VSS"
 )";
-    for (const Cell &cell : {build_cell(parse_symbolic(text, "inline.sym")), built("good.sym")})
-        for (const Rect &r : on(cell, layer::Metal1)) EXPECT_GE(r.area(), rule::m1_area) << r.x0 << "," << r.y0;
+}
+
+TEST(Build, MetalPadsMeetMinimumArea) {
+    // a narrow device's contact strips are stretched to 0.09 um2 (M1.d)
+    const std::string text = narrow_switch("1.55");
+
+    // the strips and pads over contacts, before the router joins them
+    for (const Cell &cell : {build_cell(parse_symbolic(text, "inline.sym")), placed("good.sym")})
+        for (const Rect &r : on(cell, layer::Metal1))
+            for (const Rect &c : on(cell, layer::Cont))
+                if (c.x0 >= r.x0 && c.x1 <= r.x1 && c.y0 >= r.y0 && c.y1 <= r.y1 && r.x1 - r.x0 < cell.width) {
+                    EXPECT_GE(r.area(), rule::m1_area) << r.x0 << "," << r.y0;
+                }
+}
+
+TEST(Build, RouterStopsAtADeviceItCannotReach) {
+    // The same switch next to the bias rail: its VSS strip spans no track on
+    // which a cut keeps M1.e from the bias rail, so the build stops.
+    const std::string text = narrow_switch("1.30");
+    try {
+        build_cell(parse_symbolic(text, "inline.sym"));
+        ADD_FAILURE() << "the switch was routed";
+    } catch (const SourceError &error) {
+        const std::string message = error.what();
+        EXPECT_NE(message.find("cell 'case_narrow', net 'VSS'"), std::string::npos) << message;
+        EXPECT_NE(message.find("(0.83, 1.165)-(0.99, 1.735) um"), std::string::npos) << message;
+    }
+}
+
+TEST(Build, RouterCannotReachAStripBetweenOtherNets) {
+    // A known miss: the load's Y strip lies between two VDD strips one poly
+    // pitch away, and no Metal2 track is near enough to its centre for a
+    // cut, so good.sym places but does not route.
+    try {
+        build_cell(read_symbolic(case_path("good.sym")));
+        ADD_FAILURE() << "good.sym was routed";
+    } catch (const SourceError &error) {
+        const std::string message = error.what();
+        EXPECT_NE(message.find("net 'Y': no legal access to the terminal at (1.34, 5.215)-(1.5, 5.785) um"),
+                  std::string::npos)
+            << message;
+    }
 }

@@ -31,6 +31,7 @@ Cell small_cell() {
     cell.add(layer::Metal1, {125, 2005, 835, 2165}, "mid");
     cell.add(layer::Metal2, {380, 300, 580, 3000});
     cell.add(layer::Metal1Pin, {240, 1180, 720, 1340}, "A");
+    cell.add(layer::Metal1Pin, {0, -220, 960, 220}, "VSS");
     cell.labels.push_back({"A", layer::Metal1Text, 480, 1260});
     cell.labels.push_back({"VSS", layer::Metal1Text, 480, 0});
     cell.pins.push_back({"A", "INPUT", "SIGNAL", false});
@@ -106,7 +107,7 @@ TEST(Gds, RecordSequence) {
     for (const GdsRecord &record : records) types.push_back(record.type);
 
     std::vector<int> expected = {0x0002, 0x0102, 0x0206, 0x0305, 0x0502, 0x0606};
-    for (int k = 0; k < 6; ++k) expected.insert(expected.end(), {0x0800, 0x0D02, 0x0E02, 0x1003, 0x1100});
+    for (int k = 0; k < 7; ++k) expected.insert(expected.end(), {0x0800, 0x0D02, 0x0E02, 0x1003, 0x1100});
     for (int k = 0; k < 2; ++k) expected.insert(expected.end(), {0x0C00, 0x0D02, 0x1602, 0x1003, 0x1906, 0x1100});
     expected.insert(expected.end(), {0x0700, 0x0400});
     EXPECT_EQ(types, expected);
@@ -147,7 +148,7 @@ TEST(Gds, BoundaryAndText) {
     EXPECT_EQ(int16_at(records[6 + 2].data, 0), 4);
 
     // last text: VSS on 8/25, padded to an even length
-    const std::size_t text = 6 + 6 * 5 + 6;
+    const std::size_t text = 6 + 7 * 5 + 6;
     EXPECT_EQ(int16_at(records[text + 1].data, 0), 8);
     EXPECT_EQ(int16_at(records[text + 2].data, 0), 25);
     EXPECT_EQ(int32_at(records[text + 3].data, 0), 480);
@@ -261,7 +262,7 @@ TEST(Summary, CountsAreasAndLabels) {
     EXPECT_EQ(layers.size(), 4u);
     EXPECT_EQ(layers["8/0"]["shapes"], 3);
     EXPECT_EQ(layers["8/0"]["area_nm2"], 960 * 440 + 480 * 160 + 710 * 160);
-    EXPECT_EQ(layers["8/2"]["shapes"], 1);
+    EXPECT_EQ(layers["8/2"]["shapes"], 2);
     EXPECT_EQ(layers["10/0"]["area_nm2"], 200 * 2700);
     EXPECT_EQ(layers["189/4"]["area_nm2"], 960 * 7560);
 

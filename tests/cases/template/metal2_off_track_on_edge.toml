@@ -7,7 +7,7 @@ lef_by      = "CLASS CORE"
 # a core cell has no ties, no tie pSD and no pSD opening
 [[edit]]
 layer  = "1/0"
-select = {x0 = 0.25, y0 = 0.11, x1 = 1.23, y1 = 0.41}
+select = {x0 = 0.25, y0 = 0.185, x1 = 1.23, y1 = 0.485}
 delete = true
 
 [[edit]]
@@ -17,7 +17,7 @@ delete = true
 
 [[edit]]
 layer  = "14/0"
-select = {x0 = 0.22, y0 = 0.0, x1 = 1.26, y1 = 0.44}
+select = {x0 = 0.22, y0 = 0.155, x1 = 1.26, y1 = 0.515}
 delete = true
 
 [[edit]]

@@ -1,0 +1,63 @@
+ipcalm buffer fast-corner operating point
+* ============================================================================
+* buf_fast.sp         tail current and output levels of ipcalm_buf_1
+* ============================================================================
+
+.param sites   = 9
+.param in_high = {vdd - 0.03}
+.param in_low  = {vdd - 0.30}
+
+* .csparam makes sites visible to the control section.
+.csparam sites = {sites}
+
+* ----------------------------------------------------------------------------
+* Supply, inputs and cell
+* ----------------------------------------------------------------------------
+
+* Vcell senses the cell's own supply current.
+Vdd    vdd   0         {vdd}
+Vss    vss   0         0
+Vcell  vdd   vdd_cell  0
+
+* sel 0 is A low, sel 1 is A high
+Vsel   sel   0         0
+Ba     a     0         v = in_low  + (in_high - in_low) * v(sel)
+Ba_n   a_n   0         v = in_high - (in_high - in_low) * v(sel)
+
+Xdut   a  a_n  y  y_n  vbn  vdd_cell  vss  ipcalm_buf_1
+
+* ----------------------------------------------------------------------------
+* VBN fixture
+* ----------------------------------------------------------------------------
+
+* Vbias_hold holds the load copy's drain VDD/3 below VDD and returns its
+* current to VDD, so the fixture draws nothing from the supply. That branch
+* current is negative, which is why Fbias_copy runs from VBN to VSS.
+Vbias_hold  VDD         bias_drain  {vdd / 3}
+Xbias_load  bias_drain  VSS         VDD  VDD  sg13_lv_pmos  w=0.6u  l=0.13u
+Fbias_copy  VBN         VSS         Vbias_hold  1
+Xbias_tail  VBN         VBN         VSS  VSS  sg13_lv_nmos  w=2u    l=0.5u  m=2
+
+* ----------------------------------------------------------------------------
+* Measurements
+* ----------------------------------------------------------------------------
+
+.control
+dc vsel 0 1 1
+
+let itail_alow_ua  = i(vcell)[0] * 1e6
+let itail_ahigh_ua = i(vcell)[1] * 1e6
+let itail_ua = vecmax(i(vcell)) * 1e6
+let itail_per_site_ua = itail_ua / sites
+let iref_ua = -i(vbias_hold)[1] * 1e6
+let vbn_v = v(vbn)[1]
+print itail_alow_ua itail_ahigh_ua itail_ua itail_per_site_ua iref_ua vbn_v
+
+let y_ahigh_v   = v(y)[1]
+let y_n_ahigh_v = v(y_n)[1]
+let y_alow_v    = v(y)[0]
+let y_n_alow_v  = v(y_n)[0]
+print y_ahigh_v y_n_ahigh_v y_alow_v y_n_alow_v
+.endc
+
+.end

@@ -18,7 +18,11 @@ built yet, and signoff/pending names each of them.
 
 | Cell         | Function                                         | Size         |
 |--------------|--------------------------------------------------|--------------|
+| ipcalm_buf_1 | buffer and inverter, drive 1                      | 4.32 x 7.56 um |
 | ipcalm_tap_1 | substrate and NWell ties, VBN decoupling to VSS  | 3.84 x 7.56 um |
+
+ipcalm_buf_1 takes VBN from an ideal fixture in its benches and in
+signoff/ipcalm.toml until the replica bias cell exists.
 
 ## Requirements
 
@@ -28,6 +32,8 @@ The following must already be on the machine. `make` does not install them.
 - the IHP SG13G2 open PDK in `$PDK_ROOT/ihp-sg13g2`
 - `signoff`, the sign-off command, on the PATH
 - KLayout, Magic, Netgen and ngspice on the PATH (signoff runs them)
+- Icarus Verilog (iverilog and vvp) on the PATH, for the test of the Verilog
+  models
 
 `make` installs the rest before it builds anything:
 
@@ -51,8 +57,9 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the list of open items, signoff/pending, which CI prints after every run.
 No release is made while that list holds a row.
 
-`make views` copies the generated LEF abstracts over the committed ones in
-lef/, and `make bench` prints the generator's time per cell.
+`make views` copies the generated LEF abstracts and the pin access report over
+the committed ones in lef/ and doc/, and `make bench` prints the generator's
+time per cell.
 
 ## Layout
 
@@ -67,5 +74,6 @@ lef/, and `make bench` prints the generator's time per cell.
 | bench/        | SPICE benches for the specification and the studies  |
 | signoff/      | signoff configuration, locked limits, open items     |
 | setup/        | the Debian package step of `make`                    |
-| doc/          | template, design review                              |
+| doc/          | template, pin access, design review                  |
 | tests/cases/  | test inputs written by the project                   |
+| tests/faults/ | planted faults that signoff's faults check applies   |
