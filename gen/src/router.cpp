@@ -5,14 +5,12 @@
 #include "router.hpp"
 
 #include <algorithm>
-#include <cmath>
 #include <functional>
 #include <limits>
 #include <map>
 #include <queue>
 #include <set>
 #include <sstream>
-#include <tuple>
 
 namespace ipcalm {
 
