@@ -10,6 +10,12 @@ import klayout.db as db
 GDS_HEADER = b"\x00\x06\x00\x02"   # HEADER record, first in every GDSII stream
 
 
+def um(nm):
+    """nm as um, with no trailing zeros."""
+    text = f"{nm / 1000:.4f}".rstrip("0").rstrip(".")
+    return "0" if text == "-0" else text
+
+
 def plural(count, word):
     return f"{count} {word}" if count == 1 else f"{count} {word}s"
 

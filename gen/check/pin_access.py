@@ -10,7 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import template_numbers as tmpl          # noqa: E402
-from layout import InputError, plural, read_json  # noqa: E402
+from layout import InputError, plural, read_json, um  # noqa: E402
 
 RAIL_PINS = ("VDD", "VSS", "VBN")
 ESCAPES = ("up", "down", "both")
@@ -150,11 +150,6 @@ def read_group(paths):
 # ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
-
-def um(nm):
-    text = f"{nm / 1000:.3f}".rstrip("0").rstrip(".")
-    return "0" if text == "-0" else text
-
 
 def grid_text(axis, coordinate, index):
     offset, pitch = axis

@@ -12,16 +12,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import klayout.db as db                  # noqa: E402
 
 import template_numbers as tmpl          # noqa: E402
-from layout import GdsCell, InputError   # noqa: E402
+from layout import GdsCell, InputError, um  # noqa: E402
 from lef import read_lef                 # noqa: E402
 
 RAIL_PINS = ("VSS", "VDD", "VBN")
 FAR = 10 * tmpl.cell_height            # reach of the margin boxes beyond the cell
-
-
-def um(nm):
-    text = f"{nm / 1000:.4f}".rstrip("0").rstrip(".")
-    return "0" if text == "-0" else text
 
 
 def box_text(box):

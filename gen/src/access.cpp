@@ -15,15 +15,6 @@ namespace ipcalm {
 
 namespace {
 
-Rect grown(const Rect &rect, Coord dx, Coord dy) { return {rect.x0 - dx, rect.y0 - dy, rect.x1 + dx, rect.y1 + dy}; }
-
-// Euclidean edge-to-edge distance under space, so touching shapes are too close
-bool closer_than(const Rect &a, const Rect &b, Coord space) {
-    const Coord dx = std::max({a.x0 - b.x1, b.x0 - a.x1, Coord{0}});
-    const Coord dy = std::max({a.y0 - b.y1, b.y0 - a.y1, Coord{0}});
-    return dx * dx + dy * dy < space * space;
-}
-
 bool clear_of(const Rect &rect, const std::vector<Rect> &others, Coord space) {
     return std::none_of(others.begin(), others.end(), [&](const Rect &other) { return closer_than(rect, other, space); });
 }

@@ -344,41 +344,6 @@ void draw_pin(Cell &cell, const SymPin &pin) {
 // Wiring
 // ----------------------------------------------------------------------------
 
-bool overlap(const Rect &a, const Rect &b) { return a.x0 <= b.x1 && b.x0 <= a.x1 && a.y0 <= b.y1 && b.y0 <= a.y1; }
-
-// True where the Metal1 of a net is in one piece, counting the diffusion of
-// ties and tongues, which carry a net, and the contacts onto it.
-bool joined(const Cell &cell, const std::string &net) {
-    std::vector<const Shape *> pieces;
-    for (const Shape &shape : cell.shapes)
-        if (shape.net == net && (shape.layer == layer::Metal1 || shape.layer == layer::Activ || shape.layer == layer::Cont))
-            pieces.push_back(&shape);
-
-    auto linked = [](const Shape &a, const Shape &b) {
-        if (!overlap(a.rect, b.rect)) return false;
-        return a.layer == b.layer ? !(a.layer == layer::Cont) : a.layer == layer::Cont || b.layer == layer::Cont;
-    };
-    std::vector<char> reached(pieces.size(), 0);
-    std::vector<std::size_t> stack;
-    for (std::size_t k = 0; k < pieces.size() && stack.empty(); ++k)
-        if (pieces[k]->layer == layer::Metal1) {
-            reached[k] = 1;
-            stack.push_back(k);
-        }
-    while (!stack.empty()) {
-        const Shape &here = *pieces[stack.back()];
-        stack.pop_back();
-        for (std::size_t k = 0; k < pieces.size(); ++k)
-            if (!reached[k] && linked(here, *pieces[k])) {
-                reached[k] = 1;
-                stack.push_back(k);
-            }
-    }
-    for (std::size_t k = 0; k < pieces.size(); ++k)
-        if (pieces[k]->layer == layer::Metal1 && !reached[k]) return false;
-    return true;
-}
-
 // Every net whose Metal1 lies in more than one piece goes to the router.
 void route_cell(const Symbolic &source, Cell &cell) {
     RouteRequest request;
@@ -391,7 +356,7 @@ void route_cell(const Symbolic &source, Cell &cell) {
     for (const Shape &shape : cell.shapes)
         if (shape.layer == layer::Metal1 && !shape.net.empty()) nets.insert(shape.net);
     for (const std::string &net : nets)
-        if (!joined(cell, net)) request.nets.push_back(net);
+        if (metal1_pieces(cell.shapes, net).size() > 1) request.nets.push_back(net);
     if (request.nets.empty()) return;
 
     try {

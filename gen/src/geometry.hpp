@@ -3,6 +3,7 @@
 // ============================================================================
 #pragma once
 
+#include <algorithm>
 #include <map>
 #include <string>
 #include <vector>
@@ -25,6 +26,25 @@ struct Rect {
         return x0 == other.x0 && y0 == other.y0 && x1 == other.x1 && y1 == other.y1;
     }
 };
+
+// gap between two spans, zero where they touch or overlap
+inline Coord gap_along(Coord a0, Coord a1, Coord b0, Coord b1) {
+    const Coord gap = std::max(b0 - a1, a0 - b1);
+    return gap > 0 ? gap : 0;
+}
+
+// touching or overlapping, edges and corners included
+inline bool touches(const Rect &a, const Rect &b) {
+    return gap_along(a.x0, a.x1, b.x0, b.x1) == 0 && gap_along(a.y0, a.y1, b.y0, b.y1) == 0;
+}
+
+// nearer than space, measured corner to corner as DRC does
+inline bool closer_than(const Rect &a, const Rect &b, Coord space) {
+    const Coord dx = gap_along(a.x0, a.x1, b.x0, b.x1), dy = gap_along(a.y0, a.y1, b.y0, b.y1);
+    return dx * dx + dy * dy < space * space;
+}
+
+inline Rect grown(const Rect &rect, Coord dx, Coord dy) { return {rect.x0 - dx, rect.y0 - dy, rect.x1 + dx, rect.y1 + dy}; }
 
 // a drawn rectangle; net is empty where the shape belongs to no port
 struct Shape {

@@ -110,8 +110,6 @@ Rect m2_pad(const Grid &grid, int column, int track) {
 // Clearance against the fixed shapes
 // ----------------------------------------------------------------------------
 
-Coord gap_along(Coord a0, Coord a1, Coord b0, Coord b1) { return std::max<Coord>({0, b0 - a1, a0 - b1}); }
-
 struct Layers {
     std::vector<Shape> metal1, metal2, cuts;
 };
@@ -199,33 +197,17 @@ std::string region(const Rect &box) {
     return "(" + um(box.x0) + ", " + um(box.y0) + ")-(" + um(box.x1) + ", " + um(box.y1) + ") um";
 }
 
-bool touches(const Rect &a, const Rect &b) {
-    return gap_along(a.x0, a.x1, b.x0, b.x1) == 0 && gap_along(a.y0, a.y1, b.y0, b.y1) == 0;
-}
-
-// Metal1 shapes of one net, joined where they touch
-std::vector<Terminal> terminals_of(const std::vector<Shape> &metal1, const std::string &net) {
-    std::vector<Rect> shapes;
-    for (const Shape &shape : metal1)
-        if (shape.net == net) shapes.push_back(shape.rect);
-
-    std::vector<int> group(shapes.size());
-    for (std::size_t k = 0; k < shapes.size(); ++k) group[k] = static_cast<int>(k);
-    std::function<int(int)> root = [&](int k) { return group[k] == k ? k : group[k] = root(group[k]); };
-    for (std::size_t a = 0; a < shapes.size(); ++a)
-        for (std::size_t b = a + 1; b < shapes.size(); ++b)
-            if (touches(shapes[a], shapes[b])) group[root(static_cast<int>(a))] = root(static_cast<int>(b));
-
-    std::map<int, Terminal> found;
-    for (std::size_t k = 0; k < shapes.size(); ++k) {
-        Terminal &terminal = found[root(static_cast<int>(k))];
-        if (terminal.shapes.empty()) terminal.box = shapes[k];
-        terminal.shapes.push_back(shapes[k]);
-        terminal.box = {std::min(terminal.box.x0, shapes[k].x0), std::min(terminal.box.y0, shapes[k].y0),
-                        std::max(terminal.box.x1, shapes[k].x1), std::max(terminal.box.y1, shapes[k].y1)};
-    }
+std::vector<Terminal> terminals_of(const std::vector<Shape> &shapes, const std::string &net) {
     std::vector<Terminal> terminals;
-    for (auto &[key, terminal] : found) terminals.push_back(std::move(terminal));
+    for (std::vector<Rect> &piece : metal1_pieces(shapes, net)) {
+        Terminal terminal;
+        terminal.box = piece.front();
+        for (const Rect &rect : piece)
+            terminal.box = {std::min(terminal.box.x0, rect.x0), std::min(terminal.box.y0, rect.y0),
+                            std::max(terminal.box.x1, rect.x1), std::max(terminal.box.y1, rect.y1)};
+        terminal.shapes = std::move(piece);
+        terminals.push_back(std::move(terminal));
+    }
     return terminals;
 }
 
@@ -253,7 +235,7 @@ struct NetGrid {
 
 bool signal_track(int track) { return track >= tmpl::first_signal_track && track <= tmpl::last_signal_track; }
 
-NetGrid legal_moves(const Grid &grid, const Clearance &clearance, const std::vector<Shape> &metal1,
+NetGrid legal_moves(const Grid &grid, const Clearance &clearance, const std::vector<Shape> &shapes,
                     const std::string &net) {
     NetGrid moves;
     moves.net = net;
@@ -277,7 +259,7 @@ NetGrid legal_moves(const Grid &grid, const Clearance &clearance, const std::vec
         }
     }
 
-    moves.terminals = terminals_of(metal1, net);
+    moves.terminals = terminals_of(shapes, net);
     for (Terminal &terminal : moves.terminals) {
         std::map<int, Access> best;
         auto offer = [&](const Access &access) {
@@ -651,6 +633,32 @@ std::vector<Shape> shapes_of(const Grid &grid, const NetGrid &moves, const Route
 // Router
 // ----------------------------------------------------------------------------
 
+std::vector<std::vector<Rect>> metal1_pieces(const std::vector<Shape> &shapes, const std::string &net) {
+    std::vector<const Shape *> held;
+    for (const Shape &shape : shapes)
+        if (shape.net == net && (shape.layer == layer::Metal1 || shape.layer == layer::Activ || shape.layer == layer::Cont))
+            held.push_back(&shape);
+
+    // shapes of one layer join where they touch, contacts join what they touch
+    auto linked = [](const Shape &a, const Shape &b) {
+        if (!touches(a.rect, b.rect)) return false;
+        return a.layer == b.layer ? !(a.layer == layer::Cont) : a.layer == layer::Cont || b.layer == layer::Cont;
+    };
+    std::vector<int> group(held.size());
+    for (std::size_t k = 0; k < held.size(); ++k) group[k] = static_cast<int>(k);
+    std::function<int(int)> root = [&](int k) { return group[k] == k ? k : group[k] = root(group[k]); };
+    for (std::size_t a = 0; a < held.size(); ++a)
+        for (std::size_t b = a + 1; b < held.size(); ++b)
+            if (linked(*held[a], *held[b])) group[root(static_cast<int>(a))] = root(static_cast<int>(b));
+
+    std::map<int, std::vector<Rect>> found;
+    for (std::size_t k = 0; k < held.size(); ++k)
+        if (held[k]->layer == layer::Metal1) found[root(static_cast<int>(k))].push_back(held[k]->rect);
+    std::vector<std::vector<Rect>> pieces;
+    for (auto &[key, piece] : found) pieces.push_back(std::move(piece));
+    return pieces;
+}
+
 RouteResult route(const RouteRequest &request) {
     if (request.width <= 0 || request.width % tmpl::site_width != 0)
         throw RouteError("cell '" + request.cell + "': width " + um(request.width) + " um is not a whole number of sites");
@@ -670,7 +678,7 @@ RouteResult route(const RouteRequest &request) {
     std::vector<NetGrid> nets;
     for (const std::string &net : request.nets) {
         if (net.empty()) throw RouteError("cell '" + request.cell + "': a net to route has no name");
-        nets.push_back(legal_moves(grid, clearance, fixed.metal1, net));
+        nets.push_back(legal_moves(grid, clearance, request.fixed, net));
         const std::size_t pins = nets.back().terminals.size();
         if (pins < 2)
             throw RouteError("cell '" + request.cell + "', net '" + net + "': " +

@@ -38,6 +38,10 @@ struct RouteResult {
     int vias = 0;
 };
 
+// The Metal1 of a net in the pieces that nothing joins yet, counting the
+// diffusion of ties and tongues, which carries a net, and the contacts onto it.
+std::vector<std::vector<Rect>> metal1_pieces(const std::vector<Shape> &shapes, const std::string &net);
+
 // Throws RouteError naming the cell, the net and the blocked region.
 RouteResult route(const RouteRequest &request);
 

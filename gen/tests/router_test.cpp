@@ -49,8 +49,6 @@ RouteRequest two_nets_on_one_column() {
     return request;
 }
 
-bool touching(const Rect &a, const Rect &b) { return a.x0 <= b.x1 && b.x0 <= a.x1 && a.y0 <= b.y1 && b.y0 <= a.y1; }
-
 // true where every Metal1 shape of net in shapes lies in one piece, cuts joining the layers
 bool connected(const std::vector<Shape> &shapes, const std::string &net) {
     std::vector<const Shape *> held;
@@ -65,7 +63,7 @@ bool connected(const std::vector<Shape> &shapes, const std::string &net) {
             const LayerId la = held[a]->layer, lb = held[b]->layer;
             const bool same = la == lb && !(la == layer::Via1);
             const bool through = (la == layer::Via1) != (lb == layer::Via1);
-            if ((same || through) && touching(held[a]->rect, held[b]->rect))
+            if ((same || through) && touches(held[a]->rect, held[b]->rect))
                 group[root(static_cast<int>(a))] = root(static_cast<int>(b));
         }
     int first = -1;
