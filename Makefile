@@ -125,7 +125,7 @@ unit: $(GEN) | $(PYTHON_READY)
 	$(PYTHON) -m pytest -q setup/tests gen/check/tests bench/tests/test_figures.py bench/tests/test_rail.py verilog/tests
 
 benchtest: $(EXTRACTED) | $(PYTHON_READY)
-	$(PYTHON) -m pytest -q bench/tests/test_tap.py bench/tests/test_buf_fast.py
+	$(PYTHON) -m pytest -q bench/tests/test_tap.py bench/tests/test_buf_fast.py bench/tests/test_rbias.py bench/tests/test_rbias_fast.py
 
 signoff: all
 	signoff run $(CONFIG)

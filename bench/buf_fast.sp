@@ -30,13 +30,12 @@ Xdut   a  a_n  y  y_n  vbn  vdd_cell  vss  ipcalm_buf_1
 * VBN fixture
 * ----------------------------------------------------------------------------
 
-* Vbias_hold holds the load copy's drain VDD/3 below VDD and returns its
-* current to VDD, so the fixture draws nothing from the supply. That branch
-* current is negative, which is why Fbias_copy runs from VBN to VSS.
-Vbias_hold  VDD         bias_drain  {vdd / 3}
-Xbias_load  bias_drain  VSS         VDD  VDD  sg13_lv_pmos  w=0.6u  l=0.13u
-Fbias_copy  VBN         VSS         Vbias_hold  1
-Xbias_tail  VBN         VBN         VSS  VSS  sg13_lv_nmos  w=2u    l=0.5u  m=2
+* Xbias is the replica bias cell of the signoff fixture. Xsense is a second
+* copy on a node of its own, whose upper replica load takes its supply through
+* Vrep so that the replica's current can be read.
+Xbias  VBN        VDD  VSS  ipcalm_rbias_1
+Vrep   VDD        rep_supply  0
+Xsense vbn_sense  VDD  VSS  rep_supply  ipcalm_rbias_1_sensed
 
 * ----------------------------------------------------------------------------
 * Measurements
@@ -49,9 +48,10 @@ let itail_alow_ua  = i(vcell)[0] * 1e6
 let itail_ahigh_ua = i(vcell)[1] * 1e6
 let itail_ua = vecmax(i(vcell)) * 1e6
 let itail_per_site_ua = itail_ua / sites
-let iref_ua = -i(vbias_hold)[1] * 1e6
+let iref_ua = 2 * i(vrep)[1] * 1e6
+let vbn_sense_v = v(vbn_sense)[1]
 let vbn_v = v(vbn)[1]
-print itail_alow_ua itail_ahigh_ua itail_ua itail_per_site_ua iref_ua vbn_v
+print itail_alow_ua itail_ahigh_ua itail_ua itail_per_site_ua iref_ua vbn_v vbn_sense_v
 
 let y_ahigh_v   = v(y)[1]
 let y_n_ahigh_v = v(y_n)[1]

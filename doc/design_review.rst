@@ -29,7 +29,7 @@ signoff/pending holds it.
      - Swing of VDD/3, lower pairs sized from a steering bench with inputs at
        the weakest guaranteed levels, steer_pct rows of at least 95%.
      - Rows and2_steer and dlat_steer, and the six-stage chain bench at the
-       slow corner (step 4, pending).
+       slow corner (step 5, pending).
    * - R2
      - Ideal output levels given to signoff fail the logic check of every cell,
        because a real high output sits 7.7 mV below VDD at the slow corner.
@@ -57,7 +57,7 @@ signoff/pending holds it.
      - The tap holds no Metal2 and no Via1, held by the template check and its
        case ``tap_metal2`` and by the generator test Build.TapKeepsTemplate,
        which also covers the router (diffusion-joined nets are not routed).
-       The via-location check on the routed block comes with step 5
+       The via-location check on the routed block comes with step 4
        (pending).
    * - R5
      - A full-size replica draws 164 uA at the fast corner, and 10 pF of rail
@@ -67,8 +67,10 @@ signoff/pending holds it.
        sized from the start-up charge. The replica was first cut to one
        quarter size, which B5 showed does not track a cell, and now runs at
        half current from series pairs of unit devices (C1).
-     - The rbias bench at every corner with 20 fF and 30 pF (step 2,
-       pending). See also findings B5 and C1.
+     - Rows rbias_phase_margin, rbias_startup and rbias_idd, run by signoff
+       with ``bench/rbias.sp`` on the extracted ipcalm_rbias_1 at both
+       corners with 20 fF and 30 pF: at least 62.8 degrees, at most 759 ns
+       and 93.7 uA. See also findings B5, C1 and E1 to E6.
    * - R6
      - OpenROAD's tapcell leaves the first 25 um of a row without a tie, so a
        row-end device lies more than 20 um from a substrate tie.
@@ -76,7 +78,7 @@ signoff/pending holds it.
      - Taps at both ends of every row and in aligned columns, placed by the
        block's own script.
      - Kit DRC of the routed block and the tie-distance check with a case just
-       past 20 um (step 5, pending).
+       past 20 um (step 4, pending).
    * - R7
      - The stage budgets with a 1.5 times tolerance add up to 79 minutes while
        each passes, and 5 x 5 constraint tables take about 28 minutes.
@@ -99,7 +101,7 @@ signoff/pending holds it.
      - medium
      - The latch's minimum D-Q is compared with the Liberty D-to-Q arc.
      - The clocked-storage study's comparison test with a doubled value
-       (step 6, pending).
+       (step 8, pending).
 
 2 Findings of the second review
 ===============================
@@ -131,7 +133,7 @@ the following table.
        tail as well as by its VBN load. The difference must stay below 3 mV,
        checked at the fast and at the slow corner, and TopMetal1 stripes
        re-feed the straps (C3).
-     - The VSS-difference check on the routed block (step 5, pending row
+     - The VSS-difference check on the routed block (step 7, pending row
        plan:block:vss_difference).
    * - S2
      - The loop corrects the replica's own swing exactly, so the replica's
@@ -148,8 +150,10 @@ the following table.
        (C1), and the locked row rbias_cell_swing holds the swing of a drive 1
        half-cell on the replica's VBN between 0.30 and 0.48 V at three sigma
        over 100 mismatch samples.
-     - The rbias mismatch bench (step 2, pending row
-       ipcalm:spec:rbias_cell_swing).
+     - ``bench/rbias.sp`` prints the swing of a drive 1 half-cell on the
+       extracted replica's VBN for each of signoff's 100 samples. The row
+       misses at the typical corner (0.321 to 0.533 V at three sigma) and
+       stands on the pending list as ipcalm:spec:rbias_cell_swing.
    * - S3
      - A drive 4 flip-flop needs about 28 um of gates and cannot fit between
        tap columns, which leave 21.16 um.
@@ -203,7 +207,7 @@ the template, gave the findings in the following table.
        (``gen/check/tests/test_landing.py``, with a case 5 nm under V1.b).
        The tail current per site (pending row plan:bench:tail_per_site, from
        the buffer) and the routed block's rail-current check (pending row
-       plan:block:rail_current_check, step 5).
+       plan:block:rail_current_check, step 7).
    * - B2
      - Rows alternate, so two cells meet bottom edge to bottom edge across the
        VSS rail. The first abutment run put the tap's substrate tie 0.10 um
@@ -244,15 +248,17 @@ the template, gave the findings in the following table.
      - The replica is built from whole unit devices of a drive 1 half-cell at
        its own gate lengths, at half current from series pairs (C1), and
        tracks a drive 1 cell within 2% of tail current at every corner.
-     - The rbias bench with ipcalm_rbias_1 (step 2, pending row
-       plan:rbias:replica_tracking) and the itail_ratio rows.
+     - ``bench/tests/test_rbias_fast.py`` holds a drive 1 half-cell on the
+       extracted replica's VBN within 2% of twice the replica's current at
+       the typical, slow and fast corners (-0.74, -1.26 and -0.88%), and the
+       itail_ratio rows (step 3 on, pending).
    * - B6
      - 25 um is no whole number of sites, so the 44-site limit holds only for
        a fixed column pitch.
      - medium
      - Tap columns stand every 52 sites (24.96 um).
      - The template number tap_pitch_sites. The block's tapcell script comes
-       with step 5.
+       with step 4.
 
 4 Findings of the change review
 ===============================
@@ -279,9 +285,9 @@ before it was built. Its findings are given in the following table.
        (two loads and two tails in series), which keeps a full half-cell's
        device area and matching. Its tracking of a drive 1 cell is held
        within 2% of tail current at every corner.
-     - Row rbias_idd at every corner, and at the fast corner from the
-       project's own operating point, with ipcalm_rbias_1 (step 2, pending
-       rows ipcalm:spec:rbias_idd and plan:rbias:replica_tracking).
+     - Row rbias_idd at both signoff corners (93.7 and 66.8 uA), and
+       ``bench/tests/test_rbias_fast.py`` at the fast corner (143.2 uA) with
+       the tracking of R5 and B5.
    * - C2
      - Full characterisation of six sequential cells at three corners needs
        180 core-minutes of constraint runs, past the 120 of stage 3.
@@ -301,7 +307,7 @@ before it was built. Its findings are given in the following table.
      - Horizontal TopMetal1 stripes re-feed every tap column at least every
        six rows, the size of a bias region comes from a worked voltage-drop
        budget, and the 3 mV limit is checked at the fast and the slow corner.
-     - The routed block's rail-current and VSS-difference checks (step 5,
+     - The routed block's rail-current and VSS-difference checks (step 7,
        pending rows plan:block:topmetal_stripes, plan:block:region_budget,
        plan:block:rail_current_check and plan:block:vss_difference).
    * - C4
@@ -328,4 +334,143 @@ before it was built. Its findings are given in the following table.
        ``vdd_rail_narrow``, ``vss_rail_down``, ``vdd_rail_up``) and its bias
        space item (cases ``bias_space_0215``, ``bias_pad_down`` and the
        passing ``bias_space_0220``), and the routed block's rail-current
-       check (step 5, pending).
+       check (step 7, pending).
+
+5 Findings of the routed block change review
+============================================
+
+The order of work was changed so that the routed block is built from the
+buffer, tap, replica bias and fill cells before the AND2 and the latch, and
+pin access was redefined so that Metal2 of the pin's own net blocks a point.
+The change was reviewed before it was built. Its findings are given in the
+following table. None is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - pdn removes VBN straps over the tap columns as floating and draws no
+       VBN shape, because the bias rails are cell pins, so only the replica's
+       own row is biased and the routed LVS fails.
+     - high
+     - The block's own power script draws a 0.48 um VBN strap in every tap
+       column after pdn, with one Via1 on every bias rail.
+     - The routed block's LVS with at least two rows and a fault that leaves
+       out one row's VBN cut (step 4, pending rows ipcalm:routed and
+       plan:block:routed).
+   * - D2
+     - pdn puts 2 x 3 Via1 cuts on a 1.5 um strap landing, TopMetal1 is
+       vertical in the kit, and a third strap did not fit beside two 1.5 um
+       straps.
+     - medium
+     - Landings of at least 2 x 3 cuts, VDD and VSS straps of 1.20 um on
+       Metal2 and Metal4, TopMetal1 vertical over the columns and re-feed
+       stripes on TopMetal2.
+     - The strap landing study for the three-strap column, the routed
+       block's DRC and the rail-current check (steps 4 and 7, pending).
+   * - D3
+     - Fill cells drawn with rails and bias rail only leave a 0.48 um notch
+       in the NWell band (NW.b) and untie the wells beyond a gap.
+     - medium
+     - Fill cells carry NWell and pSD across their whole width.
+     - drc and abutment of the fill cells and the routed block's DRC and LVS
+       (step 4, pending rows plan:cell:ipcalm_fill_1 to _4).
+   * - D4
+     - Up to 1,450 ipcalm_fill_4 cells in a region add about 7 pF to the
+       30 pF at which the replica is benched.
+     - medium
+     - fill_cbias row and a region VBN-load sum against 30 pF.
+     - Row fill_cbias and the region budget of step 7 (pending rows
+       ipcalm:spec:fill_cbias and plan:block:region_budget).
+   * - D5
+     - CI characterised every cell before it routed the block, so a later
+       cell's failure stopped CI before the central cells and the block were
+       judged.
+     - medium
+     - CI characterises the central cells, routes the block, then
+       characterises the later cells, and runs signoff whole last.
+     - The stage order printed by .ci/run, once characterisation and the
+       block exist (steps 3 and 4).
+
+6 Findings of the replica bias layout review
+=============================================
+
+The resistors and the compensation capacitor of ipcalm_rbias_1 do not both fit
+in the lower band beside its NMOS devices, so the template was changed to let
+an rhigh stack stand in the NWell band, with the band's pSD opened around it.
+The change was reviewed before it was built, with probe cells run through the
+kit's DRC, LVS and abutment. Its findings are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - A divider split between the two bands, with one resistor in segments
+       and two whole, puts 320 Ohm of heads more in one leg. The swing error
+       rose from 1.60 to 4.81% typical and 8.04% fast.
+     - high
+     - The three divider resistors stand in one stack with equal segments
+       (three of 1.86 um each), and the schematic gives each its total
+       length.
+     - Row rbias_swing_error on the extracted netlist at both corners (2.49
+       and 0.45%). The generator does not refuse unequal divider segments by
+       itself.
+   * - E2
+     - A band opening left closed at the top leaves a 0.16 um strip of band
+       pSD (pSD.a), and a stack 0.155 um from a side edge fails pSD.b
+       against a neighbour.
+     - medium
+     - The band pSD is opened through the top edge over a stack, whose
+       implants keep 0.31 um from the top edge and 0.62 um from a side edge.
+     - Template cases at 0.305 and 0.31 um from the top and 0.615 and 0.62 um
+       from a side (``tests/cases/template_rhigh_band/``), and signoff drc
+       and abutment on ipcalm_rbias_1.
+   * - E3
+     - A PMOS drain 0.18 um from a stack in the band loses its pSD and fails
+       pSD.i, pSD.f, pSD.g, Sal.d, Cnt.g1 and Cnt.g2.
+     - medium
+     - P+ Activ keeps 0.49 um and a PFET gate 0.61 um from a band stack's
+       implants, and the generator refuses anything closer.
+     - Generator cases one grid step inside each limit
+       (``gen/tests/resistor_test.cpp``).
+   * - E4
+     - The generator refused implants above y = 4.31 um and the template
+       check reported every band opening outside a tap.
+     - medium
+     - Both recognise a stack in the band by nSD and EXTBlock over PolyRes and
+       accept an opening only around one.
+     - Template cases for a stack in the band, an opening with no stack and a
+       body crossing y = 4.62 um.
+   * - E5
+     - LVS compares a resistor by its two ends only, so a wrong bulk or a
+       body across the NWell edge passes.
+     - low
+     - The schematic gives VDD as the bulk of every resistor in the band, and
+       the template check holds every band body wholly inside the NWell.
+     - The template case of a body at 4.615 um, and the test of
+       ``bench/tests/test_rbias.py`` that reads every rhigh bulk of the
+       extracted netlist as VDD.
+   * - E6
+     - A band segment holds at most 1.86 um of body, and the lower heads'
+       implants keep NFET gates under a stack below y = 3.71 um.
+     - low
+     - Both costs counted in the floorplan: the capacitor's gate is 2.0 um
+       long under the stack, and the amplifier's rows keep their gates low.
+     - Rows rbias_phase_margin and rbias_startup on the extracted netlist.
+
+The review also proposed to bench the loop with the two taps that every
+replica bias cell's rows hold, which would free capacitor area. It was not
+taken, because the specification's rows hold the phase margin and the
+start-up with 20 fF on VBN.

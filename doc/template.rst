@@ -44,7 +44,11 @@ VDD rail     Metal1         1.00 um        centred on y = 7.56 um
 VBN rail     Metal1         0.24 um        centred on y = 0.84 um (track 2)
 NWell        NWell          whole width    y = 4.62 um (track 11) to the top
 pSD          pSD            whole width    y = 4.62 um to the top, opened only
-                                           over the tap's NWell tie
+                                           over the tap's NWell tie and,
+                                           through the top edge, around a
+                                           resistor in the band (section 5)
+Resistor     pSD, nSD and   resistor       lower band or NWell band
+             EXTBlock       only           (sections 3 and 5)
 ===========  =============  =============  ===================================
 
 VDD, VSS and VBN are pins on their rails and are labelled on Metal1 text
@@ -116,6 +120,14 @@ Via1, bottom and top edges                 0.11 um
 Metal2, bottom and top edges               0.105 um, or on the edge for VSS
                                            and VDD Metal2 on a Metal2 track
 pSD, bottom edge                           0.155 um
+Resistor implants, side and bottom edges   0.155 um
+SalBlock, side edges                       0.21 um
+Resistor implants, NWell band's pSD        0.31 um, so y = 4.31 um at most
+                                           for a resistor below the band
+Resistor implants in the NWell band, top   0.31 um
+edge
+Resistor implants in the NWell band, side  0.62 um
+edges
 =========================================  ===================================
 
 The bottom and top keep-outs come from mirrored rows. Two cells meet across
@@ -130,6 +142,21 @@ edge, so both hold with margin. The NWell ends
 at the top edge of a block's top row, so the NWell tie keeps NW.e (0.24 um)
 from it, P+ Activ keeps NW.c (0.31 um) and a PFET gate keeps pSD.i
 (0.30 um).
+
+A resistor's pSD, nSD and EXTBlock keep half of pSD.b and EXTB.b from the
+side and bottom edges, as the tie's pSD does, and its SalBlock keeps half of
+Sal.b from the side edges. Two resistors in abutting cells then keep their
+spacings, and a tie or an N+ Activ in a neighbour stays clear of EXTB.c and
+pSD.d. The NWell band's pSD must neither merge with a resistor's implants
+(Rhi.b) nor come nearer to them than EXTB.c, so the implants of a resistor
+below the band end short of it, and around a resistor in the band the band's pSD
+is opened up through the top edge (section 5). A mirrored row's pSD then runs
+up to the shared edge, which is why the implants keep a whole pSD.b from the
+top edge. From a side edge they keep pSD.b for the opening and pSD.a for the
+band's pSD left beside it, which must stand on its own where the neighbour is
+a tap. A mirrored tap keeps clear of the opening only while the taps of rows
+that share an edge stand in one column (section 4), because a tap's own
+opening spans its whole width.
 
 4 Taps
 ======
@@ -168,7 +195,94 @@ MOS capacitor         two horizontal gates of W 2.65 um and L 1.0 um above
                       under the rail
 ====================  =======================================================
 
-5 Cell wiring
+5 Resistors
+===========
+
+A high-resistance poly resistor (rhigh) stands in a resistor row, either below
+the NWell band or in it. Each segment is a vertical GatPoly stripe whose body lies under PolyRes
+and SalBlock, with a contacted head at either end. Segments are joined in
+series by Metal1 bars over their heads, alternately at the top and at the
+bottom, and never by bent poly, because the kit's LVS adds to the length of
+every bend. The nets between segments carry the device's name and a count
+(``r_top_1``, ``r_top_2``) and need no routing. The first end is the lower
+head of the first segment. The last end is the lower head of the last segment
+for an even number of segments, and its upper head for an odd number.
+
+A resistor is written in the symbolic source with the keys in the following
+table.
+
+=========  ==================================================================
+Key        Value
+=========  ==================================================================
+row        a row of kind ``r``, whose ``y`` is the bottom of the lower heads
+type       ``rhigh``
+column     poly-grid column of the SalBlock's left edge
+w          segment width, at least 0.50 um
+l          body length of one segment, at least 0.96 um
+fingers    segments in series
+ends       the nets of the first and the last end
+=========  ==================================================================
+
+The drawn geometry is given in the following table, with the rule that each
+value meets. Values marked exact are both the minimum and the maximum.
+
+========================  ===================================================
+Item                      Value
+========================  ===================================================
+Segment pitch             w + 0.18 um (Gat.b), 0.68 um at w = 0.50 um
+Head                      0.43 um of GatPoly past the body: the contact row
+                          0.20 um from SalBlock (Rhi.d, exact), a 0.16 um
+                          contact, 0.07 um of GatPoly past it (Cnt.d)
+Stripe height             l + 0.86 um
+Head contacts             as many as fit 0.07 um inside the stripe, centred
+                          (one at w = 0.50 um)
+PolyRes                   each body, exact
+SalBlock                  the bodies' height, exact, and 0.20 um past the
+                          outer stripes (Sal.c)
+pSD, nSD and EXTBlock     one box 0.18 um past every stripe and head
+                          (Rhi.b, Rhi.c, Rhi.e)
+Joint                     Metal1 bar over both heads' contacts, 0.05 um past
+                          them (M1.c1)
+End                       Metal1 over the head, run inward over the body to
+                          hold the pad of a Via1 on the nearest track (track 4
+                          or above) and 0.09 um2 (M1.d)
+Lowest row                y = 1.11 um, for 0.22 um from the head Metal1 to the
+                          bias rail (M1.e)
+Highest implant edge      the NWell band's keep-out (section 3), so y + l is
+                          at most 3.27 um for a resistor below the band
+Bodies in the NWell band  wholly at y = 4.62 um or above, so the lowest row in
+                          the band is y = 4.19 um and the lower heads may
+                          reach below the NWell
+Band pSD                  opened around the implants by the keep-out of
+                          section 3 and from there up through the top edge,
+                          as rectangles, with any piece narrower than pSD.a
+                          opened too
+Upper heads               Metal1 up to y = 6.84 um, M1.e below the VDD rail
+========================  ===================================================
+
+A resistor takes ceil(fingers x (w + 0.18 um) / 0.51 um) columns, so the next
+resistor of its row may start on the column where it ends. Resistors of one
+row whose stripes stand less than 0.82 um apart share one stack of implants
+and SalBlock, which needs one body length for all of them. The generator
+refuses a resistor whose stack comes closer than pSD.d to Activ, pSD.j to a
+gate, Sal.d to other GatPoly or Activ, Sal.e to a contact, or 0.31 um to
+other implants, and one whose Metal1 comes closer than M1.b to Metal1 of
+another net. It also refuses P+ Activ within 0.49 um (pSD.b and pSD.c) and a
+PFET gate within 0.61 um (pSD.b and pSD.i) of the implants of a resistor in
+the NWell band or of the opening above them, because a nearer PMOS loses the
+band's pSD over its drain. Outside the NWell the lower heads of such a
+resistor keep pSD.d and pSD.j from NMOS devices as in the lower band. Every
+refusal names its rule.
+
+The schematic gives each resistor as one rhigh of the total body length
+(``XR1 VDD VREF VSS rhigh w=0.5u l=8u`` for four segments of 2 um), because
+sign-off LVS merges series segments by adding l and compares w and l within
+1%. The bulk is VSS below the NWell band and VDD in it, where the NWell is the
+bulk. LVS does not compare the bulk terminal. Magic extracts each segment as
+an rhigh of the drawn body length, with its bulk on the substrate or on the
+NWell.
+
+6 Cell wiring
 =============
 
 Devices stand on a poly grid of 0.51 um, which is not the Metal2 pitch. Their
@@ -214,9 +328,15 @@ Metal2 track passes within about 0.15 um of its centre, so a source must place
 such a device where the router can reach it (the test source ``good.sym``
 places but does not route for this reason).
 
-6 Checks
+7 Checks
 ========
 
 ``gen/check/template.py`` checks every number of this template on every
 generated GDS and LEF, and ``gen/src/rules.hpp`` holds the same numbers for
-the generator. A test keeps the two equal.
+the generator. A test keeps the two equal. Below the NWell band the check
+accepts pSD only at a substrate tie of a tap or as a resistor stack, where
+pSD, nSD and EXTBlock are identical, hold PolyRes and no Activ, and keep out
+of the NWell band's keep-out. In the band it accepts an opening of the pSD
+only over a tap's NWell tie or around a resistor stack whose SalBlock and
+PolyRes lie wholly in the NWell. Such an opening runs up through the top edge
+and stops short of both side edges.

@@ -11,7 +11,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from figures import FigureError, agree, parse_figures
-from runner import BenchError, bench_figures
+import rbias
+from runner import BenchError, bench_figures, extracted_netlist
 from rail import per_site_ok
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -21,7 +22,7 @@ CASE_LOG = ROOT / "tests" / "cases" / "bench" / "buf_fast_schematic.out"
 
 VDD = 1.32
 SITES = 9
-CORNER = [".lib cornerMOSlv.lib mos_ff", ".temp -40", f".param vdd={VDD}"]
+CORNER = [".lib cornerMOSlv.lib mos_ff", ".lib cornerRES.lib res_bcs", ".temp -40", f".param vdd={VDD}"]
 
 NAMES = ["itail_alow_ua", "itail_ahigh_ua", "itail_ua", "itail_per_site_ua", "iref_ua", "vbn_v",
          "y_ahigh_v", "y_n_ahigh_v", "y_alow_v", "y_n_alow_v"]
@@ -30,11 +31,12 @@ NAMES = ["itail_alow_ua", "itail_ahigh_ua", "itail_ua", "itail_per_site_ua", "ir
 LOWEST_ONE_V = VDD - 0.05
 HIGHEST_ZERO_V = VDD - 0.25
 
-# Hand calculation of the tail current. The cell's tail and the fixture's
-# diode are the same device (w=2u l=0.5u m=2) at the same gate-source voltage,
-# so the tail carries the diode's current, which is the load copy's current at
-# a drop of VDD/3 (iref_ua). Only the tail's lower drain voltage separates the
-# two, through channel-length modulation, by about 2% on the schematic.
+# Hand calculation of the tail current. The replica of ipcalm_rbias_1 is a
+# drive 1 half-cell at half current (loads and tails in series), so the
+# buffer's tail, one unit tail at the same VBN, carries twice the replica's
+# current (iref_ua). The switch's gate at VDD against the pair's input high,
+# the stacked tails' drain voltages and the loop's static error separate the
+# two by a few percent.
 MIRROR_BAND_PCT = 10
 
 
@@ -44,9 +46,14 @@ MIRROR_BAND_PCT = 10
 
 @pytest.fixture(scope="module")
 def figures(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("buf_fast")
     try:
-        return bench_figures("ipcalm_buf_1", DECK, CORNER, tmp_path_factory.mktemp("buf_fast"), NAMES)
-    except BenchError as error:
+        bias = extracted_netlist("ipcalm_rbias_1")
+        sensed = folder / "ipcalm_rbias_1_sensed.spice"
+        sensed.write_text(rbias.replica_sensed(bias.read_text()))
+        lines = [*CORNER, f'.include "{bias}"', f'.include "{sensed}"']
+        return bench_figures("ipcalm_buf_1", DECK, lines, folder, [*NAMES, "vbn_sense_v"])
+    except (BenchError, rbias.NetlistError) as error:
         pytest.fail(str(error))
 
 
@@ -69,6 +76,10 @@ def test_deck_sites_match_the_cell():
 def test_tail_current_is_the_greater_state(figures):
     states = [figures["itail_alow_ua"], figures["itail_ahigh_ua"]]
     assert agree(figures["itail_ua"], max(states), 0.01), figures
+
+
+def test_sensed_copy_sits_at_the_fixture_vbn(figures):
+    assert abs(figures["vbn_sense_v"] - figures["vbn_v"]) <= 1e-3, figures
 
 
 def test_tail_current_matches_hand_calculation(figures):

@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import klayout.db as db                  # noqa: E402
 
 import template_numbers as tmpl          # noqa: E402
-from layout import GdsCell, InputError, um  # noqa: E402
+from layout import GdsCell, InputError, plural, um  # noqa: E402
 from lef import read_lef                 # noqa: E402
 
 RAIL_PINS = ("VSS", "VDD", "VBN")
@@ -72,6 +72,7 @@ class Template:
         self.check_signal_pins()
         self.check_nwell()
         self.check_psd()
+        self.check_resistors()
         self.check_side_keepout()
         self.check_bottom_top_keepout()
         self.check_inside_box()
@@ -256,21 +257,52 @@ class Template:
             detail += f", expected {box_text(self.nwell_box)}"
         self.report(ok, "NWell", detail)
 
+    def resistor_implants(self):
+        """pSD pieces that lie under nSD and EXTBlock over a PolyRes body, the resistor stacks."""
+        stack = self.region("nSD") & self.region("EXTBlock")
+        return self.region("pSD").interacting(self.region("PolyRes")).inside(stack)
+
+    def band_stacks(self):
+        """Resistor stacks with a PolyRes body in the NWell band."""
+        bodies = self.region("PolyRes") & db.Region(self.nwell_box)
+        return self.resistor_implants().interacting(bodies)
+
     def check_psd(self):
         psd = self.region("pSD")
         activ = self.region("Activ")
         nwell = db.Region(self.nwell_box)
+        stacks = self.resistor_implants()
+        band_stacks = self.band_stacks()
+        band_psd = (psd - stacks) & nwell
         bias_bottom = tmpl.bias_centre - tmpl.bias_width // 2
         problems = []
 
-        for opening in (nwell - psd).each():
+        # openings over NWell ties, or around resistor stacks in the band
+        for opening in (nwell - band_psd).each():
             where = box_text(opening.bbox())
-            if not self.tap:
-                problems.append(f"opening {where} in a cell that is not a tap")
+            around = band_stacks.interacting(db.Region(opening))
+            if not around.is_empty():
+                if opening.bbox().left <= 0 or opening.bbox().right >= self.box.right:
+                    problems.append(f"opening {where} reaches a side edge, to which the band's pSD must run")
+                for stack in around.each():
+                    extent = stack.bbox()
+                    above = band_psd & db.Region(db.Box(extent.left, extent.top, extent.right, self.box.top))
+                    if not above.is_empty():
+                        problems.append(f"pSD {box_text(above.bbox())} over the resistor stack, whose opening "
+                                        f"must run up through the top edge")
+            elif not self.tap:
+                problems.append(f"opening {where} around no resistor stack in a cell that is not a tap")
             elif (db.Region(opening) & activ).is_empty():
                 problems.append(f"opening {where} over no NWell tie")
 
-        for piece in (psd - nwell).each():
+        close = band_psd.separation_check(band_stacks, tmpl.keepout_implant_nwell)
+        if not close.is_empty():
+            nearest = min(pair.distance() for pair in close.each())
+            problems.append(f"pSD {um(nearest)} um from the resistor implants at {box_text(close.bbox())} "
+                            f"(at least {um(tmpl.keepout_implant_nwell)}, pSD.b, EXTB.c)")
+
+        # a resistor's implants are judged by check_resistors
+        for piece in ((psd - nwell) - stacks).each():
             where = box_text(piece.bbox())
             if not self.tap:
                 problems.append(f"pSD {where} outside the NWell box in a cell that is not a tap")
@@ -281,7 +313,49 @@ class Template:
                 problems.append(f"pSD {where} outside the NWell box over no substrate tie")
 
         detail = "; ".join(problems) or "covers the NWell box except at ties"
+        if not problems and not band_stacks.is_empty():
+            detail = f"covers the NWell box except around {plural(band_stacks.count(), 'resistor stack')}"
         self.report(not problems, "pSD", detail)
+
+    def check_resistors(self):
+        nsd, extblock = self.region("nSD"), self.region("EXTBlock")
+        salblock, polyres = self.region("SalBlock"), self.region("PolyRes")
+        if (nsd + extblock + salblock + polyres).is_empty():
+            self.report(True, "resistors", "none")
+            return
+
+        implants = self.resistor_implants()
+        band = self.band_stacks()
+        nwell = db.Region(self.nwell_box)
+        ceiling = tmpl.nwell_bottom - tmpl.keepout_implant_nwell
+        problems = []
+        for name, region in (("nSD", nsd), ("EXTBlock", extblock)):
+            differs = region ^ implants
+            if not differs.is_empty():
+                problems.append(f"{name} differs from the resistor pSD at {box_text(differs.bbox())}")
+        for piece in implants.not_interacting(polyres & nwell).each():
+            if piece.bbox().top > ceiling:
+                problems.append(f"implants {box_text(piece.bbox())} end above y = {um(ceiling)} um, "
+                                f"{um(tmpl.keepout_implant_nwell)} um below the NWell band's pSD")
+
+        # a stack in the band has the whole of its bodies in the NWell
+        for name, region in (("PolyRes", polyres), ("SalBlock", salblock)):
+            below = (region & band) - nwell
+            if not below.is_empty():
+                problems.append(f"{name} of a resistor in the NWell band lies below it at {box_text(below.bbox())}")
+        held = implants & self.region("Activ")
+        if not held.is_empty():
+            problems.append(f"Activ inside the resistor implants at {box_text(held.bbox())}")
+        outside = polyres - implants
+        if not outside.is_empty():
+            problems.append(f"PolyRes outside the resistor implants at {box_text(outside.bbox())}")
+        stray = salblock.not_interacting(implants)
+        if not stray.is_empty():
+            problems.append(f"SalBlock over no resistor at {box_text(stray.bbox())}")
+
+        detail = "; ".join(problems) or (f"{plural(implants.count(), 'stack')} of identical pSD, nSD and "
+                                         f"EXTBlock, {band.count()} in the NWell band")
+        self.report(not problems, "resistors", detail)
 
     # ------------------------------------------------------------------------
     # Keep-outs
@@ -292,6 +366,13 @@ class Template:
         for name in ("GatPoly", "Cont", "Via1", "Metal2"):
             limits.append((name, self.region(name), tmpl.keepout_inner))
         limits.append(("Metal1 off the rails", self.other_metal1, tmpl.keepout_inner))
+        limits.append(("PolyRes", self.region("PolyRes"), tmpl.keepout_inner))
+        limits.append(("pSD below the NWell band", self.region("pSD") - db.Region(self.nwell_box),
+                       tmpl.keepout_implant))
+        for name in ("nSD", "EXTBlock"):
+            limits.append((name, self.region(name), tmpl.keepout_implant))
+        limits.append(("SalBlock", self.region("SalBlock"), tmpl.keepout_salblock))
+        limits.append(("resistor implants in the NWell band", self.band_stacks(), tmpl.keepout_implant_band))
 
         problems = []
         for name, region, limit in limits:
@@ -320,8 +401,13 @@ class Template:
         if not psd.is_empty() and psd.bbox().bottom < tmpl.keepout_bottom_psd:
             problems.append(f"pSD {um(psd.bbox().bottom)} um above the bottom edge "
                             f"(at least {um(tmpl.keepout_bottom_psd)})")
+        for name in ("nSD", "EXTBlock"):
+            implant = self.region(name)
+            if not implant.is_empty() and implant.bbox().bottom < tmpl.keepout_implant:
+                problems.append(f"{name} {um(implant.bbox().bottom)} um above the bottom edge "
+                                f"(at least {um(tmpl.keepout_implant)})")
         self.report(not problems, "bottom keep-out",
-                    "; ".join(problems) or "Activ and pSD clear of the bottom edge")
+                    "; ".join(problems) or "Activ and implants clear of the bottom edge")
 
         problems = []
         if not activ.is_empty():
@@ -329,13 +415,18 @@ class Template:
             if distance < tmpl.keepout_top_activ:
                 problems.append(f"Activ {um(distance)} um below the top edge "
                                 f"(at least {um(tmpl.keepout_top_activ)})")
+        for name in ("nSD", "EXTBlock"):
+            implant = self.region(name)
+            if not implant.is_empty() and self.box.top - implant.bbox().top < tmpl.keepout_implant_top:
+                problems.append(f"{name} {um(self.box.top - implant.bbox().top)} um below the top edge "
+                                f"(at least {um(tmpl.keepout_implant_top)})")
         self.report(not problems, "top keep-out",
-                    "; ".join(problems) or "Activ clear of the top edge")
+                    "; ".join(problems) or "Activ and resistor implants clear of the top edge")
 
     def check_inside_box(self):
         inside = db.Region(self.box)
         problems = []
-        for name in ("GatPoly", "Cont", "Via1", "Metal2"):
+        for name in ("GatPoly", "Cont", "Via1", "Metal2", "nSD", "SalBlock", "EXTBlock", "PolyRes"):
             outside = self.region(name) - inside
             if not outside.is_empty():
                 problems.append(f"{name} at {box_text(outside.bbox())}")

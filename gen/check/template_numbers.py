@@ -51,6 +51,13 @@ keepout_edge_cont     = 90
 keepout_edge_via1     = 110
 keepout_edge_metal2   = 105
 
+# resistor implants (pSD, nSD, EXTBlock) and SalBlock
+keepout_implant       = 155
+keepout_salblock      = 210
+keepout_implant_nwell = 310
+keepout_implant_top   = 310
+keepout_implant_band  = 620
+
 # LEF names, which the rules table does not hold
 site_name          = "ipcalm_site"
 core_classes       = ("CORE", "CORE WELLTAP")
@@ -65,13 +72,17 @@ layers = {
     "Activ":      (1, 0),
     "GatPoly":    (5, 0),
     "Cont":       (6, 0),
+    "nSD":        (7, 0),
     "Metal1":     (8, 0),
     "Metal1Pin":  (8, 2),
     "Metal1Text": (8, 25),
     "Metal2":     (10, 0),
     "pSD":        (14, 0),
     "Via1":       (19, 0),
+    "SalBlock":   (28, 0),
     "NWell":      (31, 0),
+    "EXTBlock":   (111, 0),
+    "PolyRes":    (128, 0),
     "prBoundary": (189, 4),
 }
 

@@ -7,6 +7,7 @@
 #include <algorithm>
 #include <map>
 #include <set>
+#include <sstream>
 
 #include "router.hpp"
 
@@ -47,6 +48,12 @@ Coord column_x(int column) { return poly::origin - rule::activ_over_cont - rule:
 Coord half_up(Coord length) {
     if (length <= 0) return 0;
     return (length + 2 * tmpl::grid - 1) / (2 * tmpl::grid) * tmpl::grid;
+}
+
+std::string um(Coord nm) {
+    std::ostringstream text;
+    text << static_cast<double>(nm) / 1000.0;
+    return text.str();
 }
 
 Coord bias_bottom() { return tmpl::bias_centre - tmpl::bias_width / 2; }
@@ -99,11 +106,50 @@ void draw_template(Cell &cell) {
     cell.add(layer::NWell, {0, tmpl::nwell_bottom, w, h});
 }
 
-// pSD over the NWell band, opened across the cell over each NWell tie
+// pSD over the NWell band, drawn as rectangles around its openings. Each
+// opening runs from its bottom edge up through the top edge of the cell:
+// across the cell over an NWell tie, around the stack of a resistor in the
+// band. A piece that would be narrower than pSD.a is opened too.
 void draw_psd(Cell &cell, const std::vector<Rect> &openings) {
-    Coord top = cell.height;
-    for (const Rect &opening : openings) top = std::min(top, opening.y0);
-    if (top > tmpl::nwell_bottom) cell.add(layer::pSD, {0, tmpl::nwell_bottom, cell.width, top});
+    const Coord bottom = tmpl::nwell_bottom;
+
+    // slabs between the side edges of the openings
+    std::vector<Coord> edges{0, cell.width};
+    for (const Rect &opening : openings)
+        for (const Coord x : {opening.x0, opening.x1}) edges.push_back(std::clamp(x, Coord{0}, cell.width));
+    std::sort(edges.begin(), edges.end());
+    edges.erase(std::unique(edges.begin(), edges.end()), edges.end());
+    const std::size_t slabs = edges.size() - 1;
+
+    // the pSD's top over each slab
+    std::vector<Coord> tops(slabs, cell.height);
+    for (std::size_t k = 0; k < slabs; ++k)
+        for (const Rect &opening : openings)
+            if (opening.x0 < edges[k + 1] && edges[k] < opening.x1)
+                tops[k] = std::min(tops[k], std::max(opening.y0, bottom));
+
+    // slivers, first too low, then too narrow at each height from the bottom up
+    for (Coord &top : tops)
+        if (top - bottom < rule::psd_width) top = bottom;
+    std::vector<Coord> levels = tops;
+    std::sort(levels.begin(), levels.end());
+    levels.erase(std::unique(levels.begin(), levels.end()), levels.end());
+    for (const Coord level : levels)
+        for (std::size_t k = 0; k < slabs;) {
+            std::size_t end = k;
+            while (end < slabs && tops[end] > level) ++end;
+            if (end > k && edges[end] - edges[k] < rule::psd_width)
+                std::fill(tops.begin() + k, tops.begin() + end, level);
+            k = std::max(end, k + 1);
+        }
+
+    // one rectangle for each run of slabs of one top
+    for (std::size_t k = 0; k < slabs;) {
+        std::size_t end = k + 1;
+        while (end < slabs && tops[end] == tops[k]) ++end;
+        if (tops[k] > bottom) cell.add(layer::pSD, {edges[k], bottom, edges[end], tops[k]});
+        k = end;
+    }
 }
 
 // ----------------------------------------------------------------------------
@@ -188,6 +234,172 @@ void draw_moscap(const Symbolic &source, Cell &cell, const SymDevice &device, co
 }
 
 // ----------------------------------------------------------------------------
+// High-resistance poly resistor
+// ----------------------------------------------------------------------------
+
+// Each segment is a vertical GatPoly stripe, its body under SalBlock and
+// PolyRes, with a contacted head at either end. The head's contact row keeps
+// exactly Rhi.d from the SalBlock edge. Segments are joined in series by
+// Metal1 bars over their heads, alternately at the top and the bottom,
+// because the kit's LVS charges every bend of a poly meander.
+constexpr Coord head_height    = rule::salblock_cont + rule::cont_size + rule::poly_over_cont;
+constexpr Coord via_pad_half   = rule::via1_size / 2 + rule::m1_over_via1;
+constexpr Coord lowest_via_y   = tmpl::bias_centre + tmpl::bias_width / 2 + tmpl::bias_space + via_pad_half;
+constexpr int   lowest_via_track = int((lowest_via_y + tmpl::m1_pitch - 1) / tmpl::m1_pitch);
+constexpr Coord joined_space   = rule::salblock_space + 2 * rule::salblock_over_poly;
+
+// A stack in the NWell band opens the band's pSD around its implants, so
+// P+ Activ and PFET gates beside it keep their pSD enclosure past the opening.
+constexpr Coord band_row       = tmpl::nwell_bottom - head_height;
+constexpr Coord pactiv_space   = tmpl::keepout_implant_nwell + rule::psd_over_pactiv_nw;
+constexpr Coord pgate_space    = tmpl::keepout_implant_nwell + rule::psd_over_pgate;
+constexpr Coord head_m1_top    = vdd_rail_bottom - rule::m1_wide_space;
+
+static_assert(2 * rule::rhigh_implant_over + rule::extblock_space <= joined_space);
+static_assert(tmpl::keepout_implant_band == rule::psd_width + tmpl::keepout_implant_nwell);
+
+struct Resistor {
+    const SymDevice *device = nullptr;
+    const SymRow *row = nullptr;
+    bool band = false;  // bodies in the NWell band
+    Rect poly;          // every segment, heads included
+    Rect body;          // SalBlock
+    Rect implant;       // pSD, nSD and EXTBlock
+};
+
+// the band's pSD opening around a stack in the band
+Rect psd_opening(const Cell &cell, const Resistor &resistor) {
+    const Rect grown_box = grown(resistor.implant, tmpl::keepout_implant_nwell, tmpl::keepout_implant_nwell);
+    return {grown_box.x0, grown_box.y0, grown_box.x1, cell.height};
+}
+
+Coord round_up(Coord length) { return (length + tmpl::grid - 1) / tmpl::grid * tmpl::grid; }
+
+// contacts of one head, centred in the stripe; the x of each left edge
+std::vector<Coord> head_contacts(Coord x0, Coord w) {
+    const int count = int((w - 2 * rule::poly_over_cont + rule::cont_space) / cont_pitch);
+    const Coord row = count * cont_pitch - rule::cont_space;
+    const Coord start = x0 + (w - row) / 2 / tmpl::grid * tmpl::grid;
+    std::vector<Coord> found;
+    for (int k = 0; k < count; ++k) found.push_back(start + k * cont_pitch);
+    return found;
+}
+
+// An end head's Metal1 runs inward over the body until it holds the Metal1
+// pad of a cut on the nearest track, so that the router may drop a via
+// straight onto it. A lower end never takes track 3, where a cut's pad
+// comes too close to the bias rail.
+Rect end_pad(const std::vector<Coord> &columns, Coord cy, bool lower) {
+    const Coord x0 = columns.front() - rule::m1_endcap_cont;
+    const Coord x1 = columns.back() + rule::cont_size + rule::m1_endcap_cont;
+    const Coord least = round_up((rule::m1_area + (x1 - x0) - 1) / (x1 - x0));
+    const Coord centre = cy + rule::cont_size / 2;
+    if (lower) {
+        const int track = std::max(lowest_via_track, int((centre + tmpl::m1_pitch - 1) / tmpl::m1_pitch));
+        const Coord y = track * tmpl::m1_pitch;
+        const Coord bottom = std::min(cy, y - via_pad_half);
+        return {x0, bottom, x1, std::max(y + via_pad_half, bottom + least)};
+    }
+    const Coord y = centre / tmpl::m1_pitch * tmpl::m1_pitch;
+    const Coord top = std::max(cy + rule::cont_size, y + via_pad_half);
+    return {x0, std::min(y - via_pad_half, top - least), x1, top};
+}
+
+Resistor draw_rhigh(const Symbolic &source, Cell &cell, const SymDevice &device, const SymRow &row) {
+    const int segments = device.fingers;
+    const Coord pitch = device.w + rule::poly_space;
+    const Coord left = column_x(device.column) + rule::salblock_over_poly;
+    const Coord right = left + segments * pitch - rule::poly_space;
+    const Coord y0 = row.y, y1 = y0 + 2 * head_height + device.l;
+    const Coord lower_cy = y0 + rule::poly_over_cont;
+    const Coord upper_cy = y1 - rule::poly_over_cont - rule::cont_size;
+
+    Resistor resistor;
+    resistor.device = &device;
+    resistor.row = &row;
+    resistor.poly = {left, y0, right, y1};
+    resistor.body = {left - rule::salblock_over_poly, y0 + head_height, right + rule::salblock_over_poly,
+                     y1 - head_height};
+    resistor.implant = grown(resistor.poly, rule::rhigh_implant_over, rule::rhigh_implant_over);
+    resistor.band = resistor.body.y0 >= tmpl::nwell_bottom;
+    const Rect &implant = resistor.implant;
+
+    if (lower_cy < bias_top() + tmpl::bias_space)
+        refuse(source, device, "its row lies too close to the bias rail for the Metal1 of its lower heads (M1.e)");
+
+    // lower band
+    const Coord ceiling = tmpl::nwell_bottom - tmpl::keepout_implant_nwell;
+    if (!resistor.band && resistor.body.y1 > tmpl::nwell_bottom)
+        refuse(source, device, "its bodies cross the NWell's bottom edge at y = " + um(tmpl::nwell_bottom) +
+                                   " um, so its row must lie at y = " + um(band_row) + " um or above");
+    if (!resistor.band && implant.y1 > ceiling)
+        refuse(source, device, "its implants end at y = " + um(implant.y1) +
+                                   " um, past the keep-out of the NWell band's pSD at y = " + um(ceiling) +
+                                   " um (pSD.b, EXTB.c)");
+
+    // NWell band
+    if (resistor.band) {
+        const bool left_side = implant.x0 <= cell.width - implant.x1;
+        const Coord side = left_side ? implant.x0 : cell.width - implant.x1;
+        if (side < tmpl::keepout_implant_band)
+            refuse(source, device, "its implants stand " + um(side) + " um from the " + (left_side ? "left" : "right") +
+                                       " edge, inside the " + um(tmpl::keepout_implant_band) +
+                                       " um that the NWell band's pSD needs beside them (pSD.a, pSD.b)");
+        const Coord top = cell.height - tmpl::keepout_implant_top;
+        if (implant.y1 > top)
+            refuse(source, device, "its implants end at y = " + um(implant.y1) +
+                                       " um, past the keep-out of a mirrored row's pSD at y = " + um(top) +
+                                       " um (pSD.b, EXTB.c)");
+    }
+
+    // nets of the heads: the first end below the first segment, the joints
+    // alternately above and below
+    std::vector<std::string> bottom(segments), top(segments);
+    bottom[0] = device.ends[0];
+    for (int k = 0; k + 1 < segments; ++k) {
+        auto &side = k % 2 == 0 ? top : bottom;
+        side[k] = side[k + 1] = joint_net(device, k + 1);
+    }
+    (segments % 2 == 1 ? top : bottom)[segments - 1] = device.ends[1];
+
+    // segments and heads
+    for (int k = 0; k < segments; ++k) {
+        const Coord x0 = left + k * pitch, x1 = x0 + device.w;
+        cell.add(layer::GatPoly, {x0, y0, x1, y1});
+        cell.add(layer::PolyRes, {x0, resistor.body.y0, x1, resistor.body.y1});
+        const auto columns = head_contacts(x0, device.w);
+        contacts(cell, columns, lower_cy, bottom[k]);
+        contacts(cell, columns, upper_cy, top[k]);
+
+        for (const bool lower : {true, false}) {
+            const std::string &net = lower ? bottom[k] : top[k];
+            const Coord cy = lower ? lower_cy : upper_cy;
+            const bool is_end = net == device.ends[0] || net == device.ends[1];
+            Rect metal1;
+            if (is_end) {
+                metal1 = end_pad(columns, cy, lower);
+            } else if (k + 1 < segments && (lower ? bottom[k + 1] : top[k + 1]) == net) {
+                const auto next = head_contacts(x0 + pitch, device.w);
+                metal1 = {columns.front() - rule::m1_endcap_cont, cy,
+                          next.back() + rule::cont_size + rule::m1_endcap_cont, cy + rule::cont_size};
+            } else {
+                continue;
+            }
+            cell.add(layer::Metal1, metal1, net);
+            if (!lower && metal1.y1 > head_m1_top)
+                refuse(source, device, "the Metal1 of its upper heads ends at y = " + um(metal1.y1) + " um, past y = " +
+                                           um(head_m1_top) + " um, " + um(rule::m1_wide_space) +
+                                           " um below the VDD rail (M1.e)");
+        }
+    }
+
+    // implants and SalBlock over the whole resistor
+    for (LayerId implant : {layer::pSD, layer::nSD, layer::EXTBlock}) cell.add(implant, resistor.implant);
+    cell.add(layer::SalBlock, resistor.body);
+    return resistor;
+}
+
+// ----------------------------------------------------------------------------
 // MOS transistor with vertical gates
 // ----------------------------------------------------------------------------
 
@@ -228,13 +440,19 @@ void draw_mos(const Symbolic &source, Cell &cell, const SymDevice &device, const
         const Coord cx = first + k * steps * poly::pitch;
         const std::string &net = column_net(device, flipped, k);
 
-        // a VSS column wide enough for a contact goes down as a tongue;
-        // a narrower one is left to the router's Metal2
+        // a VSS column wide enough for a contact goes down as a tongue,
+        // unless a device of a lower row stands in the way; a narrower or
+        // blocked one is left to the router's Metal2
         if (!pmos && net == "VSS") {
             const Coord left = k > 0 ? gates[k - 1].second + rule::poly_activ_space : first - half - rule::activ_over_cont;
             const Coord right = k < device.fingers ? gates[k].first - rule::poly_activ_space : last + half + rule::activ_over_cont;
             const auto under = contact_columns(left, right);
-            if (!under.empty() && right - left >= rule::activ_width) {
+            const Rect tongue{left, tongue_bottom, right, y0};
+            const bool blocked = std::any_of(cell.shapes.begin(), cell.shapes.end(), [&](const Shape &shape) {
+                return (shape.layer == layer::Activ || shape.layer == layer::GatPoly) && shape.rect.y1 <= y0 &&
+                       closer_than(shape.rect, tongue, rule::activ_space);
+            });
+            if (!under.empty() && right - left >= rule::activ_width && !blocked) {
                 cell.add(layer::Activ, {left, tongue_bottom, right, y0}, net);
                 contacts(cell, under, tongue_bottom + rule::activ_over_cont, net);
                 continue;
@@ -322,6 +540,108 @@ std::map<const SymDevice *, bool> orientations(const Symbolic &source, Coord wid
 }
 
 // ----------------------------------------------------------------------------
+// Resistor spacing
+// ----------------------------------------------------------------------------
+
+// Resistors of one row that stand closer than their stacks may stand apart
+// share one stack, which needs one body length.
+std::set<std::pair<const SymDevice *, const SymDevice *>> joined_stacks(const Symbolic &source,
+                                                                        std::vector<Resistor> resistors) {
+    std::sort(resistors.begin(), resistors.end(), [](const Resistor &a, const Resistor &b) {
+        return a.row != b.row ? a.row->name < b.row->name : a.poly.x0 < b.poly.x0;
+    });
+    std::set<std::pair<const SymDevice *, const SymDevice *>> joined;
+    for (std::size_t k = 1; k < resistors.size(); ++k) {
+        const Resistor &a = resistors[k - 1], &b = resistors[k];
+        if (a.row != b.row || b.poly.x0 - a.poly.x1 >= joined_space) continue;
+        if (a.device->l != b.device->l)
+            refuse(source, *b.device, "stands within " + um(joined_space) + " um of device '" + a.device->name +
+                                          "' in row '" + a.row->name + "' with another l, so their implants cannot be joined");
+        joined.insert({a.device, b.device});
+        joined.insert({b.device, a.device});
+    }
+    return joined;
+}
+
+void join_stacks(Cell &cell, const std::vector<Resistor> &resistors,
+                 const std::set<std::pair<const SymDevice *, const SymDevice *>> &joined) {
+    for (const Resistor &a : resistors)
+        for (const Resistor &b : resistors) {
+            if (!joined.count({a.device, b.device}) || a.poly.x0 >= b.poly.x0) continue;
+            if (b.implant.x0 > a.implant.x1)
+                for (LayerId implant : {layer::pSD, layer::nSD, layer::EXTBlock})
+                    cell.add(implant, {a.implant.x1, a.implant.y0, b.implant.x0, a.implant.y1});
+            if (b.body.x0 > a.body.x1) cell.add(layer::SalBlock, {a.body.x1, a.body.y0, b.body.x0, a.body.y1});
+        }
+}
+
+// The resistor's stack against every shape of the other devices and pins:
+// pSD.b, pSD.c, pSD.d, pSD.i, pSD.j, EXTB.c, Sal.b, Sal.d, Sal.e, Gat.b and
+// M1.b. P+ Activ and PFET gates are measured from a band stack's implants
+// and from the pSD opening above them.
+void check_resistor(const Symbolic &source, const Cell &cell, const Resistor &resistor,
+                    const std::vector<const SymDevice *> &owner,
+                    const std::set<std::pair<const SymDevice *, const SymDevice *>> &joined) {
+    const SymDevice &device = *resistor.device;
+    auto too_close = [&](const std::string &what, const Rect &rect, const std::string &other) {
+        refuse(source, device, "too close to " + other + " for its " + what + " at (" + um(rect.x0) + ", " +
+                                   um(rect.y0) + ")-(" + um(rect.x1) + ", " + um(rect.y1) + ") um");
+    };
+    const Rect column{resistor.implant.x0, resistor.implant.y0, resistor.implant.x1, cell.height};
+    auto pmos = [&](std::size_t k) { return resistor.band && owner[k] && owner[k]->type == "pmos"; };
+
+    // gates, each with whether it is a PFET's
+    std::vector<std::pair<Rect, bool>> gates;
+    for (const Shape &shape : cell.shapes)
+        if (shape.layer == layer::GatPoly)
+            for (std::size_t k = 0; k < cell.shapes.size(); ++k) {
+                const Rect &a = cell.shapes[k].rect;
+                if (!(cell.shapes[k].layer == layer::Activ)) continue;
+                const Rect gate{std::max(a.x0, shape.rect.x0), std::max(a.y0, shape.rect.y0),
+                                std::min(a.x1, shape.rect.x1), std::min(a.y1, shape.rect.y1)};
+                if (!gate.empty()) gates.push_back({gate, pmos(k)});
+            }
+
+    for (std::size_t k = 0; k < cell.shapes.size(); ++k) {
+        const Shape &shape = cell.shapes[k];
+        const SymDevice *other = owner[k];
+        if (other == &device) continue;
+        const bool partner = other && joined.count({&device, other});
+        const Rect &rect = shape.rect;
+
+        if (shape.layer == layer::Metal1 && !(rect.x0 == 0 && rect.x1 == cell.width))
+            for (std::size_t m = 0; m < cell.shapes.size(); ++m) {
+                const Shape &own = cell.shapes[m];
+                if (owner[m] == &device && own.layer == layer::Metal1 && own.net != shape.net &&
+                    closer_than(own.rect, rect, rule::m1_space))
+                    too_close("Metal1 on net '" + own.net + "'", rect, "Metal1 of net '" + shape.net + "' (M1.b)");
+            }
+        if (!other || partner) continue;
+
+        if (shape.layer == layer::pSD || shape.layer == layer::nSD || shape.layer == layer::EXTBlock) {
+            if (closer_than(resistor.implant, rect, rule::extblock_space))
+                too_close("implants", rect, "another implant (pSD.b, EXTB.b, EXTB.c)");
+        } else if (shape.layer == layer::SalBlock) {
+            if (closer_than(resistor.body, rect, rule::salblock_space)) too_close("SalBlock", rect, "SalBlock (Sal.b)");
+        } else if (shape.layer == layer::Activ) {
+            if (pmos(k) && closer_than(column, rect, pactiv_space))
+                too_close("implants", rect, "P+ Activ (pSD.b, pSD.c)");
+            if (closer_than(resistor.implant, rect, rule::psd_activ_space)) too_close("implants", rect, "Activ (pSD.d)");
+            if (closer_than(resistor.body, rect, rule::salblock_unrelated)) too_close("SalBlock", rect, "Activ (Sal.d)");
+        } else if (shape.layer == layer::GatPoly) {
+            if (closer_than(resistor.body, rect, rule::salblock_unrelated)) too_close("SalBlock", rect, "GatPoly (Sal.d)");
+            if (closer_than(resistor.poly, rect, rule::poly_space)) too_close("GatPoly", rect, "GatPoly (Gat.b)");
+        } else if (shape.layer == layer::Cont) {
+            if (closer_than(resistor.body, rect, rule::salblock_cont)) too_close("SalBlock", rect, "a contact (Sal.e)");
+        }
+    }
+    for (const auto &[gate, pfet] : gates) {
+        if (pfet && closer_than(column, gate, pgate_space)) too_close("implants", gate, "a PFET gate (pSD.b, pSD.i)");
+        if (closer_than(resistor.implant, gate, rule::psd_ngate_space)) too_close("implants", gate, "a gate (pSD.j)");
+    }
+}
+
+// ----------------------------------------------------------------------------
 // Pins
 // ----------------------------------------------------------------------------
 
@@ -367,14 +687,19 @@ void route_cell(const Symbolic &source, Cell &cell) {
     }
 }
 
-// Rails, NWell and pSD run to the side edges, every other layer keeps out.
+// Rails, NWell and the NWell band's pSD run to the side edges, every other
+// layer keeps out.
 bool clear_of_sides(const Cell &cell, const Shape &shape) {
     Coord keepout = 0;
     if (shape.layer == layer::Activ)
         keepout = tmpl::keepout_activ;
     else if (shape.layer == layer::GatPoly || shape.layer == layer::Cont || shape.layer == layer::Via1 ||
-             shape.layer == layer::Metal2)
+             shape.layer == layer::Metal2 || shape.layer == layer::PolyRes)
         keepout = tmpl::keepout_inner;
+    else if (shape.layer == layer::pSD || shape.layer == layer::nSD || shape.layer == layer::EXTBlock)
+        keepout = tmpl::keepout_implant;
+    else if (shape.layer == layer::SalBlock)
+        keepout = tmpl::keepout_salblock;
     else if (shape.layer == layer::Metal1 && !(shape.rect.x0 == 0 && shape.rect.x1 == cell.width))
         keepout = tmpl::keepout_inner;
     return shape.rect.x0 >= keepout && shape.rect.x1 <= cell.width - keepout;
@@ -399,6 +724,8 @@ Cell place_cell(const Symbolic &source) {
 
     const auto flipped = orientations(source, cell.width);
     std::vector<Rect> openings;
+    std::vector<Resistor> resistors;
+    std::vector<const SymDevice *> owner(cell.shapes.size(), nullptr);
     for (const SymDevice &device : source.devices) {
         const std::size_t before = cell.shapes.size();
         if (device.type == "ptap") {
@@ -408,12 +735,14 @@ Cell place_cell(const Symbolic &source) {
         } else {
             auto found = rows.find(device.row);
             if (found == rows.end()) refuse(source, device, "unknown row '" + device.row + "'");
-            const std::string kind = device.type == "pmos" ? "p" : "n";
+            const std::string kind = device.type == "pmos" ? "p" : device.type == "rhigh" ? "r" : "n";
             if (found->second->kind != kind)
                 refuse(source, device, "a " + device.type + " cannot stand in row '" + device.row + "' of kind " +
                                            found->second->kind);
             if (device.type == "moscap")
                 draw_moscap(source, cell, device, *found->second);
+            else if (device.type == "rhigh")
+                resistors.push_back(draw_rhigh(source, cell, device, *found->second));
             else
                 draw_mos(source, cell, device, *found->second, flipped.at(&device));
         }
@@ -422,10 +751,19 @@ Cell place_cell(const Symbolic &source) {
                 refuse(source, device, "a " + std::to_string(cell.shapes[k].layer.number) + "/" +
                                            std::to_string(cell.shapes[k].layer.datatype) +
                                            " shape reaches into the side keep-out");
+        owner.resize(cell.shapes.size(), &device);
     }
+    for (const Resistor &resistor : resistors)
+        if (resistor.band) openings.push_back(psd_opening(cell, resistor));
     draw_psd(cell, openings);
 
     for (const SymPin &pin : source.pins) draw_pin(cell, pin);
+    owner.resize(cell.shapes.size(), nullptr);
+
+    // resistors against the devices and pins around them
+    const auto joined = joined_stacks(source, resistors);
+    for (const Resistor &resistor : resistors) check_resistor(source, cell, resistor, owner, joined);
+    join_stacks(cell, resistors, joined);
 
     // shared diffusion columns are drawn by both devices
     std::vector<Shape> unique;

@@ -70,6 +70,8 @@ struct Grid {
 
 Rect around(Coord x, Coord y, Coord half_x, Coord half_y) { return {x - half_x, y - half_y, x + half_x, y + half_y}; }
 
+Coord on_grid(Coord value) { return value / tmpl::grid * tmpl::grid; }
+
 Rect m1_square(const Grid &grid, int column, int track) { return around(grid.x(column), Grid::y(track), m1_half, m1_half); }
 
 // Metal1 around a cut, its endcaps along the track; at the side columns the
@@ -297,17 +299,18 @@ NetGrid legal_moves(const Grid &grid, const Clearance &clearance, const std::vec
                     // a stub along the track into a shape that spans the wire,
                     // or across it into one that lies over the column
                     const Coord x = grid.x(column), y = Grid::y(track);
+                    const Coord mid_x = on_grid((shape.x0 + shape.x1) / 2), mid_y = on_grid((shape.y0 + shape.y1) / 2);
                     Rect stub{};
                     if (shape.y0 <= y - m1_half && shape.y1 >= y + m1_half) {
                         if (shape.x0 > x && shape.x0 - x <= stub_reach)
-                            stub = {x - m1_half, y - m1_half, (shape.x0 + shape.x1) / 2, y + m1_half};
+                            stub = {x - m1_half, y - m1_half, mid_x, y + m1_half};
                         else if (shape.x1 < x && x - shape.x1 <= stub_reach)
-                            stub = {(shape.x0 + shape.x1) / 2, y - m1_half, x + m1_half, y + m1_half};
+                            stub = {mid_x, y - m1_half, x + m1_half, y + m1_half};
                     } else if (shape.x0 <= x - m1_half && shape.x1 >= x + m1_half) {
                         if (shape.y0 > y && shape.y0 - y < tmpl::m1_pitch)
-                            stub = {x - m1_half, y - m1_half, x + m1_half, (shape.y0 + shape.y1) / 2};
+                            stub = {x - m1_half, y - m1_half, x + m1_half, mid_y};
                         else if (shape.y1 < y && y - shape.y1 < tmpl::m1_pitch)
-                            stub = {x - m1_half, (shape.y0 + shape.y1) / 2, x + m1_half, y + m1_half};
+                            stub = {x - m1_half, mid_y, x + m1_half, y + m1_half};
                     }
                     if (stub.empty() || !clearance.metal1(stub, net)) continue;
 

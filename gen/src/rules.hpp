@@ -28,13 +28,17 @@ namespace layer {
 inline constexpr LayerId Activ{1, 0};
 inline constexpr LayerId GatPoly{5, 0};
 inline constexpr LayerId Cont{6, 0};
+inline constexpr LayerId nSD{7, 0};
 inline constexpr LayerId Metal1{8, 0};
 inline constexpr LayerId Metal1Pin{8, 2};
 inline constexpr LayerId Metal1Text{8, 25};
 inline constexpr LayerId Metal2{10, 0};
 inline constexpr LayerId pSD{14, 0};
 inline constexpr LayerId Via1{19, 0};
+inline constexpr LayerId SalBlock{28, 0};
 inline constexpr LayerId NWell{31, 0};
+inline constexpr LayerId EXTBlock{111, 0};
+inline constexpr LayerId PolyRes{128, 0};
 inline constexpr LayerId prBoundary{189, 4};
 }  // namespace layer
 
@@ -85,6 +89,13 @@ inline constexpr Coord keepout_edge_poly     = 90;   // Gat.b / 2
 inline constexpr Coord keepout_edge_cont     = 90;   // Cnt.b / 2
 inline constexpr Coord keepout_edge_via1     = 110;  // V1.b / 2
 inline constexpr Coord keepout_edge_metal2   = 105;  // M2.b / 2, supply Metal2 on a track may end on the edge
+
+// resistor implants (pSD, nSD, EXTBlock) and SalBlock
+inline constexpr Coord keepout_implant       = 155;  // pSD.b / 2, EXTB.b / 2, side and bottom edges
+inline constexpr Coord keepout_salblock      = 210;  // Sal.b / 2, side edges
+inline constexpr Coord keepout_implant_nwell = 310;  // pSD.b, EXTB.c, the NWell band's pSD from any stack
+inline constexpr Coord keepout_implant_top   = 310;  // pSD.b, EXTB.c, a mirrored row's pSD at the top edge
+inline constexpr Coord keepout_implant_band  = 620;  // pSD.a + pSD.b, side edges, stacks in the NWell band
 }  // namespace tmpl
 
 // ----------------------------------------------------------------------------
@@ -132,6 +143,16 @@ inline constexpr Coord m2_space           = 210;   // M2.b
 inline constexpr Coord m2_over_via1       = 5;     // M2.c
 inline constexpr Coord m2_endcap_via1     = 50;    // M2.c1
 inline constexpr Coord m2_area            = 144000; // M2.d, nm2
+inline constexpr Coord psd_ngate_space    = 300;   // pSD.j
+inline constexpr Coord psd_over_pgate     = 300;   // pSD.i
+inline constexpr Coord rhigh_width        = 500;   // Rhi.a
+inline constexpr Coord rhigh_length       = 960;   // the kit's least rhigh l, above Rhi.f
+inline constexpr Coord rhigh_implant_over = 180;   // Rhi.c, Rhi.e, pSD and nSD and EXTBlock past GatPoly
+inline constexpr Coord salblock_over_poly = 200;   // Sal.c
+inline constexpr Coord salblock_cont      = 200;   // Rhi.d, exactly, and Sal.e
+inline constexpr Coord salblock_space     = 420;   // Sal.b
+inline constexpr Coord salblock_unrelated = 200;   // Sal.d, to other GatPoly and Activ
+inline constexpr Coord extblock_space     = 310;   // EXTB.b, EXTB.c to other pSD
 }  // namespace rule
 
 // The VSS rail's wide Metal1 ends exactly M1.e below the bias rail.

@@ -163,7 +163,7 @@ SymRow read_row(const Scope &scope) {
     SymRow row;
     row.line = line_of(scope.table);
     row.name = read_name(scope, "name");
-    row.kind = read_choice(scope, "kind", {"n", "p"});
+    row.kind = read_choice(scope, "kind", {"n", "p", "r"});
     row.y = read_length(scope, "y");
     if (row.y < 0 || row.y >= tmpl::cell_height)
         refuse(scope.file, line_of(*scope.table.get("y")), "'y' " + scope.where + " lies outside the cell");
@@ -173,21 +173,45 @@ SymRow read_row(const Scope &scope) {
 bool is_mos(const std::string &type) { return type == "nmos" || type == "pmos"; }
 bool is_tie(const std::string &type) { return type == "ptap" || type == "ntap"; }
 
+std::string um_text(Coord nm) {
+    std::ostringstream text;
+    text << static_cast<double>(nm) / 1000.0;
+    return text.str();
+}
+
+// the two end nets of a resistor, first segment first
+std::vector<std::string> read_ends(const Scope &scope) {
+    const toml::node &node = required(scope, "ends");
+    const toml::array *array = node.as_array();
+    if (!array || array->size() != 2) wrong_type(scope, node, "ends", "a list of two net names");
+    std::vector<std::string> ends;
+    for (const toml::node &end : *array) {
+        if (!end.is_string() || !is_identifier(end.as_string()->get()))
+            refuse(scope.file, line_of(end), "'ends' " + scope.where + " holds an entry that is not a plain name");
+        ends.push_back(end.as_string()->get());
+    }
+    if (ends[0] == ends[1])
+        refuse(scope.file, line_of(node), "'ends' " + scope.where + " puts both ends on net " + in_quotes(ends[0]));
+    return ends;
+}
+
 SymDevice read_device(const Scope &scope, int &gate_line) {
-    check_keys(scope, {"name", "type", "row", "column", "w", "l", "fingers", "drain", "gate", "source", "net"});
+    check_keys(scope, {"name", "type", "row", "column", "w", "l", "fingers", "drain", "gate", "source", "net", "ends"});
     SymDevice device;
     device.line = line_of(scope.table);
     device.name = read_name(scope, "name");
-    device.type = read_choice(scope, "type", {"nmos", "pmos", "moscap", "ptap", "ntap"});
+    device.type = read_choice(scope, "type", {"nmos", "pmos", "moscap", "ptap", "ntap", "rhigh"});
 
     // keys that the device's type does not take
     std::vector<std::string_view> foreign;
     if (is_mos(device.type))
-        foreign = {"net"};
+        foreign = {"net", "ends"};
     else if (device.type == "moscap")
-        foreign = {"drain", "net"};
+        foreign = {"drain", "net", "ends"};
+    else if (device.type == "rhigh")
+        foreign = {"drain", "gate", "source", "net"};
     else
-        foreign = {"row", "l", "fingers", "drain", "gate", "source"};
+        foreign = {"row", "l", "fingers", "drain", "gate", "source", "ends"};
     for (std::string_view key : foreign)
         if (const toml::node *node = scope.table.get(key))
             refuse(scope.file, line_of(*node),
@@ -211,6 +235,20 @@ SymDevice read_device(const Scope &scope, int &gate_line) {
         if (device.fingers < 1)
             refuse(scope.file, line_of(*scope.table.get("fingers")), "'fingers' " + scope.where + " must be at least 1");
     }
+
+    if (device.type == "rhigh") {
+        if (device.w < rule::rhigh_width)
+            refuse(scope.file, line_of(*scope.table.get("w")),
+                   "'w' = " + um_text(device.w) + " um " + scope.where + " is below the " + um_text(rule::rhigh_width) +
+                       " um of Rhi.a");
+        if (device.l < rule::rhigh_length)
+            refuse(scope.file, line_of(*scope.table.get("l")),
+                   "'l' = " + um_text(device.l) + " um " + scope.where + " is below the kit's least rhigh length of " +
+                       um_text(rule::rhigh_length) + " um");
+        device.ends = read_ends(scope);
+        return device;
+    }
+
     if (is_mos(device.type)) device.drain = read_name(scope, "drain");
     device.gate = read_name(scope, "gate");
     gate_line = line_of(*scope.table.get("gate"));
@@ -253,11 +291,14 @@ Coord poly_steps(Coord length) { return (length + poly::pitch - 1) / poly::pitch
 
 // Columns that a device takes, from its left column to its right one.
 // A gate needs its length plus a contacted diffusion, a moscap its gate
-// contact on either side, a tie its own length.
+// contact on either side, a tie its own length. A resistor takes its
+// segments and the poly space after the last, so that the next resistor of
+// its row may start on the column where it ends.
 std::int64_t device_span(const SymDevice &device) {
     if (is_mos(device.type))
         return device.fingers * poly_steps(device.l + 2 * rule::cont_gate_space + rule::cont_size);
     if (device.type == "moscap") return poly_steps(device.w + 2 * (rule::poly_cont_activ + rule::cont_size));
+    if (device.type == "rhigh") return poly_steps(device.fingers * (device.w + rule::poly_space));
     return poly_steps(device.w);
 }
 
@@ -288,7 +329,8 @@ void check_places(const Symbolic &source) {
                 if (a0 < b1 && b0 < a1)
                     refuse(source.file, later.line, "device " + in_quotes(later.name) + " overlaps device " +
                                                         in_quotes(earlier.name) + " in " + where + " (columns " + range + ")");
-                if ((a1 == b0 || b1 == a0) && !share_diffusion(earlier, later))
+                const bool resistors = earlier.type == "rhigh" && later.type == "rhigh";
+                if ((a1 == b0 || b1 == a0) && !share_diffusion(earlier, later) && !resistors)
                     refuse(source.file, later.line,
                            "device " + in_quotes(later.name) + " shares its end column with device " + in_quotes(earlier.name) +
                                " in " + where + " but no diffusion net (columns " + range + ")");
@@ -302,6 +344,8 @@ void check_places(const Symbolic &source) {
 // ----------------------------------------------------------------------------
 // Source
 // ----------------------------------------------------------------------------
+
+std::string joint_net(const SymDevice &device, int k) { return device.name + "_" + std::to_string(k); }
 
 Symbolic parse_symbolic(const std::string &text, const std::string &path) {
     toml::table root;
@@ -359,7 +403,10 @@ Symbolic parse_symbolic(const std::string &text, const std::string &path) {
                                     [&](const SymRow &candidate) { return candidate.name == device.row; });
             if (row == source.rows.end())
                 refuse(path, line_of(*scope.table.get("row")), "unknown row " + in_quotes(device.row) + " " + scope.where);
-            if (is_mos(device.type) && row->kind != device.type.substr(0, 1))
+            // a resistor row holds resistors only
+            const bool fits = is_mos(device.type) ? row->kind == device.type.substr(0, 1)
+                                                  : (row->kind == "r") == (device.type == "rhigh");
+            if (!fits)
                 refuse(path, line_of(*scope.table.get("row")),
                        "a " + device.type + " cannot stand in " + row->kind + " row " + in_quotes(row->name) + " " +
                            scope.where);
@@ -385,17 +432,31 @@ Symbolic parse_symbolic(const std::string &text, const std::string &path) {
 
     check_places(source);
 
-    // every gate net needs a port, a diffusion or a tie that drives it
+    // every gate net needs a port, a diffusion, a tie or a resistor that drives it
     std::set<std::string> driven(source.ports.begin(), source.ports.end());
-    for (const SymDevice &device : source.devices)
+    for (const SymDevice &device : source.devices) {
         for (const std::string *net : {&device.drain, &device.source, &device.net})
             if (!net->empty()) driven.insert(*net);
+        driven.insert(device.ends.begin(), device.ends.end());
+    }
     for (std::size_t k = 0; k < source.devices.size(); ++k) {
         const SymDevice &device = source.devices[k];
         if (!device.gate.empty() && !driven.count(device.gate))
             refuse(path, gate_lines[k],
                    "net " + in_quotes(device.gate) + " on the gate of " + in_quotes(device.name) + " has no driver");
     }
+
+    // a resistor's joints are nets of their own
+    std::set<std::string> named = driven;
+    for (const SymDevice &device : source.devices)
+        if (!device.gate.empty()) named.insert(device.gate);
+    for (const SymDevice &device : source.devices)
+        for (int k = 1; k < (device.type == "rhigh" ? device.fingers : 0); ++k)
+            if (named.count(joint_net(device, k)))
+                refuse(path, device.line,
+                       "joint net " + in_quotes(joint_net(device, k)) + " of device " + in_quotes(device.name) +
+                           " is also a net of the cell");
+
     return source;
 }
 

@@ -18,26 +18,31 @@ class SourceError : public std::runtime_error {
         : std::runtime_error(file + ":" + std::to_string(line) + ": " + reason) {}
 };
 
-// a device row: the bottom edge of its Activ, and the device kind it holds
+// a device row: the bottom edge of its Activ (of a resistor's lower heads),
+// and the device kind it holds
 struct SymRow {
     std::string name;
-    std::string kind;  // n, p
+    std::string kind;  // n, p, r
     Coord y = 0;
     int line = 0;
 };
 
 struct SymDevice {
     std::string name;
-    std::string type;  // nmos, pmos, moscap, ptap, ntap
+    std::string type;  // nmos, pmos, moscap, ptap, ntap, rhigh
     std::string row;   // empty for ties, which sit under their rail
     int column = 0;    // poly grid column of the device's left edge
-    Coord w = 0;       // gate width of one finger, or a tie's length
-    Coord l = 0;       // gate length
-    int fingers = 1;
+    Coord w = 0;       // gate width of one finger, a tie's length, a resistor segment's width
+    Coord l = 0;       // gate length, or a resistor segment's body length
+    int fingers = 1;   // gate fingers, or resistor segments in series
     std::string drain, gate, source;  // MOS devices
     std::string net;                  // ties
+    std::vector<std::string> ends;    // resistors, first and last segment
     int line = 0;
 };
+
+// the net between segments k and k + 1 of a resistor, counted from 1
+std::string joint_net(const SymDevice &device, int k);
 
 struct SymPin {
     std::string name;

@@ -2,6 +2,7 @@
 // build_test.cpp      template and device placement cases
 // ============================================================================
 
+#include <algorithm>
 #include <string>
 
 #include <gtest/gtest.h>
@@ -46,18 +47,19 @@ name = "cap"
 kind = "n"
 )";
 
-std::string moscap(const std::string &y, const std::string &gate) {
+std::string moscap(const std::string &y, const std::string &gate, const std::string &w = "2.65",
+                   const std::string &source = "VSS") {
     return moscap_head + "y = " + y + R"(
 [[device]]
 name    = "cap"
 type    = "moscap"
 row     = "cap"
 column  = 0
-w       = 2.65
+w       = )" + w + R"(
 l       = 1.0
 fingers = 2
 gate    = ")" + gate + R"("
-source  = "VSS"
+source  = ")" + source + R"("
 )";
 }
 
@@ -152,6 +154,44 @@ TEST(Build, MoscapRowAtCntE) {
 
 TEST(Build, MoscapGateOnlyOnBias) {
     EXPECT_NE(refusal(moscap("1.20", "VSS")).find("gate must be on VBN"), std::string::npos);
+}
+
+TEST(Build, MoscapSourceOnlyOnVss) {
+    EXPECT_EQ(refusal(moscap("1.20", "VBN", "2.65", "VDD")),
+              "inline.sym:11: device 'cap': a moscap's source must be on VSS, the rail its tongue reaches");
+}
+
+TEST(Build, MoscapLeavesRoomForItsTongue) {
+    // the tongue starts 0.95 um into the body and holds one contact
+    EXPECT_NO_THROW(place_cell(parse_symbolic(moscap("1.20", "VBN", "1.25"), "inline.sym")));
+    EXPECT_EQ(refusal(moscap("1.20", "VBN", "1.245")),
+              "inline.sym:11: device 'cap': w is too small to leave room for the tongue to VSS");
+}
+
+TEST(Build, MoscapOnlyInAnNRow) {
+    std::string text = moscap("1.20", "VBN");
+    text.replace(text.find("kind = \"n\""), 10, "kind = \"p\"");
+    EXPECT_EQ(refusal(text), "inline.sym:11: device 'cap': a moscap cannot stand in row 'cap' of kind p");
+}
+
+// Every finger is a gate of exactly w by l over the body, and nothing else
+// of the capacitor's GatPoly crosses Activ.
+TEST(Build, MoscapGateArea) {
+    const Cell cell = place_cell(parse_symbolic(moscap("1.20", "VBN"), "inline.sym"));
+    Coord area = 0;
+    int gates = 0;
+    for (const Rect &poly : on(cell, layer::GatPoly))
+        for (const Rect &activ : on(cell, layer::Activ)) {
+            const Rect gate{std::max(poly.x0, activ.x0), std::max(poly.y0, activ.y0), std::min(poly.x1, activ.x1),
+                            std::min(poly.y1, activ.y1)};
+            if (gate.empty()) continue;
+            ++gates;
+            area += gate.area();
+            EXPECT_EQ(gate.width(), 2650);
+            EXPECT_EQ(gate.height(), 1000);
+        }
+    EXPECT_EQ(gates, 2);
+    EXPECT_EQ(area, 2 * 2650 * 1000);
 }
 
 // ----------------------------------------------------------------------------
@@ -264,4 +304,77 @@ TEST(Build, RouterCannotReachAStripBetweenOtherNets) {
                   std::string::npos)
             << message;
     }
+}
+
+// ----------------------------------------------------------------------------
+// VSS tongues
+// ----------------------------------------------------------------------------
+
+namespace {
+
+// An NMOS whose VSS column would reach the VSS rail as a tongue, over a
+// device of a lower row or beside one
+std::string tongue_case(const std::string &lower_column) {
+    return R"(
+cell  = "case_tongue"
+class = "core"
+sites = 16
+ports = ["A", "B", "C", "VBN", "VDD", "VSS"]
+
+[[row]]
+name = "low"
+kind = "n"
+y    = 1.25
+
+[[row]]
+name = "high"
+kind = "n"
+y    = 2.63
+
+[[device]]
+name   = "lower"
+type   = "nmos"
+row    = "low"
+column = )" + lower_column + R"(
+w      = 0.45
+l      = 0.5
+drain  = "A"
+gate   = "B"
+source = "C"
+
+[[device]]
+name   = "upper"
+type   = "nmos"
+row    = "high"
+column = 4
+w      = 0.75
+l      = 0.5
+drain  = "A"
+gate   = "B"
+source = "VSS"
+)";
+}
+
+// Activ of the VSS net that reaches down to the tongue's contacts
+bool has_tongue(const Cell &cell) {
+    for (const Shape &shape : cell.shapes)
+        if (shape.layer == layer::Activ && shape.net == "VSS" && shape.rect.y0 < 500) return true;
+    return false;
+}
+
+}  // namespace
+
+TEST(Build, TongueDrawnWhereNothingStandsBelow) {
+    EXPECT_TRUE(has_tongue(place_cell(parse_symbolic(tongue_case("10"), "inline.sym"))));
+}
+
+TEST(Build, TongueLeftOutOverADeviceOfALowerRow) {
+    const Cell cell = place_cell(parse_symbolic(tongue_case("3"), "inline.sym"));
+    EXPECT_FALSE(has_tongue(cell));
+
+    // the VSS column keeps its contacts and Metal1 strip for the router
+    const auto strips = std::count_if(cell.shapes.begin(), cell.shapes.end(), [](const Shape &shape) {
+        return shape.layer == layer::Metal1 && shape.net == "VSS" && shape.rect.y0 > 2000;
+    });
+    EXPECT_EQ(strips, 1);
 }

@@ -421,3 +421,134 @@ source = "VSS"
               "inline.sym:22: device 'cap' shares its end column with device 'tail' in row 'nrow' but no diffusion net "
               "(columns 4..11 against 11..13)");
 }
+
+// ----------------------------------------------------------------------------
+// Resistors
+// ----------------------------------------------------------------------------
+
+namespace {
+
+const char *const resistor_source = R"(cell  = "case_divider"
+class = "core"
+sites = 12
+ports = ["VREF", "VDD", "VSS", "VBN"]
+
+[[row]]
+name = "r"
+kind = "r"
+y    = 1.40
+
+[[device]]
+name    = "r_top"
+type    = "rhigh"
+row     = "r"
+column  = 0
+w       = 0.5
+l       = 1.5
+fingers = 4
+ends    = ["VDD", "VREF"]
+)";
+
+std::string resistor_with(const std::string &from, const std::string &to) {
+    std::string text = resistor_source;
+    return text.replace(text.find(from), from.size(), to);
+}
+
+}  // namespace
+
+TEST(Reader, AcceptsResistor) {
+    const Symbolic source = parse_symbolic(resistor_source, "inline.sym");
+    ASSERT_EQ(source.rows.size(), 1u);
+    EXPECT_EQ(source.rows[0].kind, "r");
+    EXPECT_EQ(source.rows[0].y, 1400);
+    ASSERT_EQ(source.devices.size(), 1u);
+    const SymDevice &resistor = source.devices[0];
+    EXPECT_EQ(resistor.type, "rhigh");
+    EXPECT_EQ(resistor.row, "r");
+    EXPECT_EQ(resistor.w, 500);
+    EXPECT_EQ(resistor.l, 1500);
+    EXPECT_EQ(resistor.fingers, 4);
+    EXPECT_EQ(resistor.ends, (std::vector<std::string>{"VDD", "VREF"}));
+    EXPECT_EQ(resistor.drain + resistor.gate + resistor.source + resistor.net, "");
+    EXPECT_EQ(resistor.line, 11);
+    EXPECT_EQ(joint_net(resistor, 3), "r_top_3");
+}
+
+TEST(Reader, ResistorEndDrivesAGate) {
+    const std::string gate = R"(
+[[row]]
+name = "n"
+kind = "n"
+y    = 1.40
+
+[[device]]
+name   = "amp"
+type   = "nmos"
+row    = "n"
+column = 12
+w      = 1.0
+l      = 0.5
+drain  = "VBN"
+gate   = "mid"
+source = "VSS"
+)";
+    const std::string text = resistor_with("[\"VDD\", \"VREF\"]", "[\"VDD\", \"mid\"]") + gate;
+    EXPECT_EQ(parse_symbolic(text, "inline.sym").devices[0].ends[1], "mid");
+}
+
+TEST(Reader, RefusesKeyOfOtherTypeOnResistor) {
+    EXPECT_EQ(refusal_of_text(std::string(resistor_source) + "gate    = \"VBN\"\n"),
+              "inline.sym:20: key 'gate' does not belong to a rhigh in [[device]] 'r_top'");
+
+    const std::string tie = "\n[[device]]\nname = \"tie\"\ntype = \"ptap\"\ncolumn = 0\nw = 1.0\nnet = \"VSS\"\n"
+                            "ends = [\"VSS\", \"VDD\"]\n";
+    EXPECT_EQ(refusal_of_text(std::string(resistor_source) + tie),
+              "inline.sym:27: key 'ends' does not belong to a ptap in [[device]] 'tie'");
+}
+
+TEST(Reader, RefusesBadEnds) {
+    EXPECT_EQ(refusal_of_text(resistor_with("[\"VDD\", \"VREF\"]", "[\"VDD\"]")),
+              "inline.sym:19: 'ends' in [[device]] 'r_top' must be a list of two net names");
+    EXPECT_EQ(refusal_of_text(resistor_with("[\"VDD\", \"VREF\"]", "\"VDD\"")),
+              "inline.sym:19: 'ends' in [[device]] 'r_top' must be a list of two net names");
+    EXPECT_EQ(refusal_of_text(resistor_with("[\"VDD\", \"VREF\"]", "[\"VDD\", \"2x\"]")),
+              "inline.sym:19: 'ends' in [[device]] 'r_top' holds an entry that is not a plain name");
+    EXPECT_EQ(refusal_of_text(resistor_with("[\"VDD\", \"VREF\"]", "[\"VDD\", \"VDD\"]")),
+              "inline.sym:19: 'ends' in [[device]] 'r_top' puts both ends on net 'VDD'");
+}
+
+TEST(Reader, RefusesResistorOutsideResistorRow) {
+    EXPECT_EQ(refusal_of_text(resistor_with("kind = \"r\"", "kind = \"n\"")),
+              "inline.sym:14: a rhigh cannot stand in n row 'r' in [[device]] 'r_top'");
+
+    std::string text = base_source;
+    text.replace(text.find("kind = \"n\""), 10, "kind = \"r\"");
+    EXPECT_EQ(refusal_of_text(text), "inline.sym:14: a nmos cannot stand in r row 'nrow' in [[device]] 'tail'");
+}
+
+TEST(Reader, RefusesJointNamedLikeANet) {
+    EXPECT_EQ(refusal_of_text(resistor_with("\"VBN\"]", "\"VBN\", \"r_top_2\"]")),
+              "inline.sym:11: joint net 'r_top_2' of device 'r_top' is also a net of the cell");
+}
+
+// A resistor takes ceil(fingers x (w + 0.18 um) / 0.51 um) columns, and the
+// next resistor of its row may start on the column where it ends.
+TEST(Reader, PlacesResistorsBySegments) {
+    const std::string next = R"(
+[[device]]
+name    = "r_mid"
+type    = "rhigh"
+row     = "r"
+column  = 6
+w       = 0.5
+l       = 1.5
+fingers = 4
+ends    = ["VREF", "VSS"]
+)";
+    std::string text = std::string(resistor_source) + next;
+    EXPECT_EQ(parse_symbolic(text, "inline.sym").devices.size(), 2u);
+
+    text.replace(text.find("column  = 6"), 11, "column  = 5");
+    EXPECT_EQ(refusal_of_text(text),
+              "inline.sym:21: device 'r_mid' overlaps device 'r_top' in row 'r' (columns 5..11 against 0..6)");
+}

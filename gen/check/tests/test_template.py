@@ -1,5 +1,5 @@
 # ============================================================================
-# test_template.py    template check on mutated tap cells
+# test_template.py    template check on mutated tap and probe cells
 # ============================================================================
 
 import re
@@ -10,17 +10,14 @@ import casework
 import template_numbers
 
 CASES = sorted((casework.CASES / "template").glob("*.toml"))
+RESISTOR_CASES = sorted((casework.CASES / "template_rhigh").glob("*.toml"))
+BAND_CASES = sorted((casework.CASES / "template_rhigh_band").glob("*.toml"))
 RULES = casework.REPO / "gen" / "src" / "rules.hpp"
 
 
-def test_cases_present():
-    assert len(CASES) >= 20
-
-
-@pytest.mark.parametrize("path", CASES, ids=lambda path: path.stem)
-def test_case(path, base, tmp_path):
+def check_case(path, files, folder):
     case = casework.load(path)
-    gds, lef, _ = casework.prepare(case, base, tmp_path)
+    gds, lef, _ = casework.prepare(case, files, folder)
     result = casework.run("template.py", "--gds", gds, "--lef", lef)
     lines = result.stdout.splitlines()
     shown = f"{case['about']}\n{result.stdout}{result.stderr}"
@@ -40,6 +37,29 @@ def test_case(path, base, tmp_path):
         failed = [line for line in lines if line.startswith(f"FAIL  {case['fails']}:")]
         assert failed, shown
         assert any(case.get("detail", "") in line for line in failed), shown
+
+
+def test_cases_present():
+    assert len(CASES) >= 20
+    assert len(RESISTOR_CASES) >= 10
+    assert len(BAND_CASES) >= 8
+
+
+@pytest.mark.parametrize("path", CASES, ids=lambda path: path.stem)
+def test_case(path, base, tmp_path):
+    check_case(path, base, tmp_path)
+
+
+# mutations of the rhigh probe cell, for the resistor's implants and SalBlock
+@pytest.mark.parametrize("path", RESISTOR_CASES, ids=lambda path: path.stem)
+def test_resistor_case(path, probe, tmp_path):
+    check_case(path, probe, tmp_path)
+
+
+# mutations of the band probe cell, for a resistor in the NWell band
+@pytest.mark.parametrize("path", BAND_CASES, ids=lambda path: path.stem)
+def test_band_case(path, band_probe, tmp_path):
+    check_case(path, band_probe, tmp_path)
 
 
 # ----------------------------------------------------------------------------

@@ -1,0 +1,1 @@
+about = "the rhigh probe cell as generated"

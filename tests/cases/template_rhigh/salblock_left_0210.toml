@@ -1,0 +1,5 @@
+about  = "resistor SalBlock 0.21 um from the left edge"
+
+[[edit]]
+layer = "28/0"
+add   = {x0 = 0.21, y0 = 1.54, x1 = 1.27, y1 = 3.54}

@@ -1,0 +1,18 @@
+about  = "resistor implants in the NWell band 0.305 um below the top edge"
+fails  = "top keep-out"
+detail = "nSD 0.305 um below the top edge"
+
+[[edit]]
+layer  = "14/0"
+select = {y1 = 7.09}
+set    = {y1 = 7.255}
+
+[[edit]]
+layer  = "7/0"
+select = {y1 = 7.09}
+set    = {y1 = 7.255}
+
+[[edit]]
+layer  = "111/0"
+select = {y1 = 7.09}
+set    = {y1 = 7.255}

@@ -1,0 +1,1 @@
+about = "the band rhigh probe cell as generated"

@@ -16,13 +16,15 @@ ngspice on extracted netlists, and signed off with `signoff`.
 The library holds the cells in the following table. Cells not listed are not
 built yet, and signoff/pending names each of them.
 
-| Cell         | Function                                         | Size         |
-|--------------|--------------------------------------------------|--------------|
-| ipcalm_buf_1 | buffer and inverter, drive 1                      | 4.32 x 7.56 um |
-| ipcalm_tap_1 | substrate and NWell ties, VBN decoupling to VSS  | 3.84 x 7.56 um |
+| Cell           | Function                                         | Size            |
+|----------------|--------------------------------------------------|-----------------|
+| ipcalm_buf_1   | buffer and inverter, drive 1                     | 4.32 x 7.56 um  |
+| ipcalm_rbias_1 | replica bias, sets VBN for a swing of VDD/3      | 21.12 x 7.56 um |
+| ipcalm_tap_1   | substrate and NWell ties, VBN decoupling to VSS  | 3.84 x 7.56 um  |
 
-ipcalm_buf_1 takes VBN from an ideal fixture in its benches and in
-signoff/ipcalm.toml until the replica bias cell exists.
+The buffer's benches and its signoff fixture take VBN from the extracted
+ipcalm_rbias_1, as a block does. The replica bias is described in
+doc/rbias.rst.
 
 ## Requirements
 
