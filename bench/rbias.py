@@ -73,11 +73,8 @@ def _multiplicity(params, line):
     return 1
 
 
-def moved_copy(text, choose, port, suffix, fingers, cell=CELL):
-    """A copy of cell's subcircuit, renamed cell_suffix with port added, in
-    which choose(nets) gives the terminals (0 drain, 1 gate, 2 source,
-    3 bulk) of each MOS that move to port. The moved devices' multiplicity
-    must add up to fingers."""
+def subcircuit(text, cell=CELL):
+    """The ports and the body lines of cell's subcircuit."""
     lines = spice_lines(text)
     start = next((index for index, line in enumerate(lines)
                   if re.match(rf"\.subckt\s+{cell}(\s|$)", line, re.IGNORECASE)), None)
@@ -87,15 +84,22 @@ def moved_copy(text, choose, port, suffix, fingers, cell=CELL):
                None)
     if end is None:
         raise NetlistError(f"{cell} has no .ends")
+    ports = [token for token in lines[start].split()[2:] if "=" not in token]
+    return ports, lines[start + 1:end]
 
-    header = lines[start].split()
-    ports = [token for token in header[2:] if "=" not in token]
-    nets = {token.upper() for line in lines[start + 1:end] for token in line.split()[1:] if "=" not in token}
+
+def moved_copy(text, choose, port, suffix, fingers, cell=CELL):
+    """A copy of cell's subcircuit, renamed cell_suffix with port added, in
+    which choose(nets) gives the terminals (0 drain, 1 gate, 2 source,
+    3 bulk) of each MOS that move to port. The moved devices' multiplicity
+    must add up to fingers."""
+    ports, lines = subcircuit(text, cell)
+    nets = {token.upper() for line in lines for token in line.split()[1:] if "=" not in token}
     if port.upper() in {name.upper() for name in ports} | nets:
         raise NetlistError(f"{cell} already has a net {port}")
 
     body, moved = [], 0
-    for line in lines[start + 1:end]:
+    for line in lines:
         tokens = line.split()
         if tokens[0][0].upper() in "MX" and any(MOS_MODEL.fullmatch(token) for token in tokens[1:]):
             model = next(index for index, token in enumerate(tokens) if MOS_MODEL.fullmatch(token))
@@ -128,16 +132,10 @@ def gate_load(text):
     """A subcircuit VBN LOAD_TAIL LOAD_MID VSS holding a copy of every
     replica tail, so that the open loop's VBN keeps the tails' gate
     capacitance while their drains and sources sit at AC ground."""
-    lines = spice_lines(text)
-    start = next((index for index, line in enumerate(lines)
-                  if re.match(rf"\.subckt\s+{CELL}(\s|$)", line, re.IGNORECASE)), None)
-    if start is None:
-        raise NetlistError(f"no subcircuit {CELL}")
+    _, lines = subcircuit(text)
     rename = {"VBN": "VBN", "REP_TAIL": "LOAD_TAIL", "REP_MID": "LOAD_MID", "VSS": "VSS"}
     body, copied = [], 0
-    for line in lines[start + 1:]:
-        if re.match(r"\.ends\b", line, re.IGNORECASE):
-            break
+    for line in lines:
         tokens = line.split()
         if tokens[0][0].upper() not in "MX" or not any(MOS_MODEL.fullmatch(token) for token in tokens[1:]):
             continue

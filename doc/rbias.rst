@@ -57,9 +57,10 @@ resistors' implants.
 
 The figures below were measured on the netlist of ``signoff extract`` by
 ``signoff sim signoff/ipcalm.toml rbias`` (bench ``bench/rbias.sp`` through
-``bench/rbias.py``), and at the fast corner by
-``bench/tests/test_rbias_fast.py`` with ``bench/rbias_fast.sp``. Phase margin
-and start-up are given with 20 fF and with 30 pF on VBN.
+``bench/rbias.py``), and at the fast corner, which is no signoff corner yet,
+by ``bench/tests/test_rbias_fast.py`` with the same bench and with
+``bench/rbias_fast.sp``. Phase margin and start-up are given with 20 fF and
+with 30 pF on VBN.
 
 =========================  =========  ============  ============  =============
 Figure                     Limit      typ 1.20 V    slow 1.08 V   fast 1.32 V
@@ -67,10 +68,10 @@ Figure                     Limit      typ 1.20 V    slow 1.08 V   fast 1.32 V
 =========================  =========  ============  ============  =============
 VBN                                   0.5557 V      0.5245 V      0.5774 V
 Replica swing error        5 %        2.49 %        0.45 %        4.8 %
-Phase margin, 20 fF        60 deg     62.8 deg      65.0 deg      not run
-Phase margin, 30 pF        60 deg     90.9 deg      91.2 deg      not run
-Start-up, 20 fF            1000 ns    11.3 ns       13.4 ns       not run
-Start-up, 30 pF            1000 ns    412 ns        759 ns        not run
+Phase margin, 20 fF        60 deg     62.8 deg      65.0 deg      63.8 deg
+Phase margin, 30 pF        60 deg     90.9 deg      91.2 deg      91.1 deg
+Start-up, 20 fF            1000 ns    11.3 ns       13.4 ns       10.2 ns
+Start-up, 30 pF            1000 ns    412 ns        759 ns        237 ns
 Supply current             150 uA     93.7 uA       66.8 uA       143.2 uA
 Tracking of a drive 1      2 %        -0.74 %       -1.26 %       -0.88 %
 half-cell

@@ -77,6 +77,24 @@ def test_single_finger_tails_in_mixed_case_move():
     assert sum(line.split()[0] == "Cw0" for line in copy.splitlines()) == 1
 
 
+def test_gate_load_copies_the_tails_with_their_gates_on_vbn():
+    copy = rbias.gate_load((CASES / "rbias_tails_m2.cdl").read_text())
+    assert copy.splitlines()[0] == ".subckt ipcalm_rbias_1_gates VBN LOAD_TAIL LOAD_MID VSS"
+    assert nets_of(copy, "MN_RU") == ["LOAD_TAIL", "VBN", "LOAD_MID", "VSS"]
+    assert nets_of(copy, "MN_RL") == ["LOAD_MID", "VBN", "VSS", "VSS"]
+    assert len(copy.splitlines()) == 4
+
+
+def test_gate_load_counts_single_fingers():
+    copy = rbias.gate_load((CASES / "rbias_tails_fingers.spice").read_text())
+    assert [line.split()[0] for line in copy.splitlines()[1:-1]] == ["X3", "X4", "X5", "X6"]
+
+
+def test_gate_load_of_three_fingers_fails():
+    with pytest.raises(rbias.NetlistError, match="3 tail fingers copied"):
+        rbias.gate_load((CASES / "rbias_tails_three.spice").read_text())
+
+
 @pytest.mark.parametrize("case, message", [
     ("rbias_tails_three.spice", "3 fingers"),
     ("rbias_tail_gate_nb.spice", "3 fingers"),

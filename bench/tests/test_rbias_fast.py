@@ -31,9 +31,9 @@ NAMES = ["vbn_v", "idd_ua", "irep_ua", "ihalf_ua", "tracking_pct", "rep_swing_v"
 TRACKING_PCT = 2.0
 
 
-def limit(row):
+def limit(row, bound="max"):
     rows = tomllib.loads(LIMITS.read_text()).get("spec", [])
-    return next(spec["max"] for spec in rows if spec["name"] == row)
+    return next(spec[bound] for spec in rows if spec["name"] == row)
 
 
 def tracking_within(tracking_pct):
@@ -99,6 +99,22 @@ def test_tracking_of_a_drive_1_half_cell(corners, netlist, corner, record_proper
     print(f"{netlist[2]} {corner}: tracking {figures['tracking_pct']:+.2f}%, "
           f"half-cell {figures['ihalf_ua']:.1f} uA, replica {figures['irep_ua']:.1f} uA")
     assert tracking_within(figures["tracking_pct"]), (netlist[2], corner, figures)
+
+
+# The loop at the fast corner, which is no signoff corner yet, on the same
+# bench and against the same rows as signoff's runs
+@pytest.mark.parametrize("crail", ["20f", "30p"])
+def test_fast_loop_meets_the_rows(netlist, crail, tmp_path):
+    path, _, kind = netlist
+    try:
+        figures = rbias.run(path, CORNERS["fast_1p32V_m40C"], tmp_path, crail)
+    except (BenchError, FigureError, rbias.MeasureError, rbias.NetlistError) as error:
+        pytest.fail(f"{kind} with {crail}: {error}")
+    print(f"{kind} fast_1p32V_m40C crail={crail}: phase margin {figures['phase_margin_deg']:.1f} deg, "
+          f"start-up {figures['startup_ns']:.0f} ns, swing error {figures['swing_error_pct']:.2f}%")
+    assert figures["phase_margin_deg"] >= limit("rbias_phase_margin", "min"), (kind, crail, figures)
+    assert figures["startup_ns"] <= limit("rbias_startup"), (kind, crail, figures)
+    assert figures["swing_error_pct"] <= limit("rbias_swing_error"), (kind, crail, figures)
 
 
 @pytest.mark.parametrize("tracking_pct, within", [(1.99, True), (-1.99, True), (2.01, False), (-2.01, False)])

@@ -8,6 +8,7 @@
 #include <gtest/gtest.h>
 
 #include "build.hpp"
+#include "refusal.hpp"
 
 using namespace ipcalm;
 
@@ -17,15 +18,7 @@ std::string case_path(const std::string &name) { return std::string(IPCALM_CASES
 
 Cell placed(const std::string &name) { return place_cell(read_symbolic(case_path(name))); }
 
-std::string refusal(const std::string &text) {
-    try {
-        build_cell(parse_symbolic(text, "inline.sym"));
-    } catch (const SourceError &error) {
-        return error.what();
-    }
-    ADD_FAILURE() << "the source was built";
-    return "";
-}
+std::string refusal(const std::string &text) { return build_refusal(text); }
 
 std::vector<Rect> on(const Cell &cell, LayerId layer) {
     std::vector<Rect> found;

@@ -10,6 +10,7 @@
 #include <gtest/gtest.h>
 
 #include "build.hpp"
+#include "refusal.hpp"
 #include "router.hpp"
 
 using namespace ipcalm;
@@ -49,15 +50,7 @@ std::string with(std::string text, const std::string &from, const std::string &t
 
 Cell placed(const std::string &text) { return place_cell(parse_symbolic(text, "inline.sym")); }
 
-std::string refusal(const std::string &text) {
-    try {
-        build_cell(parse_symbolic(text, "inline.sym"));
-    } catch (const SourceError &error) {
-        return error.what();
-    }
-    ADD_FAILURE() << "the source was built";
-    return "";
-}
+std::string refusal(const std::string &text) { return build_refusal(text); }
 
 std::vector<Shape> on(const Cell &cell, LayerId layer) {
     std::vector<Shape> found;

@@ -76,6 +76,6 @@ time per cell.
 | bench/        | SPICE benches for the specification and the studies  |
 | signoff/      | signoff configuration, locked limits, open items     |
 | setup/        | the Debian package step of `make`                    |
-| doc/          | template, pin access, design review                  |
+| doc/          | template, replica bias, pin access, design review    |
 | tests/cases/  | test inputs written by the project                   |
 | tests/faults/ | planted faults that signoff's faults check applies   |
