@@ -7,9 +7,9 @@
 #include <algorithm>
 #include <map>
 #include <set>
-#include <sstream>
 
 #include "router.hpp"
+#include "units.hpp"
 
 namespace ipcalm {
 
@@ -48,12 +48,6 @@ Coord column_x(int column) { return poly::origin - rule::activ_over_cont - rule:
 Coord half_up(Coord length) {
     if (length <= 0) return 0;
     return (length + 2 * tmpl::grid - 1) / (2 * tmpl::grid) * tmpl::grid;
-}
-
-std::string um(Coord nm) {
-    std::ostringstream text;
-    text << static_cast<double>(nm) / 1000.0;
-    return text.str();
 }
 
 Coord bias_bottom() { return tmpl::bias_centre - tmpl::bias_width / 2; }

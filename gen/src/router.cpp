@@ -10,7 +10,8 @@
 #include <map>
 #include <queue>
 #include <set>
-#include <sstream>
+
+#include "units.hpp"
 
 namespace ipcalm {
 
@@ -188,12 +189,6 @@ struct Terminal {
     Rect box;
     std::vector<Access> access;
 };
-
-std::string um(Coord nm) {
-    std::ostringstream text;
-    text << static_cast<double>(nm) / 1000.0;
-    return text.str();
-}
 
 std::string region(const Rect &box) {
     return "(" + um(box.x0) + ", " + um(box.y0) + ")-(" + um(box.x1) + ", " + um(box.y1) + ") um";

@@ -20,6 +20,8 @@
 
 #include <toml++/toml.hpp>
 
+#include "units.hpp"
+
 namespace ipcalm {
 
 namespace {
@@ -173,12 +175,6 @@ SymRow read_row(const Scope &scope) {
 bool is_mos(const std::string &type) { return type == "nmos" || type == "pmos"; }
 bool is_tie(const std::string &type) { return type == "ptap" || type == "ntap"; }
 
-std::string um_text(Coord nm) {
-    std::ostringstream text;
-    text << static_cast<double>(nm) / 1000.0;
-    return text.str();
-}
-
 // the two end nets of a resistor, first segment first
 std::vector<std::string> read_ends(const Scope &scope) {
     const toml::node &node = required(scope, "ends");
@@ -239,12 +235,12 @@ SymDevice read_device(const Scope &scope, int &gate_line) {
     if (device.type == "rhigh") {
         if (device.w < rule::rhigh_width)
             refuse(scope.file, line_of(*scope.table.get("w")),
-                   "'w' = " + um_text(device.w) + " um " + scope.where + " is below the " + um_text(rule::rhigh_width) +
+                   "'w' = " + um(device.w) + " um " + scope.where + " is below the " + um(rule::rhigh_width) +
                        " um of Rhi.a");
         if (device.l < rule::rhigh_length)
             refuse(scope.file, line_of(*scope.table.get("l")),
-                   "'l' = " + um_text(device.l) + " um " + scope.where + " is below the kit's least rhigh length of " +
-                       um_text(rule::rhigh_length) + " um");
+                   "'l' = " + um(device.l) + " um " + scope.where + " is below the kit's least rhigh length of " +
+                       um(rule::rhigh_length) + " um");
         device.ends = read_ends(scope);
         return device;
     }
