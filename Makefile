@@ -25,6 +25,13 @@ CHECKED  := $(patsubst %,build/checked/%.ok,$(CELLS))
 EXTRACTED := $(patsubst %,build/extracted/%.spice,$(CELLS))
 ACCESS   := $(patsubst %,build/access/%.json,$(CELLS))
 
+# Liberty of every corner, and the models whose specify blocks it sets
+CORNERS  := typ_1p20V_25C slow_1p08V_125C
+LIBS     := $(patsubst %,build/lib/ipcalm_%.lib,$(CORNERS))
+TYP_LIB  := lib/ipcalm_typ_1p20V_25C.lib
+MODELS   := $(wildcard verilog/*.v)
+CHAR_SOURCES := $(wildcard char/*.py) bench/runner.py bench/figures.py
+
 # kit cells for the pin access comparison, on the track grid that the OpenROAD
 # flow's ihp-sg13g2 platform sets in make_tracks (offset and pitch in um)
 KIT_LEF      := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
@@ -39,10 +46,10 @@ define timed
  echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all setup gen cells checks extract access views test unit benchtest signoff bench clean
+.PHONY: all setup gen cells checks extract access lib views test unit benchtest signoff bench clean
 .SECONDARY:
 
-all: setup cells checks extract access
+all: setup cells checks extract access lib
 
 # ----------------------------------------------------------------------------
 # Packages
@@ -105,10 +112,22 @@ extract: $(EXTRACTED)
 build/extracted/%.spice: build/gds/%.gds cdl/%.cdl $(CHECKED)
 	signoff extract $(CONFIG) $*
 
-# copy the generated abstracts and the pin access report over the committed ones
-views: $(LEF) build/doc/pin_access.rst
+# ----------------------------------------------------------------------------
+# Characterisation
+# ----------------------------------------------------------------------------
+
+lib: $(LIBS)
+
+$(LIBS) &: $(EXTRACTED) $(LEF) $(CHAR_SOURCES) $(CONFIG) signoff/ipcalm.limits.toml | $(PYTHON_READY)
+	$(PYTHON) -m char.characterise --jobs $(JOBS)
+
+# copy the generated abstracts, pin access report and Liberty over the
+# committed ones, and set the models' specify blocks from the typical Liberty
+views: $(LEF) build/doc/pin_access.rst $(LIBS)
 	cp $(LEF) lef/
 	cp build/doc/pin_access.rst doc/
+	cp $(LIBS) lib/
+	$(PYTHON) -m char.specify $(TYP_LIB) $(MODELS)
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -117,15 +136,16 @@ views: $(LEF) build/doc/pin_access.rst
 test:
 	$(call timed,1 build gen and unit tests,$(MAKE) --no-print-directory unit)
 	$(call timed,2 generate read back and extract,$(MAKE) --no-print-directory all)
-	$(call timed,3 bench tests on extracted netlists,$(MAKE) --no-print-directory benchtest)
-	$(call timed,5 signoff run,$(MAKE) --no-print-directory signoff)
+	$(call timed,3 characterise and bench tests,$(MAKE) --no-print-directory lib benchtest)
+	$(call timed,6 signoff run,$(MAKE) --no-print-directory signoff)
 
 unit: $(GEN) | $(PYTHON_READY)
 	ctest --test-dir $(GEN_DIR) --output-on-failure
-	$(PYTHON) -m pytest -q setup/tests gen/check/tests bench/tests/test_figures.py bench/tests/test_rail.py verilog/tests
+	$(PYTHON) -m pytest -q setup/tests gen/check/tests bench/tests/test_figures.py bench/tests/test_rail.py bench/tests/test_buf_measure.py verilog/tests char/tests --ignore=char/tests/test_liberty_transient.py
 
 benchtest: $(EXTRACTED) | $(PYTHON_READY)
-	$(PYTHON) -m pytest -q bench/tests/test_tap.py bench/tests/test_buf_fast.py bench/tests/test_rbias.py bench/tests/test_rbias_fast.py
+	$(PYTHON) -m pytest -q bench/tests/test_tap.py bench/tests/test_buf_fast.py bench/tests/test_buf.py bench/tests/test_rbias.py bench/tests/test_rbias_fast.py \
+		char/tests/test_liberty_transient.py
 
 signoff: all
 	signoff run $(CONFIG)

@@ -30,10 +30,12 @@ Xdut   a  a_n  y  y_n  vbn  vdd_cell  vss  ipcalm_buf_1
 * VBN fixture
 * ----------------------------------------------------------------------------
 
-* Xbias is the replica bias cell of the signoff fixture. Xsense is a second
-* copy on a node of its own, whose upper replica load takes its supply through
-* Vrep so that the replica's current can be read.
-Xbias  VBN        VDD  VSS  ipcalm_rbias_1
+* Xbias is the replica bias cell of the signoff fixture, fed from a copy of
+* VDD so that its own current stays out of the cell's supply. Xsense is a
+* second copy on a node of its own, whose upper replica load takes its supply
+* through Vrep so that the replica's current can be read.
+Xbias     VBN          VDD_REPLICA  VSS  ipcalm_rbias_1
+Ereplica  VDD_REPLICA  0            VDD  0  1
 Vrep   VDD        rep_supply  0
 Xsense vbn_sense  VDD  VSS  rep_supply  ipcalm_rbias_1_sensed
 

@@ -11,7 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from figures import FigureError, parse_figures
-from runner import ROOT, BenchError, run_deck
+from runner import ROOT, BenchError, command_environment, run_deck
 
 CELL = "ipcalm_rbias_1"
 DECK = ROOT / "bench" / "rbias.sp"
@@ -314,9 +314,9 @@ def run(netlist, corner, folder, crail):
 
 def main():
     try:
-        header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    except KeyError as missing:
-        print(f"rbias: {missing} is not set", file=sys.stderr)
+        header, netlist, folder = command_environment()
+    except BenchError as error:
+        print(f"rbias: {error}", file=sys.stderr)
         return 2
 
     # The corner's own run and the mismatch samples come with no rail load,

@@ -32,6 +32,15 @@ def extracted_netlist(cell):
     return netlist
 
 
+def command_environment():
+    """The header, netlist and run folder that signoff gives a command bench."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set")
+    return tuple(os.environ[name] for name in names)
+
+
 def run_deck(deck, corner, netlist, folder):
     """ngspice's output of deck with the corner lines and the netlist put
     after its title, run on one thread in folder."""

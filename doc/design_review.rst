@@ -36,17 +36,20 @@ signoff/pending holds it.
      - high
      - Inputs driven at VDD - 0.03 V and VDD - 0.30 V, outputs judged against
        VDD - 0.05 V and VDD - 0.25 V.
-     - signoff logic on ipcalm_buf_1 and ipcalm_and2_1 at both corners. The
-       levels are in ipcalm_buf_1's ``levels`` in signoff/ipcalm.toml; the
-       logic run waits for the buffer's Liberty file (step 3, pending).
+     - signoff logic on ipcalm_buf_1 passes at both corners with the levels
+       of ipcalm_buf_1's ``levels`` in signoff/ipcalm.toml, and the
+       characteriser drives its inputs at the same levels. ipcalm_and2_1
+       follows with step 5 (pending).
    * - R3
      - Liberty delays taken at the pair crossing differ by 7 to 12% from the
        single-ended delays that signoff re-simulates.
      - high
      - Every arc measured on each single-ended pin and edge at the thresholds
        written in the file, crossing delay kept for delay_ps only.
-     - signoff arcs on ipcalm_buf_1 with loads of 10 fF and more (step 3,
-       pending).
+     - signoff arcs on ipcalm_buf_1 at both corners, with loads of 2 to
+       60 fF. Thresholds are shares of each pin's own swing (doc/liberty.rst,
+       section 2), and the fault ``char_swap_edges`` shows the check catching
+       rise and fall tables filed under the other edge.
    * - R4
      - A power-grid via stack over a logic cell meets its Metal2 jumpers and
        shorts VBN to VSS.
@@ -93,8 +96,10 @@ signoff/pending holds it.
      - medium
      - Tail sized for a saturation voltage below 0.15 V, itail_ratio rows
        between 0.95 and 1.05.
-     - itail_ratio rows of every logic cell (steps 1 to 4, pending). See also
-       finding B5.
+     - Row buf_itail_ratio, run by signoff with ``bench/buf.py`` on the
+       extracted ipcalm_buf_1 and ipcalm_rbias_1: 0.9955 at the typical and
+       0.9899 at the slow corner. The later cells' rows come with them. See
+       also finding B5.
    * - R9
      - The latch's second-method check compares clock-to-Q plus setup (64 ps)
        with a minimum D-Q of 31.9 ps, a factor of 2 apart on a correct latch.

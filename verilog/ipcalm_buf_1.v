@@ -2,7 +2,7 @@
 // ipcalm_buf_1.v      CML buffer and inverter, function model
 // ============================================================================
 
-`timescale 1ns/10ps
+`timescale 1ns/1ps
 `celldefine
 module ipcalm_buf_1 (A, A_N, Y, Y_N, VBN);
 
@@ -16,6 +16,15 @@ module ipcalm_buf_1 (A, A_N, Y, Y_N, VBN);
 
    assign Y   = (legal === 1'b1) ?  A : 1'bx;
    assign Y_N = (legal === 1'b1) ? ~A : 1'bx;
+
+   // path delays, written by char/specify.py from ipcalm_typ_1p20V_25C.lib
+   // at an input transition of 0.06 ns and a load of 0.005 pF
+   specify
+      (A => Y) = (0.026, 0.041);
+      (A_N => Y) = (0.026, 0.041);
+      (A => Y_N) = (0.025, 0.040);
+      (A_N => Y_N) = (0.025, 0.040);
+   endspecify
 
 endmodule
 `endcelldefine

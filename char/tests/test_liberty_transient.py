@@ -1,0 +1,54 @@
+# ============================================================================
+# test_liberty_transient.py   one Liberty delay against ngspice's own .meas
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+import pytest
+
+from char import specify
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "bench"))
+from figures import parse_figures  # noqa: E402
+from runner import BenchError, extracted_netlist, run_deck  # noqa: E402
+
+DECK = ROOT / "tests" / "cases" / "char" / "buf_delay_check.sp"
+TYP_LIB = ROOT / "lib" / "ipcalm_typ_1p20V_25C.lib"
+CORNER = [".lib cornerMOSlv.lib mos_tt", ".lib cornerRES.lib res_typ", ".temp 25", ".param vdd=1.2"]
+
+# the deck's point, and the agreement asked of the two methods
+TRANSITION_NS = 0.06
+LOAD_PF = 0.01
+AGREE_PCT = 2
+
+
+@pytest.fixture(scope="module")
+def measured(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("buf_delay_check")
+    try:
+        bias = extracted_netlist("ipcalm_rbias_1")
+        output = run_deck(DECK, [*CORNER, f'.include "{bias}"'], extracted_netlist("ipcalm_buf_1"), folder)
+    except BenchError as error:
+        pytest.fail(str(error))
+    return parse_figures(_last_print(output), ["rise_ps", "fall_ps"])
+
+
+def _last_print(output):
+    """The print lines of the control section, after the .meas reports."""
+    lines = output.splitlines()
+    start = max(index for index, line in enumerate(lines) if line.startswith("y_low = "))
+    return "\n".join(lines[start:])
+
+
+def test_liberty_delays_match_an_independent_transient(measured):
+    arcs = {(a, y): (rise, fall) for a, y, rise, fall in
+            specify.delays(TYP_LIB.read_text(), "ipcalm_buf_1", TRANSITION_NS, LOAD_PF)}
+    rise_ps, fall_ps = (value * 1e3 for value in arcs[("A", "Y")])
+    assert measured["rise_ps"] == pytest.approx(rise_ps, rel=AGREE_PCT / 100)
+    assert measured["fall_ps"] == pytest.approx(fall_ps, rel=AGREE_PCT / 100)
+
+
+def test_edges_differ_by_more_than_the_agreement(measured):
+    assert abs(measured["rise_ps"] - measured["fall_ps"]) > 2 * AGREE_PCT / 100 * measured["rise_ps"]

@@ -1,0 +1,119 @@
+=====================
+Liberty and Verilog
+=====================
+
+1 Characterisation
+==================
+
+The Liberty files ``lib/ipcalm_typ_1p20V_25C.lib`` and
+``lib/ipcalm_slow_1p08V_125C.lib`` are written by ``char/characterise.py``
+from ngspice runs on ``build/extracted/CELL.spice``, the netlists that
+``signoff extract`` writes. The corners, levels and fixture are read from
+``signoff/ipcalm.toml`` and the locked limits it includes, so the
+characteriser and signoff simulate the same circuit. ``make`` writes the files
+to ``build/lib/``, and ``make views`` copies them to ``lib/`` and sets the
+Verilog specify blocks. signoff's rebuilt check compares the committed files
+with the ones just built.
+
+Every cell is characterised with its VBN supplied by the extracted
+ipcalm_rbias_1, as in a block. The replica takes its supply from an ideal copy
+of VDD, so that its own 94 uA stays out of the cell's leakage and energy.
+One replica serves a whole bias region and has its own Liberty entry.
+
+Each switching event of an input pair (A rising with A_N falling, and the
+reverse) is one table of transients, run as one batch in one ngspice process
+on one thread. The batches of every cell and corner share one pool of workers,
+one for each core. Each transient starts from the operating point, ramps the
+pair at 50 ps and runs until the outputs have settled, with a largest step of
+5 ps. A run whose output still moves by more than 0.2% of its swing in the
+last tenth of the run fails.
+
+2 Conventions
+=============
+
+The thresholds and the input waveform are the ones written in the files, and
+they are the ones that signoff re-simulates. They are given in the following
+table.
+
+===========================  ====================================================
+Item                         Value
+===========================  ====================================================
+Input levels                 VDD - 0.30 V and VDD - 0.03 V (architecture, 2.1)
+Input waveform               straight ramp, 0 to 100% in transition / 0.6
+Delay thresholds             50% of each pin's own swing
+Slew thresholds              20% and 80% of the output's own swing
+Output levels of an edge     the first and the last value of its run
+Transitions (index_1)        0.01, 0.03, 0.06, 0.12, 0.25, 0.5 and 1.0 ns
+Loads (index_2)              2, 5, 10, 20, 40 and 60 fF on each output
+===========================  ====================================================
+
+The loads cover one to eight drive 1 inputs (4.3 fF each at the typical
+corner) with added wire. Both outputs of a pair carry the table's load.
+Every single-ended pin has its own arcs: A and A_N each reach Y and Y_N, and
+the arcs of A_N are taken at A_N's own crossing. The pair crossing is not
+used for Liberty, because the rising output is the triode load charging its
+node and the falling output is the tail current less the load's.
+
+Leakage is the static power of each legal input state, drawn from VDD and
+the input sources. For a CML cell this is the tail current at VDD.
+
+Pin capacitance is the charge drawn from an input's source over an edge,
+divided by the input swing, at a transition of 0.06 ns and a load of 2 fF.
+It includes the Miller charge of the pair.
+
+Internal energy is the supply energy of an edge beyond the static power, less
+C VDD squared for each output that the edge charges. The tail current of a
+CML cell does not change with activity, so the supply energy of an edge is
+close to zero and the internal energy is close to minus C VDD squared. A
+power tool that adds C VDD squared for each switching net then gets the
+static power back, as the circuit draws it.
+
+3 Results
+=========
+
+The figures of ipcalm_buf_1 are given in the following table, read from the
+committed Liberty files at a transition of 0.06 ns.
+
+====================================  ===============  ===============
+Figure                                typ_1p20V_25C    slow_1p08V_125C
+====================================  ===============  ===============
+Pin capacitance, A                    4.31 fF          3.95 fF
+Leakage (static power)                108.5 uW         55.9 uW
+A to Y rise, 5 fF                     26.2 ps          40.0 ps
+A to Y fall, 5 fF                     40.8 ps          53.5 ps
+A to Y rise, 20 fF                    67.0 ps          100.0 ps
+A to Y fall, 20 fF                    85.8 ps          130.3 ps
+Y rise transition, 20 fF              120.5 ps         175.5 ps
+Y fall transition, 20 fF              196.2 ps         309.4 ps
+====================================  ===============  ===============
+
+The characterisation of both corners takes 6 ngspice runs (2 tables of 42
+transients and one set of operating points for each corner), which took 44
+and 36 s of run time at the typical and the slow corner, 1.3 core-minutes in
+all, in the run that wrote the committed files on the 8-core build machine.
+
+signoff's arcs check re-simulated a sample of table points, every bend of the
+tables, the pin capacitances, leakage states and energies, and found every
+one within its limit. In the signoff run of this change the largest
+difference of 44 delays and slews was 3.7 ps on a 521.5 ps fall transition at
+the typical corner (0.7%), and the largest share 0.66 ps on a delay of
+-2.5 ps at a transition of 250 ps and 2 fF, within its 2 ps. The energies
+agreed within 0.1%, and the capacitances within 0.1%.
+
+A second method checks one delay. ``tests/cases/char/buf_delay_check.sp`` is
+a deck written apart from the characteriser that drives the pair by its own
+ramp and measures with ngspice's own ``.meas``. At a transition of 0.06 ns and
+10 fF at the typical corner it gives 40.88 ps for A to Y rising and 53.86 ps
+for A to Y falling, against 40.98 and 53.97 ps in the Liberty table, and the
+test ``char/tests/test_liberty_transient.py`` holds the two within 2%.
+
+4 Verilog
+=========
+
+Each logic cell's Verilog model gives its function on the true pins and makes
+both outputs unknown for an illegal pair. Its specify block is written by
+``char/specify.py`` from the typical Liberty file at an input transition of
+0.06 ns and a load of 5 fF (one drive 1 input with a little wire), which is
+the third transition and the second load of the tables. The test
+``char/tests/test_specify.py`` checks that each delay is that table entry,
+with rise and fall in their places.
