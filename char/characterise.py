@@ -186,7 +186,7 @@ def main(argv=None):
     parser.add_argument("--config", default=str(config.CONFIG))
     parser.add_argument("--out", default=str(ROOT / "build" / "lib"))
     parser.add_argument("--work", default=str(ROOT / "build" / "char"))
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--corner", action="append")
     args = parser.parse_args(argv)
     try:

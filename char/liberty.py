@@ -5,7 +5,7 @@
 import re
 from pathlib import Path
 
-from . import cells, tables
+from . import cells, config, tables
 
 DIGITS = 5
 SIZE = re.compile(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", re.M)
@@ -60,7 +60,46 @@ def _grid_of(points, values):
 # Writer
 # ----------------------------------------------------------------------------
 
-def _header(corner):
+def levels_of(corner, library):
+    """(input low, input high) and (output highest 0, lowest 1) of the
+    library's logic cells at a corner, which must all agree."""
+    found = {"input": set(), "output": set()}
+    for cell in library:
+        if cell.bench:
+            continue
+        logic = cells.LOGIC.get(cell.name)
+        if logic is None:
+            raise LibertyError(f"{cell.name} has logic but char/cells.py gives none")
+        inputs = {pin for pair in logic.pairs for pin in pair}
+        for pin in [*inputs, *logic.outputs]:
+            if pin not in cell.levels:
+                raise LibertyError(f"{cell.name} has no levels for {pin}")
+            value = tuple(round(config.level_value(text, corner.vdd), 6) for text in cell.levels[pin])
+            found["input" if pin in inputs else "output"].add(value)
+    if any(len(values) != 1 for values in found.values()):
+        raise LibertyError(f"the cells' levels differ at {corner.name}: {found}")
+    return found["input"].pop(), found["output"].pop()
+
+
+def _voltages(corner, library):
+    (low, high), (zero, one) = levels_of(corner, library)
+    return [
+        "  input_voltage (cml_input) {",
+        f"    vil : {number(low)};",
+        f"    vih : {number(high)};",
+        "    vimin : 0;",
+        f"    vimax : {number(corner.vdd)};",
+        "  }",
+        "  output_voltage (cml_output) {",
+        f"    vol : {number(zero)};",
+        f"    voh : {number(one)};",
+        "    vomin : 0;",
+        f"    vomax : {number(corner.vdd)};",
+        "  }",
+    ]
+
+
+def _header(corner, library):
     name = f"ipcalm_{corner.name}"
     lines = [
         f"/* {name}.lib, written by char/characterise.py from ngspice runs on the extracted netlists */",
@@ -91,6 +130,7 @@ def _header(corner):
         f"    voltage : {corner.vdd:g};",
         "  }",
         f"  default_operating_conditions : {corner.name};",
+        *_voltages(corner, library),
         "  lu_table_template (delay_template) {",
         "    variable_1 : input_net_transition;",
         "    variable_2 : total_output_net_capacitance;",
@@ -150,38 +190,40 @@ def _logic_cell(name, area, entry):
     for true_pin, complement in logic.pairs:
         for pin in (true_pin, complement):
             rise, fall = charge[(pin, "rise")], charge[(pin, "fall")]
-            lines += [f"    pin ({pin}) {{", "      direction : input;",
+            lines += [f"    pin ({pin}) {{", "      direction : input;", "      input_voltage : cml_input;",
                       f"      capacitance : {number((rise + fall) / 2)};",
                       f"      rise_capacitance : {number(rise)};",
                       f"      fall_capacitance : {number(fall)};",
                       f"      max_transition : {number(max(tables.TRANSITIONS))};", "    }"]
 
+    # The outputs of a pair switch together and a power tool adds the groups
+    # of every output, so each event's energy is given once, on the first.
+    power_output = next(iter(logic.outputs))
     for output, function in logic.outputs.items():
-        lines += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{function}";',
+        lines += [f"    pin ({output}) {{", "      direction : output;", "      output_voltage : cml_output;",
+                  f'      function : "{function}";',
                   f"      max_capacitance : {number(max(tables.LOADS))};"]
-        text = "\n".join(lines) + "\n"
-        lines = []
-        for true_pin, complement in logic.pairs:
-            for pin in (true_pin, complement):
-                rise, fall = (pin, output, "rise"), (pin, output, "fall")
-                if rise not in delay or fall not in delay:
-                    raise LibertyError(f"{name}: {pin} to {output} lacks an edge")
-                text += ("      timing () {\n"
-                         f'        related_pin : "{pin}";\n'
-                         f"        timing_sense : {cells.sense(logic, pin, output)};\n"
-                         "        timing_type : combinational;\n")
-                text += _table("cell_rise", "delay_template", _grid_of(points, delay[rise]), 8)
-                text += _table("rise_transition", "delay_template", _grid_of(points, slew[rise]), 8)
-                text += _table("cell_fall", "delay_template", _grid_of(points, delay[fall]), 8)
-                text += _table("fall_transition", "delay_template", _grid_of(points, slew[fall]), 8)
-                text += "      }\n"
-                text += ("      internal_power () {\n"
-                         f'        related_pin : "{pin}";\n')
-                text += _table("rise_power", "energy_template", _grid_of(points, energy[rise]), 8)
-                text += _table("fall_power", "energy_template", _grid_of(points, energy[fall]), 8)
-                text += "      }\n"
-        text += "    }\n"
-        lines = [text.rstrip("\n")]
+        groups = ""
+        for pin in (pin for pair in logic.pairs for pin in pair):
+            rise, fall = (pin, output, "rise"), (pin, output, "fall")
+            if rise not in delay or fall not in delay:
+                raise LibertyError(f"{name}: {pin} to {output} lacks an edge")
+            groups += ("      timing () {\n"
+                       f'        related_pin : "{pin}";\n'
+                       f"        timing_sense : {cells.sense(logic, pin, output)};\n"
+                       "        timing_type : combinational;\n")
+            groups += _table("cell_rise", "delay_template", _grid_of(points, delay[rise]), 8)
+            groups += _table("rise_transition", "delay_template", _grid_of(points, slew[rise]), 8)
+            groups += _table("cell_fall", "delay_template", _grid_of(points, delay[fall]), 8)
+            groups += _table("fall_transition", "delay_template", _grid_of(points, slew[fall]), 8)
+            groups += "      }\n"
+            if output == power_output:
+                groups += ("      internal_power () {\n"
+                           f'        related_pin : "{pin}";\n')
+                groups += _table("rise_power", "energy_template", _grid_of(points, energy[rise]), 8)
+                groups += _table("fall_power", "energy_template", _grid_of(points, energy[fall]), 8)
+                groups += "      }\n"
+        lines += [groups.rstrip("\n"), "    }"]
     lines += ["    pin (VBN) {", "      direction : inout;", "    }", "  }"]
     return "\n".join(lines) + "\n"
 
@@ -197,7 +239,7 @@ def _capacitance_point(points):
 
 
 def write(corner, library, measured, areas):
-    text = _header(corner)
+    text = _header(corner, library)
     for cell in library:
         if cell.bench:
             text += _bias_cell(cell.name, areas[cell.name])

@@ -64,9 +64,15 @@ It includes the Miller charge of the pair.
 Internal energy is the supply energy of an edge beyond the static power, less
 C VDD squared for each output that the edge charges. The tail current of a
 CML cell does not change with activity, so the supply energy of an edge is
-close to zero and the internal energy is close to minus C VDD squared. A
-power tool that adds C VDD squared for each switching net then gets the
-static power back, as the circuit draws it.
+close to zero and the internal energy is close to minus C VDD squared. The
+outputs of a pair switch together, and a power tool adds the internal power
+of every output pin, so each event's energy is given once, in the groups of
+the first output (Y). A power tool that adds half C VDD squared for each
+switching net then gets the static power back, as the circuit draws it.
+``char/tests/test_power_sta.py`` holds this with OpenSTA on a chain of two
+buffers at a transition of 0.06 ns: internal power of -3.15 and -3.65 uW
+against switching power of 3.11 and 3.60 uW, and a total of 108 uW per cell,
+the Liberty's leakage.
 
 3 Results
 =========

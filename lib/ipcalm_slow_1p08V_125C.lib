@@ -26,6 +26,18 @@ library (ipcalm_slow_1p08V_125C) {
     voltage : 1.08;
   }
   default_operating_conditions : slow_1p08V_125C;
+  input_voltage (cml_input) {
+    vil : 0.78;
+    vih : 1.05;
+    vimin : 0;
+    vimax : 1.08;
+  }
+  output_voltage (cml_output) {
+    vol : 0.83;
+    voh : 1.03;
+    vomin : 0;
+    vomax : 1.08;
+  }
   lu_table_template (delay_template) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -51,6 +63,7 @@ library (ipcalm_slow_1p08V_125C) {
     }
     pin (A) {
       direction : input;
+      input_voltage : cml_input;
       capacitance : 0.0039486;
       rise_capacitance : 0.003951;
       fall_capacitance : 0.0039463;
@@ -58,6 +71,7 @@ library (ipcalm_slow_1p08V_125C) {
     }
     pin (A_N) {
       direction : input;
+      input_voltage : cml_input;
       capacitance : 0.0039632;
       rise_capacitance : 0.0039656;
       fall_capacitance : 0.0039607;
@@ -65,6 +79,7 @@ library (ipcalm_slow_1p08V_125C) {
     }
     pin (Y) {
       direction : output;
+      output_voltage : cml_output;
       function : "A";
       max_capacitance : 0.06;
       timing () {
@@ -242,6 +257,7 @@ library (ipcalm_slow_1p08V_125C) {
     }
     pin (Y_N) {
       direction : output;
+      output_voltage : cml_output;
       function : "!A";
       max_capacitance : 0.06;
       timing () {
@@ -301,35 +317,6 @@ library (ipcalm_slow_1p08V_125C) {
           );
         }
       }
-      internal_power () {
-        related_pin : "A";
-        rise_power (energy_template) {
-          index_1 ("0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1");
-          index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
-          values ( \
-            "-0.0024581, -0.0059412, -0.011749, -0.023362, -0.04655, -0.069688", \
-            "-0.0024925, -0.0059754, -0.011782, -0.023394, -0.046582, -0.069722", \
-            "-0.0025319, -0.0060167, -0.011824, -0.023437, -0.046628, -0.06977", \
-            "-0.0026071, -0.0060936, -0.011903, -0.023519, -0.046716, -0.069863", \
-            "-0.0027607, -0.0062486, -0.012061, -0.023683, -0.046896, -0.070056", \
-            "-0.0030427, -0.0065307, -0.012346, -0.023979, -0.047218, -0.070401", \
-            "-0.0035907, -0.0070802, -0.0129, -0.024548, -0.047819, -0.071035" \
-          );
-        }
-        fall_power (energy_template) {
-          index_1 ("0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1");
-          index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
-          values ( \
-            "-0.0021737, -0.005657, -0.011465, -0.023079, -0.04627, -0.06941", \
-            "-0.0022087, -0.0056914, -0.011498, -0.023111, -0.046302, -0.069444", \
-            "-0.0022481, -0.0057328, -0.01154, -0.023154, -0.046347, -0.069492", \
-            "-0.0023232, -0.0058096, -0.011619, -0.023235, -0.046435, -0.069585", \
-            "-0.0024766, -0.0059645, -0.011777, -0.023399, -0.046614, -0.069777", \
-            "-0.0027584, -0.0062464, -0.012061, -0.023695, -0.046936, -0.070121", \
-            "-0.0033063, -0.0067959, -0.012616, -0.024264, -0.047537, -0.070755" \
-          );
-        }
-      }
       timing () {
         related_pin : "A_N";
         timing_sense : positive_unate;
@@ -384,35 +371,6 @@ library (ipcalm_slow_1p08V_125C) {
             "0.21618, 0.22902, 0.26078, 0.35812, 0.58658, 0.83207", \
             "0.42007, 0.43347, 0.45576, 0.51159, 0.69046, 0.90397", \
             "0.82591, 0.83961, 0.86247, 0.90819, 1.0135, 1.1687" \
-          );
-        }
-      }
-      internal_power () {
-        related_pin : "A_N";
-        rise_power (energy_template) {
-          index_1 ("0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1");
-          index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
-          values ( \
-            "-0.0024581, -0.0059412, -0.011749, -0.023362, -0.04655, -0.069688", \
-            "-0.0024925, -0.0059754, -0.011782, -0.023394, -0.046582, -0.069722", \
-            "-0.0025319, -0.0060167, -0.011824, -0.023437, -0.046628, -0.06977", \
-            "-0.0026071, -0.0060936, -0.011903, -0.023519, -0.046716, -0.069863", \
-            "-0.0027607, -0.0062486, -0.012061, -0.023683, -0.046896, -0.070056", \
-            "-0.0030427, -0.0065307, -0.012346, -0.023979, -0.047218, -0.070401", \
-            "-0.0035907, -0.0070802, -0.0129, -0.024548, -0.047819, -0.071035" \
-          );
-        }
-        fall_power (energy_template) {
-          index_1 ("0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1");
-          index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
-          values ( \
-            "-0.0021737, -0.005657, -0.011465, -0.023079, -0.04627, -0.06941", \
-            "-0.0022087, -0.0056914, -0.011498, -0.023111, -0.046302, -0.069444", \
-            "-0.0022481, -0.0057328, -0.01154, -0.023154, -0.046347, -0.069492", \
-            "-0.0023232, -0.0058096, -0.011619, -0.023235, -0.046435, -0.069585", \
-            "-0.0024766, -0.0059645, -0.011777, -0.023399, -0.046614, -0.069777", \
-            "-0.0027584, -0.0062464, -0.012061, -0.023695, -0.046936, -0.070121", \
-            "-0.0033063, -0.0067959, -0.012616, -0.024264, -0.047537, -0.070755" \
           );
         }
       }

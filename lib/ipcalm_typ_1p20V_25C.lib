@@ -26,6 +26,18 @@ library (ipcalm_typ_1p20V_25C) {
     voltage : 1.2;
   }
   default_operating_conditions : typ_1p20V_25C;
+  input_voltage (cml_input) {
+    vil : 0.9;
+    vih : 1.17;
+    vimin : 0;
+    vimax : 1.2;
+  }
+  output_voltage (cml_output) {
+    vol : 0.95;
+    voh : 1.15;
+    vomin : 0;
+    vomax : 1.2;
+  }
   lu_table_template (delay_template) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -51,6 +63,7 @@ library (ipcalm_typ_1p20V_25C) {
     }
     pin (A) {
       direction : input;
+      input_voltage : cml_input;
       capacitance : 0.0043136;
       rise_capacitance : 0.0043165;
       fall_capacitance : 0.0043107;
@@ -58,6 +71,7 @@ library (ipcalm_typ_1p20V_25C) {
     }
     pin (A_N) {
       direction : input;
+      input_voltage : cml_input;
       capacitance : 0.0043288;
       rise_capacitance : 0.0043319;
       fall_capacitance : 0.0043257;
@@ -65,6 +79,7 @@ library (ipcalm_typ_1p20V_25C) {
     }
     pin (Y) {
       direction : output;
+      output_voltage : cml_output;
       function : "A";
       max_capacitance : 0.06;
       timing () {
@@ -242,6 +257,7 @@ library (ipcalm_typ_1p20V_25C) {
     }
     pin (Y_N) {
       direction : output;
+      output_voltage : cml_output;
       function : "!A";
       max_capacitance : 0.06;
       timing () {
@@ -301,35 +317,6 @@ library (ipcalm_typ_1p20V_25C) {
           );
         }
       }
-      internal_power () {
-        related_pin : "A";
-        rise_power (energy_template) {
-          index_1 ("0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1");
-          index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
-          values ( \
-            "-0.0030557, -0.0073593, -0.014537, -0.028894, -0.057609, -0.086321", \
-            "-0.0030951, -0.007403, -0.014582, -0.02894, -0.057653, -0.086365", \
-            "-0.0031432, -0.0074537, -0.014637, -0.028999, -0.057715, -0.086428", \
-            "-0.003241, -0.0075541, -0.014742, -0.029111, -0.057833, -0.086549", \
-            "-0.0034487, -0.0077658, -0.014961, -0.029341, -0.058075, -0.086799", \
-            "-0.0038493, -0.0081712, -0.015373, -0.029763, -0.058514, -0.087252", \
-            "-0.0046626, -0.0089875, -0.016192, -0.030586, -0.059353, -0.08811" \
-          );
-        }
-        fall_power (energy_template) {
-          index_1 ("0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1");
-          index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
-          values ( \
-            "-0.0027025, -0.007006, -0.014184, -0.028541, -0.057256, -0.085969", \
-            "-0.0027427, -0.0070503, -0.014229, -0.028587, -0.0573, -0.086013", \
-            "-0.0027904, -0.0071009, -0.014284, -0.028646, -0.057362, -0.086075", \
-            "-0.0028881, -0.0072013, -0.014389, -0.028758, -0.05748, -0.086196", \
-            "-0.0030958, -0.007413, -0.014608, -0.028988, -0.057723, -0.086446", \
-            "-0.0034965, -0.0078185, -0.01502, -0.02941, -0.058161, -0.0869", \
-            "-0.0043099, -0.0086347, -0.015839, -0.030234, -0.059, -0.087757" \
-          );
-        }
-      }
       timing () {
         related_pin : "A_N";
         timing_sense : positive_unate;
@@ -384,35 +371,6 @@ library (ipcalm_typ_1p20V_25C) {
             "0.21663, 0.22469, 0.2382, 0.28147, 0.40552, 0.54867", \
             "0.42526, 0.43353, 0.44727, 0.47467, 0.55255, 0.66359", \
             "0.8419, 0.8502, 0.86411, 0.89192, 0.9473, 1.0096" \
-          );
-        }
-      }
-      internal_power () {
-        related_pin : "A_N";
-        rise_power (energy_template) {
-          index_1 ("0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1");
-          index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
-          values ( \
-            "-0.0030557, -0.0073593, -0.014537, -0.028894, -0.057609, -0.086321", \
-            "-0.0030951, -0.007403, -0.014582, -0.02894, -0.057653, -0.086365", \
-            "-0.0031432, -0.0074537, -0.014637, -0.028999, -0.057715, -0.086428", \
-            "-0.003241, -0.0075541, -0.014742, -0.029111, -0.057833, -0.086549", \
-            "-0.0034487, -0.0077658, -0.014961, -0.029341, -0.058075, -0.086799", \
-            "-0.0038493, -0.0081712, -0.015373, -0.029763, -0.058514, -0.087252", \
-            "-0.0046626, -0.0089875, -0.016192, -0.030586, -0.059353, -0.08811" \
-          );
-        }
-        fall_power (energy_template) {
-          index_1 ("0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1");
-          index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
-          values ( \
-            "-0.0027025, -0.007006, -0.014184, -0.028541, -0.057256, -0.085969", \
-            "-0.0027427, -0.0070503, -0.014229, -0.028587, -0.0573, -0.086013", \
-            "-0.0027904, -0.0071009, -0.014284, -0.028646, -0.057362, -0.086075", \
-            "-0.0028881, -0.0072013, -0.014389, -0.028758, -0.05748, -0.086196", \
-            "-0.0030958, -0.007413, -0.014608, -0.028988, -0.057723, -0.086446", \
-            "-0.0034965, -0.0078185, -0.01502, -0.02941, -0.058161, -0.0869", \
-            "-0.0043099, -0.0086347, -0.015839, -0.030234, -0.059, -0.087757" \
           );
         }
       }

@@ -14,7 +14,9 @@ EVENTS = cells.events(LOGIC)
 POINTS = tables.grid()
 LEVELS = {"A": (0.90, 1.17), "A_N": (0.90, 1.17)}
 CORNER = config.Corner(name="typ_1p20V_25C", process="tt", vdd=1.2, temp=25)
-LIBRARY = [config.Cell(name="ipcalm_buf_1"), config.Cell(name="ipcalm_tap_1", bench="tap")]
+CML = {"A": ["vdd - 0.30", "vdd - 0.03"], "A_N": ["vdd - 0.30", "vdd - 0.03"],
+       "Y": ["vdd - 0.25", "vdd - 0.05"], "Y_N": ["vdd - 0.25", "vdd - 0.05"]}
+LIBRARY = [config.Cell(name="ipcalm_buf_1", levels=CML), config.Cell(name="ipcalm_tap_1", bench="tap")]
 
 
 def results(event_number):
@@ -135,3 +137,39 @@ def test_lef_without_size_fails(tmp_path):
         liberty.lef_area(path)
     with pytest.raises(LibertyError, match="missing"):
         liberty.lef_area(tmp_path / "absent.lef")
+
+
+def test_event_energy_is_given_once_on_the_first_output():
+    cell = cell_group(write(), "ipcalm_buf_1")
+    groups = {pin["args"][0]: [g["attrs"]["related_pin"] for g in pin["groups"] if g["name"] == "internal_power"]
+              for pin in cell["groups"] if pin["name"] == "pin"}
+    assert groups["Y"] == ["A", "A_N"] and groups["Y_N"] == []
+    power = next(g for g in cell["groups"] if g["args"] == ["Y"])
+    energy = next(g for g in power["groups"] if g["name"] == "internal_power" and g["attrs"]["related_pin"] == "A")
+    _, _, rise = table_of(energy, "rise_power")
+    _, _, fall = table_of(energy, "fall_power")
+    assert rise[0][0] == pytest.approx(-0.001) and fall[0][0] == pytest.approx(-0.002)
+
+
+def test_levels_are_written_as_voltage_groups():
+    root = liberty.parse(write())
+    groups = {g["args"][0]: g["attrs"] for g in root["groups"] if g["name"] in ("input_voltage", "output_voltage")}
+    assert float(groups["cml_input"]["vil"]) == pytest.approx(0.90)
+    assert float(groups["cml_input"]["vih"]) == pytest.approx(1.17)
+    assert float(groups["cml_output"]["vol"]) == pytest.approx(0.95)
+    assert float(groups["cml_output"]["voh"]) == pytest.approx(1.15)
+    cell = cell_group(write(), "ipcalm_buf_1")
+    pins = {g["args"][0]: g["attrs"] for g in cell["groups"] if g["name"] == "pin"}
+    assert pins["A_N"]["input_voltage"] == "cml_input" and pins["Y_N"]["output_voltage"] == "cml_output"
+
+
+def test_cells_with_other_levels_fail():
+    other = dict(CML, Y=["vdd - 0.20", "vdd - 0.05"])
+    library = [config.Cell(name="ipcalm_buf_1", levels=other), LIBRARY[0]]
+    with pytest.raises(LibertyError, match="levels differ"):
+        liberty.levels_of(CORNER, library)
+
+
+def test_cell_without_levels_fails():
+    with pytest.raises(LibertyError, match="no levels for A"):
+        liberty.levels_of(CORNER, [config.Cell(name="ipcalm_buf_1")])

@@ -33,7 +33,8 @@ The following must already be on the machine. `make` does not install them.
 - Debian (or a derivative with apt-get and dpkg), GNU Make and Python 3
 - the IHP SG13G2 open PDK in `$PDK_ROOT/ihp-sg13g2`
 - `signoff`, the sign-off command, on the PATH
-- KLayout, Magic, Netgen and ngspice on the PATH (signoff runs them)
+- KLayout, Magic, Netgen, ngspice and OpenSTA (sta) on the PATH (signoff
+  runs them, and the power test of the Liberty files runs sta)
 - Icarus Verilog (iverilog and vvp) on the PATH, for the test of the Verilog
   models
 
