@@ -136,7 +136,7 @@ views: $(LEF) build/doc/pin_access.rst $(LIBS)
 test:
 	$(call timed,1 build gen and unit tests,$(MAKE) --no-print-directory unit)
 	$(call timed,2 generate read back and extract,$(MAKE) --no-print-directory all)
-	$(call timed,3 characterise and bench tests,$(MAKE) --no-print-directory lib benchtest)
+	$(call timed,3 bench tests on extracted netlists and Liberty,$(MAKE) --no-print-directory lib benchtest)
 	$(call timed,6 signoff run,$(MAKE) --no-print-directory signoff)
 
 unit: $(GEN) | $(PYTHON_READY)

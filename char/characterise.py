@@ -17,12 +17,21 @@ sys.path.insert(0, str(ROOT / "bench"))
 from figures import FigureError, parse_figures  # noqa: E402
 from runner import BenchError, run_deck  # noqa: E402
 
-MODELS = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.tech", "ngspice", "models")
 SUBCKT = re.compile(r"(?im)^\.subckt\s+(\S+)\s+(.*)$")
 
 
 class CharError(RuntimeError):
     pass
+
+
+def models():
+    """The kit's ngspice model folder."""
+    if not os.environ.get("PDK_ROOT"):
+        raise CharError("PDK_ROOT is not set")
+    folder = Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "models")
+    if not folder.is_dir():
+        raise CharError(f"{folder} is missing")
+    return folder
 
 
 def ports_of(netlist, cell):
@@ -60,7 +69,7 @@ class Job:
         self.includes = [netlists[name] for name in fixture_cells(cell.fixture, netlists)]
         self.levels = {pin: tuple(config.level_value(text, corner.vdd) for text in cell.levels[pin])
                        for pair in self.logic.pairs for pin in pair}
-        self.header = corner.header(MODELS)
+        self.header = corner.header(models())
         self.events = cells.events(self.logic)
         self.points = tables.grid()
 

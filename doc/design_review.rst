@@ -88,8 +88,13 @@ signoff/pending holds it.
      - high
      - No timed test, stage times printed and held to 60 minutes at review,
        3 x 3 constraint tables.
-     - .ci/run and ``make test`` print each stage's time. The characterisation
-       stage comes with step 3. See also finding S4.
+     - .ci/run and ``make test`` print each stage's time, and the
+       characteriser prints its runs, run time and core-minutes for each
+       corner. The buffer's two corners take 6 ngspice runs, 1.4
+       core-minutes, 22 s on 8 cores and 39 s on 2. The whole CI run took
+       258 s on 8 cores and 373 s pinned to 2 cores. The estimate for the
+       whole library at two corners, about 106 core-minutes, is on the
+       pending list (plan:char:library_budget). See also finding S4.
    * - R8
      - A 2 um tail carries 20% less at 0.20 V than at 0.38 V, and two-level
        tails sit below the replica's.

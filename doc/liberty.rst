@@ -94,9 +94,10 @@ Y fall transition, 20 fF              196.2 ps         309.4 ps
 ====================================  ===============  ===============
 
 The characterisation of both corners takes 6 ngspice runs (2 tables of 42
-transients and one set of operating points for each corner), which took 44
-and 36 s of run time at the typical and the slow corner, 1.3 core-minutes in
-all, in the run that wrote the committed files on the 8-core build machine.
+transients and one set of operating points for each corner). In the CI run of
+this change on the 8-core machine they took 43.8 and 38.4 s of run time at
+the typical and the slow corner, 1.4 core-minutes in all, and 22.3 s of wall
+time, because the four tables run side by side.
 
 signoff's arcs check re-simulated a sample of table points, every bend of the
 tables, the pin capacitances, leakage states and energies, and found every

@@ -31,7 +31,7 @@ def test_project_corners_are_the_limits_files():
 
 
 def test_configuration_without_corners_fails(tmp_path):
-    path = tmp_path / "nokit.toml"
+    path = tmp_path / "cornerless.toml"
     path.write_text('[library]\ncells = ["ipcalm_buf_1"]\n')
     with pytest.raises(ConfigError, match="no corner"):
         config.load(path)
@@ -48,3 +48,13 @@ def test_garbled_configuration_fails(tmp_path):
     path.write_text("[library\n")
     with pytest.raises(ConfigError):
         config.load(path)
+
+
+def test_characteriser_without_the_kit_fails(monkeypatch):
+    from char import characterise
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(characterise.CharError, match="PDK_ROOT"):
+        characterise.models()
+    monkeypatch.setenv("PDK_ROOT", "/nokit")
+    with pytest.raises(characterise.CharError, match="missing"):
+        characterise.models()

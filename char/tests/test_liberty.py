@@ -131,8 +131,8 @@ def test_garbled_liberty_fails(text):
 
 
 def test_lef_without_size_fails(tmp_path):
-    path = tmp_path / "nokit.lef"
-    path.write_text("MACRO nokit\nEND nokit\n")
+    path = tmp_path / "sizeless.lef"
+    path.write_text("MACRO sizeless\nEND sizeless\n")
     with pytest.raises(LibertyError, match="no SIZE"):
         liberty.lef_area(path)
     with pytest.raises(LibertyError, match="missing"):

@@ -68,9 +68,9 @@ def test_cell_without_arcs_fails():
 
 
 def test_rewrite_replaces_the_block_once():
-    text = "module nokit;\nendmodule\n"
+    text = "module probe;\nendmodule\n"
     first = specify.rewrite(text, specify.block([("A", "Y", 0.0101, 0.0202)], "x.lib"))
     second = specify.rewrite(first, specify.block([("A", "Y", 0.0303, 0.0404)], "x.lib"))
     assert second.count("   specify\n") == 1 and "(A => Y) = (0.030, 0.040);" in second
     with pytest.raises(SpecifyError, match="endmodule"):
-        specify.rewrite("module nokit;\n", specify.block([("A", "Y", 0.01, 0.02)], "x.lib"))
+        specify.rewrite("module probe;\n", specify.block([("A", "Y", 0.01, 0.02)], "x.lib"))
