@@ -7,7 +7,6 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import waves
-from .cells import Event
 
 # table indices: input transition (ns) and output load (pF)
 TRANSITIONS = (0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1.0)
