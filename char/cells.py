@@ -36,12 +36,22 @@ class Arc:
     output_edge: str
 
 
+def opposite(edge):
+    return "fall" if edge == "rise" else "rise"
+
+
 @dataclass(frozen=True)
 class Event:
     pair: tuple         # the pair that switches
     edge: str           # edge of its true pin
     side: dict          # levels of the other true pins
     arcs: tuple
+
+    def pin_edge(self, pin):
+        """The edge of either pin of the switching pair."""
+        if pin not in self.pair:
+            raise LogicError(f"{pin} is not in the switching pair {self.pair}")
+        return self.edge if pin == self.pair[0] else opposite(self.edge)
 
 
 def evaluate(function, values):
@@ -102,9 +112,8 @@ def events(logic):
                     if old == new:
                         continue
                     output_edge = "rise" if new > old else "fall"
-                    complement_edge = "fall" if edge == "rise" else "rise"
                     arcs += [Arc(pair[0], edge, output, output_edge),
-                             Arc(pair[1], complement_edge, output, output_edge)]
+                             Arc(pair[1], opposite(edge), output, output_edge)]
                 if arcs:
                     found.append(Event(pair, edge, side, tuple(arcs)))
     if not found:

@@ -110,11 +110,8 @@ class Job:
 
     def _leakage(self, folder):
         inputs = [pin for pair in self.logic.pairs for pin in pair]
-        lines = [f"{self.cell.name} leakage at {self.corner.name}"]
-        lines += [f'.include "{path}"' for path in self.includes]
-        lines += [f"X{self.cell.name} {' '.join(p.lower() for p in self.ports)} {self.cell.name}",
-                  f"vvdd vdd 0 {self.corner.vdd:.6g}", "vvss vss 0 0"]
-        lines += [line for line in self.cell.fixture.splitlines() if line.strip()]
+        lines = [f"{self.cell.name} leakage at {self.corner.name}",
+                 *tables.cell_lines(self.cell.name, self.ports, self.cell.fixture, self.includes, self.corner.vdd)]
         lines += [f"v{pin.lower()} {pin.lower()} 0 0" for pin in inputs]
         lines += [".option klu", ".control"]
         for values, state in self.states():

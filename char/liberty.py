@@ -177,8 +177,7 @@ def _logic_cell(name, area, entry):
             slew[key] = [r["slew"][arc.output] * 1e9 for r in results]
             energy[key] = [r["energy"] * 1e12 for r in results]
         for pin in event.pair:
-            edge = event.edge if pin == event.pair[0] else ("fall" if event.edge == "rise" else "rise")
-            charge[(pin, edge)] = results[_capacitance_point(points)]["charge"][pin] * 1e12
+            charge[(pin, event.pin_edge(pin))] = results[_capacitance_point(points)]["charge"][pin] * 1e12
 
     leakage = [(state, watts * 1e9) for state, watts in entry["leakage"]]
     lines = [f"  cell ({name}) {{", f"    area : {area_text(area)};",

@@ -58,9 +58,14 @@ def _pwl(start, end, point):
 
 def _source_levels(event, pin, levels):
     low, high = levels[pin]
-    true_rises = event.edge == "rise"
-    rises = true_rises if pin == event.pair[0] else not true_rises
-    return (low, high) if rises else (high, low)
+    return (low, high) if event.pin_edge(pin) == "rise" else (high, low)
+
+
+def cell_lines(cell, ports, fixture, includes, vdd):
+    """The cell on its supplies, in its fixture, with the fixture's cells."""
+    lines = [f'.include "{path}"' for path in includes]
+    lines += [f"X{cell} {' '.join(p.lower() for p in ports)} {cell}", f"vvdd vdd 0 {vdd:.6g}", "vvss vss 0 0"]
+    return lines + [line for line in fixture.splitlines() if line.strip()]
 
 
 def vectors(inputs, outputs):
@@ -89,11 +94,7 @@ def deck(cell, ports, logic, event, points, levels, fixture, includes, vdd, titl
     outputs = sorted({arc.output for arc in event.arcs})
     saved = vectors(inputs, outputs)
 
-    lines = [title]
-    lines += [f'.include "{path}"' for path in includes]
-    lines += [".option seed=1", f"X{cell} {' '.join(p.lower() for p in ports)} {cell}",
-              f"vvdd vdd 0 {vdd:.6g}", "vvss vss 0 0"]
-    lines += [line for line in fixture.splitlines() if line.strip()]
+    lines = [title, ".option seed=1", *cell_lines(cell, ports, fixture, includes, vdd)]
 
     for pin in inputs:
         if pin in event.pair:
@@ -147,9 +148,9 @@ def measure(data, event, point, levels, vdd):
     crossings = {}
     for pin in event.pair:
         start, end = _source_levels(event, pin, levels)
-        edge = "rise" if end > start else "fall"
         low, high = levels[pin]
-        crossings[pin] = waves.crossing(time, data[f"v({pin.lower()})"], waves.level(low, high, INPUT_PCT), edge)
+        crossings[pin] = waves.crossing(time, data[f"v({pin.lower()})"], waves.level(low, high, INPUT_PCT),
+                                        event.pin_edge(pin))
         charge = -np.sum((data[f"i(v{pin.lower()})"][1:] + data[f"i(v{pin.lower()})"][:-1]) * np.diff(time)) / 2
         result["charge"][pin] = float(charge) / (end - start)
 

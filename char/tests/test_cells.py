@@ -55,3 +55,12 @@ def test_senses_follow_the_function_and_the_pair():
 def test_output_that_never_changes_fails():
     with pytest.raises(LogicError, match="no input pair"):
         events(Logic(pairs=(("A", "A_N"),), outputs={"Y": "A&!A"}))
+
+
+def test_pin_edge_of_an_event_in_both_directions():
+    buffer = Logic(pairs=(("A", "A_N"),), outputs={"Y": "A", "Y_N": "!A"})
+    rise, fall = events(buffer)
+    assert (rise.pin_edge("A"), rise.pin_edge("A_N")) == ("rise", "fall")
+    assert (fall.pin_edge("A"), fall.pin_edge("A_N")) == ("fall", "rise")
+    with pytest.raises(LogicError, match="not in the switching pair"):
+        rise.pin_edge("B")
