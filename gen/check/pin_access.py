@@ -192,14 +192,17 @@ def render(ipcalm, kit):
     lines += title("1 Access points", "=")
     lines += [
         "A signal pin is reached from Metal2 through a Via1 placed where a Metal2",
-        "track crosses a Metal1 track inside the pin. Such a crossing is an access",
-        "point when the pin's Metal1 encloses the cut by 0.01 um on every side and",
-        "by 0.05 um on two opposite sides (V1.c, V1.c1), when the cut keeps 0.22 um",
-        "from every cut of another net (V1.b), and when its 0.20 x 0.29 um Metal2",
-        "landing keeps 0.21 um from every Metal2 of another net (M2.b). The Metal2",
-        "track must also stay free from the landing to the top or the bottom edge",
-        "of the cell. Obstructions count as other nets, and Metal1 of other nets",
-        "does not block a point.",
+        "track crosses a Metal1 track inside the pin. The router sees a cell only",
+        "through its LEF, where every Metal2 of the cell is an obstruction, so",
+        "Metal2 of the pin's own net blocks a point like any other Metal2.",
+        "",
+        "A crossing is an access point when the pin's Metal1 encloses the cut by",
+        "0.01 um on every side and by 0.05 um on two opposite sides (V1.c, V1.c1),",
+        "when the cut keeps 0.22 um from every other cut of the cell (V1.b), and",
+        "when its 0.20 x 0.29 um Metal2 landing keeps 0.21 um from every Metal2 of",
+        "the cell whatever its net (M2.b). The Metal2 track must also stay free of",
+        "every Metal2 of the cell from the landing to the top or the bottom edge.",
+        "Metal1 of other nets does not block a point.",
         "",
         f"Every signal pin needs at least {tmpl.access_points} access points on at least "
         f"{tmpl.access_tracks} different",
@@ -215,15 +218,15 @@ def render(ipcalm, kit):
     lines.append("")
 
     lines += title("2 ipcalm cells", "=")
-    lines += ["The access points of every ipcalm signal pin are given in the following",
-              "table.", ""]
+    lines += ["The access points of every ipcalm signal pin, counted by ``make access``",
+              "from the generator's own cells, are given in the following table.", ""]
     lines += table(header, pin_rows(ipcalm))
     lines.append("")
 
     lines += title("3 Kit cells", "=")
-    lines += ["The kit cells are counted from the kit's standard-cell LEF on the track",
-              "grid of the OpenROAD flow's ihp-sg13g2 platform, for comparison. Their",
-              "access points are given in the following table.", ""]
+    lines += ["The kit cells are counted by ``make access`` from the kit's standard-cell",
+              "LEF on the track grid of the OpenROAD flow's ihp-sg13g2 platform, for",
+              "comparison. Their access points are given in the following table.", ""]
     lines += table(header, pin_rows(kit))
     lines.append("")
 

@@ -89,21 +89,25 @@ AccessReport count_access(const Cell &cell, const TrackGrid &grid) {
     const auto rows = tracks(grid.metal1, cell.height);
     const auto columns = tracks(grid.metal2, cell.width);
 
+    // Metal2 and Via1 block a point whatever their net, the pin's own
+    // included, because the LEF gives the router every Metal2 of the cell as
+    // an obstruction.
+    std::vector<Rect> metal2, cuts;
+    for (const Shape &shape : cell.shapes) {
+        if (shape.layer == layer::Metal2) metal2.push_back(shape.rect);
+        if (shape.layer == layer::Via1) cuts.push_back(shape.rect);
+    }
+
     for (const Pin &pin : cell.pins) {
         if (!is_signal_pin(pin)) continue;
 
         // The pin is its pin shapes (8/2), which the LEF gives as its port,
         // or else all Metal1 of its net, as a LEF read back gives it.
-        // Obstructions have an empty net and count as other nets.
-        std::vector<Rect> metal1, pin_shapes, other_metal2, other_cuts;
+        std::vector<Rect> metal1, pin_shapes;
         for (const Shape &shape : cell.shapes) {
-            if (shape.net == pin.name) {
-                if (shape.layer == layer::Metal1) metal1.push_back(shape.rect);
-                if (shape.layer == layer::Metal1Pin) pin_shapes.push_back(shape.rect);
-                continue;
-            }
-            if (shape.layer == layer::Metal2) other_metal2.push_back(shape.rect);
-            if (shape.layer == layer::Via1) other_cuts.push_back(shape.rect);
+            if (shape.net != pin.name) continue;
+            if (shape.layer == layer::Metal1) metal1.push_back(shape.rect);
+            if (shape.layer == layer::Metal1Pin) pin_shapes.push_back(shape.rect);
         }
         if (!pin_shapes.empty()) metal1 = pin_shapes;
 
@@ -118,16 +122,16 @@ AccessReport count_access(const Cell &cell, const TrackGrid &grid) {
                 // V1.c on every side, V1.c1 on either pair of opposite sides
                 const bool enclosed = covers(metal1, grown(cut, rule::m1_endcap_via1, rule::m1_over_via1)) ||
                                       covers(metal1, grown(cut, rule::m1_over_via1, rule::m1_endcap_via1));
-                if (!enclosed || !clear_of(cut, other_cuts, rule::via1_space)) continue;
+                if (!enclosed || !clear_of(cut, cuts, rule::via1_space)) continue;
 
                 const Rect landing = grown(cut, rule::m2_over_via1, rule::m2_endcap_via1);
-                if (!clear_of(landing, other_metal2, rule::m2_space)) continue;
+                if (!clear_of(landing, metal2, rule::m2_space)) continue;
 
                 // escape on the track from the landing to the top or the bottom edge
                 const Coord wire = rule::m2_width / 2;
                 const bool up = landing.y1 >= cell.height ||
-                                clear_of({x - wire, landing.y1, x + wire, cell.height}, other_metal2, rule::m2_space);
-                const bool down = landing.y0 <= 0 || clear_of({x - wire, 0, x + wire, landing.y0}, other_metal2, rule::m2_space);
+                                clear_of({x - wire, landing.y1, x + wire, cell.height}, metal2, rule::m2_space);
+                const bool down = landing.y0 <= 0 || clear_of({x - wire, 0, x + wire, landing.y0}, metal2, rule::m2_space);
                 if (!up && !down) continue;
 
                 access.points.push_back({x, y, row, column, up && down ? Escape::both : up ? Escape::up : Escape::down});

@@ -10,6 +10,7 @@
 
 #include "access.hpp"
 #include "lef_read.hpp"
+#include "writers.hpp"
 
 using namespace ipcalm;
 
@@ -262,11 +263,95 @@ TEST(Access, ObstructionBlocksLikeAnotherNet) {
     EXPECT_EQ(points(cell), 1u);
 }
 
-TEST(Access, OwnMetal2DoesNotBlock) {
+// ----------------------------------------------------------------------------
+// Metal2 and cuts of the pin's own net
+// ----------------------------------------------------------------------------
+
+TEST(Access, OwnMetal2TrackBlocksLikeAnotherNet) {
+    // a full-height strap of net A on x = 0.72 with its cut at (0.72, 1.68)
     Cell cell = minimum_cell();
     cell.add(layer::Metal2, {620, 0, 820, 7560}, "A");
     cell.add(layer::Via1, {625, 1585, 815, 1775}, "A");
-    EXPECT_EQ(points(cell), 3u);
+    const PinAccess access = pin_a(cell);
+    EXPECT_EQ(access.points.size(), 1u);
+    EXPECT_TRUE(has_point(access, 240, 1260));
+    EXPECT_FALSE(access.meets_minimum);
+}
+
+TEST(Access, OwnJumperOnAPointRemovesIt) {
+    // Net A's jumper stands on the landing of (0.72, 1.68) and rises from
+    // 0.225 um above the landing of (0.72, 1.26), which keeps only its way down.
+    Cell cell = minimum_cell();
+    cell.add(layer::Metal2, {620, 1630, 820, 3000}, "A");
+    const PinAccess access = pin_a(cell);
+    EXPECT_EQ(access.points.size(), 2u);
+    EXPECT_FALSE(has_point(access, 720, 1680));
+    EXPECT_EQ(escape_at(access, 720, 1260), Escape::down);
+    EXPECT_EQ(escape_at(access, 240, 1260), Escape::both);
+    EXPECT_EQ(access.tracks, 2);
+    EXPECT_FALSE(access.meets_minimum);
+}
+
+TEST(Access, OwnMetal2BesideLandingJustPastSpacing) {
+    // 0.205 um and 0.21 um beside the landing of (0.72, 1.68)
+    Cell near = minimum_cell();
+    near.add(layer::Metal2, {1025, 1600, 1225, 1760}, "A");
+    EXPECT_EQ(points(near), 2u);
+    EXPECT_FALSE(has_point(pin_a(near), 720, 1680));
+
+    Cell clear = minimum_cell();
+    clear.add(layer::Metal2, {1030, 1600, 1230, 1760}, "A");
+    EXPECT_EQ(points(clear), 3u);
+    EXPECT_EQ(escape_at(pin_a(clear), 720, 1680), Escape::both);
+}
+
+TEST(Access, OwnMetal2BesideEscapeJustPastSpacing) {
+    Cell near = minimum_cell();
+    near.add(layer::Metal2, {1025, 2500, 1225, 3000}, "A");
+    EXPECT_EQ(points(near), 3u);
+    EXPECT_EQ(escape_at(pin_a(near), 720, 1680), Escape::down);
+
+    Cell clear = minimum_cell();
+    clear.add(layer::Metal2, {1030, 2500, 1230, 3000}, "A");
+    EXPECT_EQ(escape_at(pin_a(clear), 720, 1680), Escape::both);
+}
+
+TEST(Access, OwnCutJustPastSpacing) {
+    // 0.215 um and 0.22 um above the cut of (0.24, 1.26)
+    Cell near = minimum_cell();
+    near.add(layer::Via1, {145, 1570, 335, 1760}, "A");
+    EXPECT_EQ(points(near), 2u);
+    EXPECT_FALSE(has_point(pin_a(near), 240, 1260));
+
+    Cell clear = minimum_cell();
+    clear.add(layer::Via1, {145, 1575, 335, 1765}, "A");
+    EXPECT_EQ(points(clear), 3u);
+}
+
+TEST(Access, OwnJumperCountsAlikeInCellAndLef) {
+    // The LEF gives the jumper as an obstruction and leaves out the cut, and
+    // the count read back from it must be the generator's own.
+    Cell cell = frame();
+    const std::vector<Shape> rails = cell.shapes;
+    for (const Shape &rail : rails) cell.add(layer::Metal1Pin, rail.rect, rail.net);
+    cell.add(layer::Metal1, bar, "A");
+    cell.add(layer::Metal1, stub, "A");
+    cell.add(layer::Metal1Pin, bar, "A");
+    cell.add(layer::Metal1Pin, stub, "A");
+    cell.add(layer::Metal2, {620, 1535, 820, 3000}, "A");
+    cell.add(layer::Via1, {625, 1585, 815, 1775}, "A");
+
+    std::ostringstream lef;
+    write_lef(cell, lef);
+    const Cell read = parse_lef_macro(lef.str(), "case.lef", cell.name);
+
+    const PinAccess drawn = pin_a(cell), abstract = pin_a(read);
+    ASSERT_EQ(drawn.points.size(), 1u);
+    EXPECT_TRUE(has_point(drawn, 240, 1260));
+    ASSERT_EQ(abstract.points.size(), drawn.points.size());
+    EXPECT_EQ(abstract.points[0].x, drawn.points[0].x);
+    EXPECT_EQ(abstract.points[0].y, drawn.points[0].y);
+    EXPECT_EQ(abstract.points[0].escape, drawn.points[0].escape);
 }
 
 // ----------------------------------------------------------------------------
@@ -372,6 +457,15 @@ TEST(LefRead, GoodMacro) {
     ASSERT_EQ(report.pins.size(), 2u);
     EXPECT_EQ(report.pins[0].points.size(), 3u);
     EXPECT_TRUE(report.pins[0].meets_minimum);
+}
+
+TEST(LefRead, PortMetal2BlocksItsOwnPin) {
+    // the Metal2 port stands where OwnJumperOnAPointRemovesIt puts the jumper
+    const Cell cell = read_lef_macro(case_path("port_metal2.lef"), "case_port_metal2");
+    const PinAccess access = pin_a(cell);
+    EXPECT_EQ(access.points.size(), 2u);
+    EXPECT_FALSE(has_point(access, 720, 1680));
+    EXPECT_EQ(escape_at(access, 720, 1260), Escape::down);
 }
 
 TEST(LefRead, OriginShiftsShapes) {

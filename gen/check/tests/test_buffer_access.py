@@ -1,5 +1,5 @@
 # ============================================================================
-# test_buffer_access.py  buffer pin A counted from its GDS
+# test_buffer_access.py  buffer pins A and Y counted from its GDS
 # ============================================================================
 
 import json
@@ -18,7 +18,16 @@ CELL = "ipcalm_buf_1"
 # outside it. The cell's only Metal2 runs on tracks 0, 7 and 8, so each of the
 # three landings keeps 0.28 um or more from it, and nothing blocks tracks 1 to
 # 3 above or below the pin.
-HAND_COUNT = [(720, 3780), (1200, 3780), (1680, 3780)]
+#
+# Pin Y: a bar 2.015..3.745 x 4.515..4.725 um on track 11, which tracks 4 to 7
+# (x = 2.16 to 3.60) cross with at least the 0.05 um end enclosure. Y's own
+# Metal2 jumper, 3.50..3.70 x 2.795..6.025 um on track 7, covers the landing
+# of (3.60, 4.62) and removes that point, because the LEF gives the jumper to
+# the router as an obstruction. The landing on track 6 ends 0.275 um from it.
+HAND_COUNT = {
+    "A": [(720, 3780), (1200, 3780), (1680, 3780)],
+    "Y": [(2160, 4620), (2640, 4620), (3120, 4620)],
+}
 
 CUT = 190
 M1_SIDE, M1_END = 10, 50
@@ -31,15 +40,17 @@ def built(tmp_path_factory):
     if not GENERATOR.is_file():
         pytest.fail(f"{GENERATOR} is not built")
     folder = tmp_path_factory.mktemp("buffer")
-    result = subprocess.run([str(GENERATOR), f"sym/{CELL}.sym", "--gds", str(folder), "--access", str(folder)],
+    result = subprocess.run([str(GENERATOR), f"sym/{CELL}.sym", "--gds", str(folder), "--lef", str(folder),
+                             "--access", str(folder)],
                             cwd=REPO, capture_output=True, text=True, timeout=60)
     if result.returncode != 0:
         pytest.fail(f"generator failed on {CELL}:\n{result.stdout}{result.stderr}")
     return folder
 
 
-def layout_count(gds):
-    """Access points of pin A, from the GDS alone, with KLayout regions."""
+def layout_count(gds, name):
+    """Access points of one pin, from the GDS alone, with KLayout regions.
+    Every Metal2 and Via1 of the cell blocks, whatever its net."""
     layout = db.Layout()
     layout.read(str(gds))
     top = layout.top_cell()
@@ -48,7 +59,7 @@ def layout_count(gds):
         return db.Region(top.begin_shapes_rec(layout.layer(number, datatype))).merged()
 
     labels = [shape.text for shape in top.shapes(layout.layer(8, 25)).each() if shape.is_text()]
-    place = next(text for text in labels if text.string == "A")
+    place = next(text for text in labels if text.string == name)
     pin = region(8, 2).interacting(db.Region(db.Box(place.x - 1, place.y - 1, place.x + 1, place.y + 1)))
     metal2, cuts = region(10, 0), region(19, 0)
     width = top.bbox().width()
@@ -71,11 +82,28 @@ def layout_count(gds):
     return found
 
 
-def test_pin_a_by_layout_and_by_hand(built):
-    assert layout_count(built / f"{CELL}.gds") == HAND_COUNT
+def counted(report, name):
+    pin = next(entry for entry in report["pins"] if entry["pin"] == name)
+    return [(point["x_nm"], point["y_nm"]) for point in pin["points"]]
 
 
-def test_counter_agrees_with_the_layout(built):
+@pytest.mark.parametrize("name", sorted(HAND_COUNT))
+def test_pin_by_layout_and_by_hand(built, name):
+    assert layout_count(built / f"{CELL}.gds", name) == HAND_COUNT[name]
+
+
+@pytest.mark.parametrize("name", sorted(HAND_COUNT))
+def test_counter_agrees_with_the_layout(built, name):
     report = json.loads((built / f"{CELL}.json").read_text())
-    pin = next(entry for entry in report["pins"] if entry["pin"] == "A")
-    assert [(point["x_nm"], point["y_nm"]) for point in pin["points"]] == HAND_COUNT
+    assert counted(report, name) == HAND_COUNT[name]
+
+
+def test_counts_from_the_lef_agree(built):
+    out = built / "from_lef.json"
+    result = subprocess.run([str(GENERATOR), "--access-lef", str(built / f"{CELL}.lef"), "--macro", CELL,
+                             "--m1-track", "0,0.42", "--m2-track", "0.24,0.48", "--out", str(out)],
+                            cwd=REPO, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    drawn = json.loads((built / f"{CELL}.json").read_text())
+    abstract = json.loads(out.read_text())
+    assert abstract["pins"] == drawn["pins"]

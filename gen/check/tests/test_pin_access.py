@@ -58,6 +58,13 @@ def test_minimum_passes(tmp_path):
     assert "No ipcalm cell is below the minimum." in section(text, "4 Cells below the minimum")
 
 
+def test_rule_is_stated_as_the_router_sees_it(tmp_path):
+    rule = " ".join(section(report(tmp_path, "case_meets").text, "1 Access points").split())
+    assert "Metal2 of the pin's own net blocks a point" in rule
+    assert "every Metal2 of the cell whatever its net (M2.b)" in rule
+    assert "another net" not in rule
+
+
 def test_one_point_fewer_is_listed(tmp_path):
     result = report(tmp_path, "case_meets", "case_point_short")
     assert result.returncode == 0, result.shown
