@@ -353,7 +353,8 @@ The order of work was changed so that the routed block is built from the
 buffer, tap, replica bias and fill cells before the AND2 and the latch, and
 pin access was redefined so that Metal2 of the pin's own net blocks a point.
 The change was reviewed before it was built. Its findings are given in the
-following table. None is built yet.
+following table. None of the fixes is built yet, and of the runs that cover
+them only the strap landing study of D2 exists.
 
 .. list-table::
    :header-rows: 1
@@ -382,8 +383,11 @@ following table. None is built yet.
      - Landings of at least 2 x 3 cuts, VDD and VSS straps of 1.20 um on
        Metal2 and Metal4, TopMetal1 vertical over the columns and re-feed
        stripes on TopMetal2.
-     - The strap landing study for the three-strap column, the routed
-       block's DRC and the rail-current check (steps 4 and 7, pending).
+     - The strap landing study for the three-strap column
+       (``gen/check/tests/test_landing.py``, with cases 5 nm under V1.b and
+       M2.b, and two 5 nm under M2.e that the kit's decks miss, listed as
+       such), the routed block's DRC and the rail-current check (steps 4 and
+       7, pending).
    * - D3
      - Fill cells drawn with rails and bias rail only leave a 0.48 um notch
        in the NWell band (NW.b) and untie the wells beyond a gap.

@@ -86,7 +86,7 @@ Worst rail segment                  a full gap of 44 sites in each of the two
                                     rows, fed from both ends: 2 x 44 x 20 uA
                                     over two ends, 0.88 mA into either end
 Current at a strap landing          0.88 mA from each side, 1.76 mA
-Cuts at a strap landing             at least 2 x 4 Via1 on each rail, 3.2 mA
+Cuts at a strap landing             at least 2 x 3 Via1 on each rail, 2.4 mA
 ==================================  ==========================================
 
 The 12% left on the rail covers a bias region whose replica sets the swing at
@@ -164,21 +164,36 @@ opening spans its whole width.
 No logic cell holds a tie. ``ipcalm_tap_1`` is 8 sites (3.84 um) wide and
 holds a substrate tie under VSS, an NWell tie under VDD and a MOS capacitor
 from VBN to VSS. It draws no Metal2 and no Via1, so its free width of 3.60 um
-inside the side keep-outs takes a VSS strap and a VDD strap, each up to
-1.5 um wide with at least 2 x 4 Via1 cuts on every rail of its net. Taps
-stand at both ends of every row and in aligned columns every 52 sites
-(24.96 um), so no device lies more than 13 um from a tie (rules LU.a and LU.b
-allow 20 um).
+inside the side keep-outs takes the three Metal2 straps of a tap column. VDD
+and VSS are each 1.20 um wide with at least 2 x 3 Via1 cuts on every rail of
+their net, and VBN is 0.48 um wide between them with one Via1 on every bias
+rail. Taps stand at both ends of every row and in aligned columns every 52
+sites (24.96 um), so no device lies more than 13 um from a tie (rules LU.a
+and LU.b allow 20 um).
 
-The straps stand against the side keep-outs, VSS on the left and VDD on the
-right, 0.60 um apart. Each landing is an array of 2 x 4 Via1 cuts centred on
-its rail. The four columns keep V1.b (0.22 um), but the two rows are 0.32 um
-apart, because the kit's technology LEF asks 0.29 um of any cut with three
-neighbours within 0.311 um, and the power-grid generator keeps to it. The
-array is then 1.42 x 0.70 um, inside a 1.5 um strap and a 1.00 um rail.
+The straps keep the wide-metal spacing M2.e (0.24 um) from each other, so
+together they take 3.36 um and leave 0.12 um inside each side keep-out. They
+are placed as given in the following table, in the tap's own coordinates.
+
+=====  ========  ================  ==========================================
+Strap  Width     x                 Landing on every rail of its net
+=====  ========  ================  ==========================================
+VDD    1.20 um   0.24 to 1.44 um   2 x 3 Via1 cuts on the VDD rail
+VBN    0.48 um   1.68 to 2.16 um   one Via1 cut on the bias rail
+VSS    1.20 um   2.40 to 3.60 um   2 x 3 Via1 cuts on the VSS rail
+=====  ========  ================  ==========================================
+
+Every landing is centred on its strap and its rail. The three columns of a
+2 x 3 array keep V1.b (0.22 um), but the two rows are 0.32 um apart, because
+the kit's technology LEF asks 0.29 um of any cut with three neighbours within
+0.311 um, and the power-grid generator keeps to it. The array is then
+1.01 x 0.70 um, inside a 1.20 um strap and a 1.00 um rail.
 ``gen/check/landing.py`` builds a column of four taps in alternating rows with
-both straps and every landing, and runs the kit's default and maximal DRC
-decks on it.
+the three straps and every landing, and runs the kit's default and maximal
+DRC decks on it. Neither deck checks the spacing between two Metal2 lines
+wider than 0.39 um. The default deck's M2.e misses such a gap, and the
+maximal deck has no M2.e, so the strap spacing is held only by construction
+and by the study's test of the strap edges.
 
 The tap's parts are placed as given in the following table.
 

@@ -8,6 +8,7 @@ import os
 import shutil
 import subprocess
 import sys
+import time
 import xml.etree.ElementTree as ElementTree
 from collections import Counter
 from pathlib import Path
@@ -22,19 +23,35 @@ from layout import GdsCell, InputError, plural   # noqa: E402
 DRC_TIMEOUT = 600                        # seconds per deck
 
 # ----------------------------------------------------------------------------
-# Column, straps and Via1 arrays (nm)
+# Column, straps and Via1 cuts (nm)
 # ----------------------------------------------------------------------------
 
 ROWS         = 4
-STRAP_WIDTH  = 1500
-CUT          = 190
-CUT_COLUMNS  = 4
-CUT_ROWS     = 2
-COLUMN_SPACE = 220
+
+# straps from left to right, centred inside the side keep-outs
+STRAP_WIDTHS = {
+    "VDD": 1200,
+    "VBN": 480,
+    "VSS": 1200,
+}
+
+# M2.e, because every strap is wider than 0.39 um. The kit's M2.e check does
+# not see a gap between two such lines, so the DRC runs cannot confirm this
+# spacing (listed misses vbn_under_m2e_to_vdd and _to_vss).
+STRAP_SPACE  = 240
+
+# cuts on every rail of a strap's net, as (rows, columns)
+CUTS = {
+    "VDD": (2, 3),
+    "VBN": (1, 1),
+    "VSS": (2, 3),
+}
+CUT          = 190                       # V1.a
+COLUMN_SPACE = 220                       # V1.b
 
 # The two rows of cuts are kept 0.32 um apart, beyond the 0.311 um reach of
 # the LEF rule SPACING 0.29 ADJACENTCUTS 3, so that no cut has three close
-# neighbours and OpenROAD accepts the array. The columns keep V1.b (0.22 um).
+# neighbours and OpenROAD accepts the array.
 ROW_SPACE    = 320
 
 LAYERS = {name: tmpl.layers[name] for name in ("Metal2", "Via1")}
@@ -66,14 +83,37 @@ def tap_width(cell):
     return expected.width()
 
 
-def via_array(shapes, centre_x, centre_y, column_space):
+def strap_edges(width, vbn_shift=0):
+    """Left and right edge of every strap in the tap's own coordinates."""
+    total = sum(STRAP_WIDTHS.values()) + (len(STRAP_WIDTHS) - 1) * STRAP_SPACE
+    left = (width - total) // 2 // tmpl.grid * tmpl.grid
+    edges = {}
+    for net, strap in STRAP_WIDTHS.items():
+        shift = vbn_shift if net == "VBN" else 0
+        edges[net] = (left + shift, left + shift + strap)
+        left += strap + STRAP_SPACE
+    return edges
+
+
+def rail_centres(net):
+    """Centre of every rail of a net, the rows alternating from R0 at the bottom."""
+    height = tmpl.cell_height
+    if net == "VBN":
+        return [row * height + tmpl.bias_centre if row % 2 == 0
+                else (row + 1) * height - tmpl.bias_centre
+                for row in range(ROWS)]
+    first = 0 if net == "VSS" else 1
+    return [rail * height for rail in range(first, ROWS + 1, 2)]
+
+
+def via_array(shapes, centre_x, centre_y, rows, columns, column_space):
     """Via1 array centred on a point, snapped to the 5 nm grid."""
-    width = CUT_COLUMNS * CUT + (CUT_COLUMNS - 1) * column_space
-    height = CUT_ROWS * CUT + (CUT_ROWS - 1) * ROW_SPACE
+    width = columns * CUT + (columns - 1) * column_space
+    height = rows * CUT + (rows - 1) * ROW_SPACE
     left = (centre_x - width // 2) // tmpl.grid * tmpl.grid
     bottom = (centre_y - height // 2) // tmpl.grid * tmpl.grid
-    for row in range(CUT_ROWS):
-        for column in range(CUT_COLUMNS):
+    for row in range(rows):
+        for column in range(columns):
             x = left + column * (CUT + column_space)
             y = bottom + row * (CUT + ROW_SPACE)
             shapes.insert(nm_box(x, y, x + CUT, y + CUT))
@@ -83,8 +123,8 @@ def nm_box(x0, y0, x1, y1):
     return db.DBox(x0 / 1000, y0 / 1000, x1 / 1000, y1 / 1000)
 
 
-def build(cell, column_space):
-    """Top cell with the tap column, both straps and their Via1 arrays."""
+def build(cell, column_space=COLUMN_SPACE, vbn_shift=0):
+    """Top cell with the tap column, the three straps and their cuts."""
     layout = cell.layout
     width = tap_width(cell)
     height = tmpl.cell_height
@@ -98,21 +138,16 @@ def build(cell, column_space):
             place = db.DTrans(0, True, 0, (row + 1) * height / 1000)
         top.insert(db.DCellInstArray(cell.top.cell_index(), place))
 
-    # straps against the side keep-outs, VSS left and VDD right
-    straps = {
-        "VSS": tmpl.keepout_inner,
-        "VDD": width - tmpl.keepout_inner - STRAP_WIDTH,
-    }
     metal2 = top.shapes(layout.layer(*LAYERS["Metal2"]))
     via1 = top.shapes(layout.layer(*LAYERS["Via1"]))
     bottom = -tmpl.rail_width // 2
     column_top = ROWS * height + tmpl.rail_width // 2
 
-    for net, left in straps.items():
-        metal2.insert(nm_box(left, bottom, left + STRAP_WIDTH, column_top))
-        first = 0 if net == "VSS" else 1
-        for rail in range(first, ROWS + 1, 2):
-            via_array(via1, left + STRAP_WIDTH // 2, rail * height, column_space)
+    for net, (left, right) in strap_edges(width, vbn_shift).items():
+        metal2.insert(nm_box(left, bottom, right, column_top))
+        rows, columns = CUTS[net]
+        for centre_y in rail_centres(net):
+            via_array(via1, (left + right) // 2, centre_y, rows, columns, column_space)
     return top
 
 
@@ -169,21 +204,34 @@ def run_deck(klayout, deck, gds, top_name, report):
 # Main
 # ----------------------------------------------------------------------------
 
+def grid_nm(value, option):
+    """An option's length in um as nm on the 5 nm grid."""
+    length = round(value * 1000)
+    if abs(value * 1000 - length) > 1e-6 or length % tmpl.grid:
+        raise InputError(f"{option} {value} um is off the {tmpl.grid} nm grid")
+    return length
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        description="Land a VSS and a VDD strap on a column of taps and run the kit DRC.")
+        description="Land the VDD, VBN and VSS straps on a column of taps and run the kit DRC.")
     parser.add_argument("gds", help="tap cell GDS")
     parser.add_argument("folder", help="folder for the landing GDS and the reports")
     parser.add_argument("--column-space", type=float, default=COLUMN_SPACE / 1000,
                         help="Via1 column spacing in um (default %(default)s)")
+    parser.add_argument("--vbn-shift", type=float, default=0.0,
+                        help="move the VBN strap and its cuts right by this many um, "
+                             "towards VSS (default %(default)s)")
     parser.add_argument("--klayout", default="klayout", help="KLayout executable")
     args = parser.parse_args(argv)
 
     name = Path(args.gds).stem
     try:
+        column_space = grid_nm(args.column_space, "--column-space")
+        vbn_shift = grid_nm(args.vbn_shift, "--vbn-shift")
         cell = GdsCell(args.gds)
         name = cell.name
-        top = build(cell, round(args.column_space * 1000))
+        top = build(cell, column_space, vbn_shift)
 
         klayout = shutil.which(args.klayout)
         if klayout is None:
@@ -195,10 +243,12 @@ def main(argv=None):
         gds = folder / f"{top.name}.gds"
         cell.layout.write(str(gds))
 
-        counts = {}
+        counts, seconds = {}, {}
         for deck, path in kit_decks.items():
             report = folder / f"{top.name}.{deck}.lyrdb"
+            start = time.monotonic()
             counts[deck] = run_deck(klayout, path, gds, top.name, report)
+            seconds[deck] = time.monotonic() - start
     except InputError as error:
         print(error)
         print(f"landing {name}: FAIL (input error)")
@@ -212,6 +262,10 @@ def main(argv=None):
         print(f"internal error: {type(error).__name__}: {error}")
         print(f"landing {name}: FAIL (internal error)")
         return 1
+
+    for deck, rules in counts.items():
+        total = sum(rules.values())
+        print(f"deck {deck}: {plural(total, 'violation')}, {seconds[deck]:.1f} s")
 
     violated = 0
     for deck, rules in counts.items():

@@ -4,17 +4,41 @@
 
 import math
 import os
+import re
 import subprocess
 import sys
+import tomllib
 
+import klayout.db as db
 import pytest
 
 import casework
 import landing
-from layout import GdsCell
+from layout import GdsCell, plural
 
 CASES = casework.CASES / "landing"
 STUB = CASES / "klayout_stub.sh"
+CASE_KEYS = {"about", "arguments", "fails", "missed"}
+
+
+def load_case(path):
+    case = tomllib.loads(path.read_text())
+    unknown = set(case) - CASE_KEYS
+    if unknown:
+        raise ValueError(f"{path}: unknown keys {sorted(unknown)}")
+    if not {"about", "arguments", "fails"} <= set(case):
+        raise ValueError(f"{path}: needs about, arguments and fails")
+    return case
+
+
+def case_param(path):
+    """A case, marked as a listed miss where the kit's decks cannot see it."""
+    case = load_case(path)
+    marks = [pytest.mark.xfail(reason=case["missed"], strict=True)] if "missed" in case else []
+    return pytest.param(path, marks=marks, id=path.stem)
+
+
+FAILING_CASES = sorted(CASES.glob("*.toml"))
 
 
 def run(*arguments, environment=None):
@@ -43,21 +67,32 @@ def clean(base, tmp_path_factory):
     return folder, run(base.gds, folder)
 
 
-@pytest.fixture(scope="module")
-def tight(base, tmp_path_factory):
-    return run(base.gds, tmp_path_factory.mktemp("tight"), "--column-space", "0.215")
-
-
 def test_clean_landing_passes(clean):
     folder, result = clean
     assert result.returncode == 0, result.shown
-    assert result.lines == ["landing ipcalm_tap_1: pass"], result.shown
+    assert result.lines[-1] == "landing ipcalm_tap_1: pass", result.shown
+    decks = [re.fullmatch(r"deck (\w+): 0 violations, \d+\.\d s", line) for line in result.lines[:-1]]
+    assert all(decks), result.shown
+    assert [deck.group(1) for deck in decks] == ["default", "maximal"], result.shown
     for deck in ("default", "maximal"):
         assert (folder / f"ipcalm_tap_1_landing.{deck}.lyrdb").is_file()
 
 
-def test_column_space_below_v1b_fails(tight):
-    assert_fails(tight, "1 rule", "FAIL  V1.b: ")
+def test_cases_present():
+    assert len(FAILING_CASES) >= 4
+
+
+@pytest.mark.parametrize("path", [case_param(path) for path in FAILING_CASES])
+def test_case_fails(path, base, tmp_path):
+    case = load_case(path)
+    result = run(base.gds, tmp_path, *case["arguments"])
+    shown = f"{case['about']}\n{result.shown}"
+    reported = {re.sub(r": \d+ violations? ", " ", line[len("FAIL  "):])
+                for line in result.lines if line.startswith("FAIL  ")}
+
+    assert result.returncode == 1, shown
+    assert reported == set(case["fails"]), shown
+    assert result.lines[-1].endswith(f": FAIL ({plural(len(case['fails']), 'rule')})"), shown
 
 
 # ----------------------------------------------------------------------------
@@ -66,6 +101,11 @@ def test_column_space_below_v1b_fails(tight):
 
 def test_gds_missing(tmp_path):
     assert_fails(run(tmp_path / "ipcalm_tap_1.gds", tmp_path), "input error", "no such file")
+
+
+def test_option_off_grid(base, tmp_path):
+    result = run(base.gds, tmp_path, "--vbn-shift", "0.003")
+    assert_fails(result, "input error", "off the 5 nm grid")
 
 
 def test_gds_garbled(tmp_path):
@@ -102,6 +142,62 @@ def test_report_of_another_cell(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Straps and cuts of the column
+# ----------------------------------------------------------------------------
+
+def column_shapes(base, layer):
+    cell = GdsCell(base.gds)
+    top = landing.build(cell)
+    index = cell.layout.layer(*landing.LAYERS[layer])
+    return cell, top, [shape.box for shape in top.shapes(index).each()]
+
+
+def test_straps_where_the_power_scripts_place_them(base):
+    _, _, straps = column_shapes(base, "Metal2")
+    across = sorted((box.left, box.right) for box in straps)
+    assert across == [(240, 1440), (1680, 2160), (2400, 3600)]
+
+
+def test_straps_keep_spacing_and_keep_outs(base):
+    width = landing.tap_width(GdsCell(base.gds))
+    edges = list(landing.strap_edges(width).values())
+    for (_, right), (left, _) in zip(edges, edges[1:]):
+        assert left - right == landing.STRAP_SPACE
+    assert edges[0][0] >= landing.tmpl.keepout_inner
+    assert edges[-1][1] <= width - landing.tmpl.keepout_inner
+
+
+def test_cuts_land_on_every_rail_of_their_net(base):
+    cell, top, cuts = column_shapes(base, "Via1")
+    layout = cell.layout
+    pins = db.Region(top.begin_shapes_rec(layout.layer(*landing.tmpl.layers["Metal1Pin"]))).merged()
+    labels = top.begin_shapes_rec(layout.layer(*landing.tmpl.layers["Metal1Text"]))
+    strap_of = landing.strap_edges(landing.tap_width(cell))
+
+    rails = {}
+    while not labels.at_end():
+        shape = labels.shape()
+        if shape.is_text():
+            point = shape.text.transformed(labels.trans()).position()
+            rail = [polygon for polygon in pins.each() if polygon.inside(point)]
+            assert len(rail) == 1, f"{shape.text_string} at {point}"
+            rails.setdefault(shape.text_string, set()).add(rail[0].bbox())
+        labels.next()
+    assert {net: len(boxes) for net, boxes in rails.items()} == {"VSS": 3, "VDD": 2, "VBN": 4}
+
+    placed = 0
+    for net, boxes in rails.items():
+        left, right = strap_of[net]
+        rows, columns = landing.CUTS[net]
+        for rail in boxes:
+            on_rail = [cut for cut in cuts if rail.contains(cut.p1) and rail.contains(cut.p2)]
+            assert len(on_rail) == rows * columns, f"{net} rail {rail}"
+            assert all(left <= cut.left and cut.right <= right for cut in on_rail), net
+            placed += len(on_rail)
+    assert placed == len(cuts)
+
+
+# ----------------------------------------------------------------------------
 # Cut spacing of the technology LEF (SPACING 0.29 ADJACENTCUTS 3 WITHIN 0.311)
 # ----------------------------------------------------------------------------
 
@@ -113,17 +209,12 @@ def gap(a, b):
 
 def crowded_cuts(base):
     """Cuts with three neighbours within 0.311 um and one closer than 0.29 um."""
-    cell = GdsCell(base.gds)
-    top = landing.build(cell, landing.COLUMN_SPACE)
-    layer = cell.layout.layer(*landing.LAYERS["Via1"])
-    cuts = [shape.dbbox() for shape in top.shapes(layer).each()]
-    assert len(cuts) == 5 * landing.CUT_ROWS * landing.CUT_COLUMNS
-
+    _, _, cuts = column_shapes(base, "Via1")
     crowded = []
     for cut in cuts:
         near = [gap(cut, other) for other in cuts if other is not cut]
-        near = [distance for distance in near if distance < 0.311]
-        if len(near) >= 3 and min(near) < 0.29:
+        near = [distance for distance in near if distance < 311]
+        if len(near) >= 3 and min(near) < 290:
             crowded.append(cut)
     return crowded
 
@@ -133,5 +224,7 @@ def test_arrays_meet_adjacent_cut_rule(base):
 
 
 def test_rows_within_reach_break_adjacent_cut_rule(base, monkeypatch):
+    # the middle cut of every row of a 2 x 3 array then has three neighbours
     monkeypatch.setattr(landing, "ROW_SPACE", 310)
-    assert len(crowded_cuts(base)) == 5 * 2 * (landing.CUT_COLUMNS - 2)
+    rows, columns = landing.CUTS["VSS"]
+    assert len(crowded_cuts(base)) == 5 * rows * (columns - 2)
