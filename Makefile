@@ -144,7 +144,7 @@ unit: $(GEN) | $(PYTHON_READY)
 	$(PYTHON) -m pytest -q setup/tests gen/check/tests bench/tests/test_figures.py bench/tests/test_rail.py bench/tests/test_buf_measure.py verilog/tests char/tests --ignore=char/tests/test_liberty_transient.py
 
 benchtest: $(EXTRACTED) | $(PYTHON_READY)
-	$(PYTHON) -m pytest -q bench/tests/test_tap.py bench/tests/test_buf_fast.py bench/tests/test_buf.py bench/tests/test_rbias.py bench/tests/test_rbias_fast.py \
+	$(PYTHON) -m pytest -q bench/tests/test_tap.py bench/tests/test_fill.py bench/tests/test_buf_fast.py bench/tests/test_buf.py bench/tests/test_rbias.py bench/tests/test_rbias_fast.py \
 		char/tests/test_liberty_transient.py
 
 signoff: all

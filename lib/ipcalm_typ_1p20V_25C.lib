@@ -391,4 +391,22 @@ library (ipcalm_typ_1p20V_25C) {
       direction : inout;
     }
   }
+  cell (ipcalm_fill_1) {
+    area : 3.6288;
+    pin (VBN) {
+      direction : inout;
+    }
+  }
+  cell (ipcalm_fill_2) {
+    area : 7.2576;
+    pin (VBN) {
+      direction : inout;
+    }
+  }
+  cell (ipcalm_fill_4) {
+    area : 14.5152;
+    pin (VBN) {
+      direction : inout;
+    }
+  }
 }

@@ -60,7 +60,7 @@ keepout_implant_band  = 620
 
 # LEF names, which the rules table does not hold
 site_name          = "ipcalm_site"
-core_classes       = ("CORE", "CORE WELLTAP")
+core_classes       = ("CORE", "CORE WELLTAP", "CORE SPACER")
 tap_class          = "CORE WELLTAP"
 check_only         = ("site_name", "core_classes", "tap_class")
 

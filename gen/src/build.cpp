@@ -178,20 +178,40 @@ Rect draw_ntap(Cell &cell, const SymDevice &device) {
 // Horizontal gates over one Activ body. The gate reaches the bias rail
 // through a GatPoly spine and a contact under the rail, and the source
 // reaches VSS through a diffusion tongue under the bias rail, so that no
-// Metal2 is used and the cell's Metal2 stays free.
+// Metal2 is used and the cell's Metal2 stays free. The tongue starts
+// tongue_offset into the body, clear of a substrate tie at column 0.
+//
+// A packed capacitor stands in a cell with no substrate tie. Its spine lies
+// against the GatPoly side keep-out, its body Cnt.e past the spine's contact
+// and its tongue under the whole body, so that a narrow cell holds the
+// widest gate its keep-outs allow.
+constexpr Coord packed_spine = tmpl::keepout_inner;
+constexpr Coord packed_body  = packed_spine + rule::poly_over_cont + rule::cont_size + rule::poly_cont_activ;
+static_assert(packed_body >= packed_spine + spine_width + rule::poly_activ_space);
+static_assert(packed_body >= tmpl::keepout_activ);
+
 void draw_moscap(const Symbolic &source, Cell &cell, const SymDevice &device, const SymRow &row) {
     if (device.gate != "VBN") refuse(source, device, "a moscap's gate must be on VBN, the bias rail it reaches");
     if (device.source != "VSS") refuse(source, device, "a moscap's source must be on VSS, the rail its tongue reaches");
-    if (device.w < tongue_offset + rule::activ_over_cont * 2 + rule::cont_size)
+    const Coord offset = device.packed ? 0 : tongue_offset;
+    if (device.w < offset + rule::activ_over_cont * 2 + rule::cont_size)
         refuse(source, device, "w is too small to leave room for the tongue to VSS");
     if (row.y < tmpl::bias_centre + rule::cont_size / 2 + rule::poly_cont_activ)
         refuse(source, device, "its row lies too close to the bias rail for the gate contact (Cnt.e)");
+    if (device.packed && device.column != 0)
+        refuse(source, device, "a packed moscap stands at column 0, against the left keep-out");
+    if (device.packed && std::any_of(source.devices.begin(), source.devices.end(),
+                                     [](const SymDevice &other) { return other.type == "ptap"; }))
+        refuse(source, device, "a packed moscap's tongue leaves no room for the cell's substrate tie");
 
     const Coord x0 = column_x(device.column);
-    const Coord spine0 = x0 + 150, spine1 = spine0 + spine_width;
-    const Coord body0 = x0 + 600, body1 = body0 + device.w;
+    const Coord spine0 = device.packed ? packed_spine : x0 + 150, spine1 = spine0 + spine_width;
+    const Coord body0 = device.packed ? packed_body : x0 + 600, body1 = body0 + device.w;
     const Coord y0 = row.y;
     const Coord y1 = y0 + device.fingers * (strip + device.l) + strip_end;
+    if (y1 + rule::nwell_to_nactiv > tmpl::nwell_bottom)
+        refuse(source, device, "its Activ ends at y = " + um(y1) + " um, within " + um(rule::nwell_to_nactiv) +
+                                   " um of the NWell at y = " + um(tmpl::nwell_bottom) + " um (NW.d)");
 
     cell.add(layer::Activ, {body0, y0, body1, y1}, device.source);
 
@@ -221,7 +241,7 @@ void draw_moscap(const Symbolic &source, Cell &cell, const SymDevice &device, co
              device.source);
 
     // tongue to VSS under the bias rail
-    const Coord tongue0 = body0 + tongue_offset;
+    const Coord tongue0 = body0 + offset;
     const auto under = contact_columns(tongue0, body1);
     cell.add(layer::Activ, {tongue0, tongue_bottom, body1, y0}, device.source);
     contacts(cell, under, tongue_bottom + rule::activ_over_cont, device.source);
@@ -708,7 +728,7 @@ bool clear_of_sides(const Cell &cell, const Shape &shape) {
 Cell place_cell(const Symbolic &source) {
     Cell cell;
     cell.name = source.cell;
-    cell.lef_class = source.lef_class == "welltap" ? "CORE WELLTAP" : "CORE";
+    cell.lef_class = source.lef_class == "welltap" ? "CORE WELLTAP" : source.lef_class == "spacer" ? "CORE SPACER" : "CORE";
     cell.width = source.sites * tmpl::site_width;
     cell.height = tmpl::cell_height;
     draw_template(cell);

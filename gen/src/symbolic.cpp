@@ -192,7 +192,8 @@ std::vector<std::string> read_ends(const Scope &scope) {
 }
 
 SymDevice read_device(const Scope &scope, int &gate_line) {
-    check_keys(scope, {"name", "type", "row", "column", "w", "l", "fingers", "drain", "gate", "source", "net", "ends"});
+    check_keys(scope,
+               {"name", "type", "row", "column", "w", "l", "fingers", "drain", "gate", "source", "net", "ends", "packed"});
     SymDevice device;
     device.line = line_of(scope.table);
     device.name = read_name(scope, "name");
@@ -201,13 +202,13 @@ SymDevice read_device(const Scope &scope, int &gate_line) {
     // keys that the device's type does not take
     std::vector<std::string_view> foreign;
     if (is_mos(device.type))
-        foreign = {"net", "ends"};
+        foreign = {"net", "ends", "packed"};
     else if (device.type == "moscap")
         foreign = {"drain", "net", "ends"};
     else if (device.type == "rhigh")
-        foreign = {"drain", "gate", "source", "net"};
+        foreign = {"drain", "gate", "source", "net", "packed"};
     else
-        foreign = {"row", "l", "fingers", "drain", "gate", "source", "ends"};
+        foreign = {"row", "l", "fingers", "drain", "gate", "source", "ends", "packed"};
     for (std::string_view key : foreign)
         if (const toml::node *node = scope.table.get(key))
             refuse(scope.file, line_of(*node),
@@ -246,6 +247,10 @@ SymDevice read_device(const Scope &scope, int &gate_line) {
     }
 
     if (is_mos(device.type)) device.drain = read_name(scope, "drain");
+    if (const toml::node *packed = scope.table.get("packed")) {
+        if (!packed->is_boolean()) wrong_type(scope, *packed, "packed", "true or false");
+        device.packed = packed->as_boolean()->get();
+    }
     device.gate = read_name(scope, "gate");
     gate_line = line_of(*scope.table.get("gate"));
     device.source = read_name(scope, "source");
@@ -357,7 +362,7 @@ Symbolic parse_symbolic(const std::string &text, const std::string &path) {
     Symbolic source;
     source.file = path;
     source.cell = read_name(top, "cell");
-    source.lef_class = read_choice(top, "class", {"core", "welltap"});
+    source.lef_class = read_choice(top, "class", {"core", "welltap", "spacer"});
     source.sites = read_integer(top, "sites", "site grid");
     if (source.sites <= 0) refuse(path, line_of(*root.get("sites")), "'sites' must be at least 1");
     if (source.sites > tmpl::max_sites)

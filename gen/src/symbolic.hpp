@@ -38,6 +38,7 @@ struct SymDevice {
     std::string drain, gate, source;  // MOS devices
     std::string net;                  // ties
     std::vector<std::string> ends;    // resistors, first and last segment
+    bool packed = false;              // moscap against the left keep-out, in a cell without a substrate tie
     int line = 0;
 };
 
@@ -55,7 +56,7 @@ struct SymPin {
 struct Symbolic {
     std::string file;
     std::string cell;
-    std::string lef_class;  // core, welltap
+    std::string lef_class;  // core, welltap, spacer
     int sites = 0;
     std::vector<std::string> ports;  // order of the schematic's .subckt line
     std::vector<SymRow> rows;

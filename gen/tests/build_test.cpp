@@ -371,3 +371,147 @@ TEST(Build, TongueLeftOutOverADeviceOfALowerRow) {
     });
     EXPECT_EQ(strips, 1);
 }
+
+// ----------------------------------------------------------------------------
+// Fill
+// ----------------------------------------------------------------------------
+
+namespace {
+
+const std::string fill_head = R"(
+cell  = "case_fill"
+class = "spacer"
+sites = 4
+ports = ["VBN", "VDD", "VSS"]
+)";
+
+// a packed capacitor of the fill's row, with an optional extra device
+std::string packed_cap(const std::string &w, const std::string &l, const std::string &column = "0",
+                       const std::string &extra = "") {
+    return fill_head + R"(
+[[row]]
+name = "cap"
+kind = "n"
+y    = 1.07
+
+[[device]]
+name   = "cap"
+type   = "moscap"
+row    = "cap"
+column = )" + column + R"(
+packed = true
+w      = )" + w + R"(
+l      = )" + l + R"(
+gate   = "VBN"
+source = "VSS"
+)" + extra;
+}
+
+}  // namespace
+
+TEST(Build, FillWithoutDevicesHoldsTheTemplateOnly) {
+    const Cell cell = build_cell(parse_symbolic(fill_head, "inline.sym"));
+    EXPECT_EQ(cell.lef_class, "CORE SPACER");
+    EXPECT_EQ(cell.width, 4 * tmpl::site_width);
+    for (LayerId device : {layer::Activ, layer::GatPoly, layer::Cont, layer::Via1, layer::Metal2})
+        EXPECT_TRUE(on(cell, device).empty()) << device.number;
+
+    // three rails, NWell and pSD across the cell from the NWell's bottom edge
+    const std::vector<Rect> metal1 = on(cell, layer::Metal1);
+    ASSERT_EQ(metal1.size(), 3u);
+    for (const Rect &r : metal1) EXPECT_TRUE(is_rail(cell, r));
+    for (LayerId well : {layer::NWell, layer::pSD}) {
+        const std::vector<Rect> shapes = on(cell, well);
+        ASSERT_EQ(shapes.size(), 1u) << well.number;
+        EXPECT_EQ(shapes[0], (Rect{0, tmpl::nwell_bottom, cell.width, cell.height}));
+    }
+    ASSERT_EQ(cell.pins.size(), 3u);
+    EXPECT_EQ(cell.pins[0].name, "VBN");
+}
+
+TEST(Build, PackedMoscapFillsTheSideKeepouts) {
+    const Cell cell = build_cell(parse_symbolic(packed_cap("1.13", "2.52"), "inline.sym"));
+    Coord poly_left = cell.width, poly_right = 0, activ_top = 0;
+    for (const Rect &r : on(cell, layer::GatPoly)) {
+        poly_left = std::min(poly_left, r.x0);
+        poly_right = std::max(poly_right, r.x1);
+    }
+    for (const Rect &r : on(cell, layer::Activ)) activ_top = std::max(activ_top, r.y1);
+    EXPECT_EQ(poly_left, tmpl::keepout_inner);
+    EXPECT_EQ(poly_right, cell.width - tmpl::keepout_inner);
+    EXPECT_EQ(activ_top, tmpl::nwell_bottom - rule::nwell_to_nactiv);
+
+    // one gate of exactly w by l, and the tongue under the whole body
+    int gates = 0;
+    for (const Rect &poly : on(cell, layer::GatPoly))
+        for (const Rect &activ : on(cell, layer::Activ)) {
+            const Rect gate{std::max(poly.x0, activ.x0), std::max(poly.y0, activ.y0), std::min(poly.x1, activ.x1),
+                            std::min(poly.y1, activ.y1)};
+            if (gate.empty()) continue;
+            ++gates;
+            EXPECT_EQ(gate.width(), 1130);
+            EXPECT_EQ(gate.height(), 2520);
+        }
+    EXPECT_EQ(gates, 1);
+    int under_rail = 0;
+    for (const Rect &r : on(cell, layer::Cont))
+        if (r.y1 <= tmpl::rail_width / 2) ++under_rail;
+    EXPECT_EQ(under_rail, 3);
+}
+
+TEST(Build, PackedMoscapJustPastItsLimits) {
+    EXPECT_NE(refusal(packed_cap("1.135", "2.52")).find("side keep-out"), std::string::npos);
+    EXPECT_EQ(refusal(packed_cap("1.13", "2.525")),
+              "inline.sym:12: device 'cap': its Activ ends at y = 4.315 um, within 0.31 um of the NWell at "
+              "y = 4.62 um (NW.d)");
+    EXPECT_EQ(refusal(packed_cap("0.295", "2.52")),
+              "inline.sym:12: device 'cap': w is too small to leave room for the tongue to VSS");
+    EXPECT_NO_THROW(build_cell(parse_symbolic(packed_cap("0.30", "2.52"), "inline.sym")));
+}
+
+TEST(Build, PackedMoscapOnlyAtColumnZeroWithoutATie) {
+    EXPECT_EQ(refusal(packed_cap("0.60", "2.52", "1")),
+              "inline.sym:12: device 'cap': a packed moscap stands at column 0, against the left keep-out");
+    const std::string tie = R"(
+[[device]]
+name   = "tie_sub"
+type   = "ptap"
+column = 0
+w      = 0.98
+net    = "VSS"
+)";
+    EXPECT_EQ(refusal(packed_cap("1.13", "2.52", "0", tie)),
+              "inline.sym:12: device 'cap': a packed moscap's tongue leaves no room for the cell's substrate tie");
+}
+
+TEST(Reader, PackedBelongsToAMoscapAndIsABoolean) {
+    std::string text = packed_cap("1.13", "2.52");
+    text.replace(text.find("packed = true"), 13, "packed = 1");
+    EXPECT_EQ(refusal(text), "inline.sym:17: 'packed' in [[device]] 'cap' must be true or false");
+
+    const std::string mos = fill_head + R"(
+[[row]]
+name = "n"
+kind = "n"
+y    = 1.20
+
+[[device]]
+name   = "sw"
+type   = "nmos"
+row    = "n"
+column = 0
+w      = 1.0
+l      = 0.13
+packed = true
+drain  = "VDD"
+gate   = "VDD"
+source = "VSS"
+)";
+    EXPECT_EQ(refusal(mos), "inline.sym:19: key 'packed' does not belong to a nmos in [[device]] 'sw'");
+}
+
+TEST(Reader, RefusesUnknownClass) {
+    std::string text = fill_head;
+    text.replace(text.find("spacer"), 6, "filler");
+    EXPECT_EQ(refusal(text), "inline.sym:3: 'class' 'filler' at the top level is none of core, welltap, spacer");
+}

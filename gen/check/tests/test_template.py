@@ -12,6 +12,7 @@ import template_numbers
 CASES = sorted((casework.CASES / "template").glob("*.toml"))
 RESISTOR_CASES = sorted((casework.CASES / "template_rhigh").glob("*.toml"))
 BAND_CASES = sorted((casework.CASES / "template_rhigh_band").glob("*.toml"))
+FILL_CASES = sorted((casework.CASES / "template_fill").glob("*.toml"))
 RULES = casework.REPO / "gen" / "src" / "rules.hpp"
 
 
@@ -43,6 +44,7 @@ def test_cases_present():
     assert len(CASES) >= 20
     assert len(RESISTOR_CASES) >= 10
     assert len(BAND_CASES) >= 8
+    assert len(FILL_CASES) >= 5
 
 
 @pytest.mark.parametrize("path", CASES, ids=lambda path: path.stem)
@@ -60,6 +62,12 @@ def test_resistor_case(path, probe, tmp_path):
 @pytest.mark.parametrize("path", BAND_CASES, ids=lambda path: path.stem)
 def test_band_case(path, band_probe, tmp_path):
     check_case(path, band_probe, tmp_path)
+
+
+# mutations of the four-site fill cell, a spacer with a capacitor and no tie
+@pytest.mark.parametrize("path", FILL_CASES, ids=lambda path: path.stem)
+def test_fill_case(path, fill, tmp_path):
+    check_case(path, fill, tmp_path)
 
 
 # ----------------------------------------------------------------------------

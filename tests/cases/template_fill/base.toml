@@ -1,0 +1,1 @@
+about = "unmutated four-site fill cell with its capacitor"
