@@ -29,6 +29,7 @@ ACCESS   := $(patsubst %,build/access/%.json,$(CELLS))
 CORNERS  := typ_1p20V_25C slow_1p08V_125C
 LIBS     := $(patsubst %,build/lib/ipcalm_%.lib,$(CORNERS))
 TYP_LIB  := lib/ipcalm_typ_1p20V_25C.lib
+TYP_BUILT_LIB := build/lib/ipcalm_typ_1p20V_25C.lib
 MODELS   := $(wildcard verilog/*.v)
 CHAR_SOURCES := $(wildcard char/*.py) bench/runner.py bench/figures.py
 
@@ -46,10 +47,18 @@ define timed
  echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all setup gen cells checks extract access lib views test unit benchtest signoff bench clean
+.PHONY: all setup gen cells checks extract access lib later views test unit benchtest blocktest signoff bench clean
 .SECONDARY:
 
-all: setup cells checks extract access lib
+# The build runs in the order of the CI stages: the central cells are
+# characterised, then the block is routed, then the later cells follow, so
+# that a later cell's failure never hides the block's.
+all:
+	$(call timed,1 install and build gen,$(MAKE) --no-print-directory setup gen)
+	$(call timed,2 generate read back extract and pin access,$(MAKE) --no-print-directory cells checks extract access)
+	$(call timed,3 characterise central cells,$(MAKE) --no-print-directory lib)
+	$(call timed,4 routed block,$(MAKE) --no-print-directory block)
+	$(call timed,5 characterise later cells,$(MAKE) --no-print-directory later)
 
 # ----------------------------------------------------------------------------
 # Packages
@@ -118,6 +127,10 @@ build/extracted/%.spice: build/gds/%.gds cdl/%.cdl $(CHECKED)
 
 lib: $(LIBS)
 
+# every cell built so far is a central one
+later:
+	@echo "no later cell is built yet"
+
 $(LIBS) &: $(EXTRACTED) $(LEF) $(CHAR_SOURCES) $(CONFIG) signoff/ipcalm.limits.toml | $(PYTHON_READY)
 	$(PYTHON) -m char.characterise --jobs $(JOBS)
 
@@ -129,21 +142,22 @@ views: $(LEF) build/doc/pin_access.rst $(LIBS)
 	cp $(LIBS) lib/
 	$(PYTHON) -m char.specify $(TYP_LIB) $(MODELS)
 
+include block/block.mk
+
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
 test:
-	$(call timed,1 build gen and unit tests,$(MAKE) --no-print-directory unit)
-	$(call timed,2 generate read back and extract,$(MAKE) --no-print-directory all)
-	$(call timed,3 bench tests on extracted netlists and Liberty,$(MAKE) --no-print-directory lib benchtest)
-	$(call timed,6 signoff run,$(MAKE) --no-print-directory signoff)
+	$(call timed,6a unit tests,$(MAKE) --no-print-directory unit)
+	$(call timed,6b bench tests on extracted netlists and Liberty,$(MAKE) --no-print-directory benchtest)
+	$(call timed,6c signoff run,$(MAKE) --no-print-directory signoff)
 
 unit: $(GEN) | $(PYTHON_READY)
 	ctest --test-dir $(GEN_DIR) --output-on-failure
-	$(PYTHON) -m pytest -q setup/tests gen/check/tests bench/tests/test_figures.py bench/tests/test_rail.py bench/tests/test_buf_measure.py verilog/tests char/tests --ignore=char/tests/test_liberty_transient.py
+	$(PYTHON) -m pytest -q setup/tests gen/check/tests bench/tests/test_figures.py bench/tests/test_rail.py bench/tests/test_buf_measure.py verilog/tests char/tests block/tests --ignore=char/tests/test_liberty_transient.py
 
-benchtest: $(EXTRACTED) | $(PYTHON_READY)
+benchtest: $(EXTRACTED) $(LIBS) | $(PYTHON_READY)
 	$(PYTHON) -m pytest -q bench/tests/test_tap.py bench/tests/test_fill.py bench/tests/test_buf_fast.py bench/tests/test_buf.py bench/tests/test_rbias.py bench/tests/test_rbias_fast.py \
 		char/tests/test_liberty_transient.py
 
