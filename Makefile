@@ -136,7 +136,7 @@ $(LIBS) &: $(EXTRACTED) $(LEF) $(CHAR_SOURCES) $(CONFIG) signoff/ipcalm.limits.t
 
 # copy the generated abstracts, pin access report and Liberty over the
 # committed ones, and set the models' specify blocks from the typical Liberty
-views: $(LEF) build/doc/pin_access.rst $(LIBS)
+views: $(LEF) build/doc/pin_access.rst $(LIBS) block-views
 	cp $(LEF) lef/
 	cp build/doc/pin_access.rst doc/
 	cp $(LIBS) lib/

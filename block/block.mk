@@ -52,16 +52,38 @@ $(BLOCK_BUILD)/platform.ok: $(LEF) $(GDS) $(TYP_BUILT_LIB) $(BLOCK_SOURCES) bloc
 # the block has no clock.
 $(BLOCK_BUILD)/block.ok: $(BLOCK_BUILD)/platform.ok block/check/via_location.py
 	rm -rf $(BLOCK_WORK)
-	$(ORFS) synth
-	$(ORFS) do-floorplan
-	$(ORFS) do-3_1_place_gp_skip_io do-3_2_place_iop do-3_3_place_gp
-	cp $(BLOCK_RESULTS)/3_3_place_gp.odb $(BLOCK_RESULTS)/3_4_place_resized.odb
-	$(ORFS) do-3_5_place_dp do-3_place do-3_place.sdc
-	cp $(BLOCK_RESULTS)/3_place.odb $(BLOCK_RESULTS)/4_cts.odb
-	cp $(BLOCK_RESULTS)/3_place.sdc $(BLOCK_RESULTS)/4_cts.sdc
-	$(ORFS) do-route
-	$(ORFS) do-finish
-	$(ORFS) do-gds
-	$(ORFS) elapsed
+	@echo "block: flow log in $(BLOCK_BUILD)/flow.log"
+	@( set -e; \
+	  $(ORFS) synth; \
+	  $(ORFS) do-floorplan; \
+	  $(ORFS) do-3_1_place_gp_skip_io do-3_2_place_iop do-3_3_place_gp; \
+	  cp $(BLOCK_RESULTS)/3_3_place_gp.odb $(BLOCK_RESULTS)/3_4_place_resized.odb; \
+	  $(ORFS) do-3_5_place_dp do-3_place do-3_place.sdc; \
+	  cp $(BLOCK_RESULTS)/3_place.odb $(BLOCK_RESULTS)/4_cts.odb; \
+	  cp $(BLOCK_RESULTS)/3_place.sdc $(BLOCK_RESULTS)/4_cts.sdc; \
+	  $(ORFS) do-route; \
+	  $(ORFS) do-finish; \
+	  $(ORFS) do-gds ) > $(BLOCK_BUILD)/flow.log 2>&1 || \
+	  { tail -40 $(BLOCK_BUILD)/flow.log; echo "block: the flow failed"; exit 1; }
+	@$(ORFS) elapsed | grep -v '^/'
 	python3 block/check/via_location.py --odb $(BLOCK_ODB) --out $(BLOCK_BUILD)/via_location.rpt
 	@touch $@
+
+# ----------------------------------------------------------------------------
+# Datasheet page and picture
+# ----------------------------------------------------------------------------
+
+BLOCK_LOGS    := $(BLOCK_WORK)/logs/ipcalm/ipcalm_block/base
+BLOCK_REPORTS := $(BLOCK_WORK)/reports/ipcalm/ipcalm_block/base
+KIT_LYP       := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+PICTURE_LIMIT := 204800
+
+.PHONY: block-views
+
+block-views: $(BLOCK_BUILD)/block.ok
+	python3 block/report.py --odb $(BLOCK_ODB) --route-log $(BLOCK_LOGS)/5_2_route.log \
+		--drc $(BLOCK_REPORTS)/5_route_drc.rpt --out doc/block.rst \
+		--run "make views at $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with changes') on $$(nproc) cores"
+	klayout -b -r block/picture.py -rd gds=$(BLOCK_GDS) -rd png=doc/block.png -rd lyp=$(KIT_LYP)
+	@size=$$(stat -c %s doc/block.png); test $$size -lt $(PICTURE_LIMIT) || \
+		{ echo "doc/block.png is $$size bytes, over $(PICTURE_LIMIT)"; exit 1; }

@@ -353,8 +353,8 @@ The order of work was changed so that the routed block is built from the
 buffer, tap, replica bias and fill cells before the AND2 and the latch, and
 pin access was redefined so that Metal2 of the pin's own net blocks a point.
 The change was reviewed before it was built. Its findings are given in the
-following table. None of the fixes is built yet, and of the runs that cover
-them only the strap landing study of D2 exists.
+following table, with the runs of the routed block (block/, built by ``make``)
+that now cover them.
 
 .. list-table::
    :header-rows: 1
@@ -370,38 +370,47 @@ them only the strap landing study of D2 exists.
        VBN shape, because the bias rails are cell pins, so only the replica's
        own row is biased and the routed LVS fails.
      - high
-     - The block's own power script draws a 0.48 um VBN strap in every tap
-       column after pdn, with one Via1 on every bias rail.
-     - The routed block's LVS with at least two rows and a fault that leaves
-       out one row's VBN cut (step 4, pending rows ipcalm:routed and
-       plan:block:routed).
+     - The block's own power script (block/platform/straps.tcl) draws a
+       0.48 um VBN strap in every tap column after pdngen, with one Via1 on
+       every bias rail.
+     - signoff routed on the eight-row block (LVS, 299 devices match), and
+       the fault ``tests/faults/block_drop_vbn_cut.patch``, which leaves out
+       the fourth row's VBN cuts and must fail the routed LVS.
    * - D2
      - pdn puts 2 x 3 Via1 cuts on a 1.5 um strap landing, TopMetal1 is
        vertical in the kit, and a third strap did not fit beside two 1.5 um
        straps.
      - medium
-     - Landings of at least 2 x 3 cuts, VDD and VSS straps of 1.20 um on
-       Metal2 and Metal4, TopMetal1 vertical over the columns and re-feed
-       stripes on TopMetal2.
+     - Landings of 2 x 3 cuts on 1.20 um VDD and VSS straps on Metal2 and
+       Metal4, TopMetal1 vertical over the columns (VDD and VSS on alternate
+       columns) and re-feed stripes on TopMetal2. pdngen connects only
+       crossing layers and puts 2 x 2 cuts on a 1.20 um strap, so it draws
+       the Metal1 follow-pins only and straps.tcl draws the rest.
      - The strap landing study for the three-strap column
        (``gen/check/tests/test_landing.py``, with cases 5 nm under V1.b and
        M2.b, and two 5 nm under M2.e that the kit's decks miss, listed as
-       such), the routed block's DRC and the rail-current check (steps 4 and
-       7, pending).
+       such), signoff routed (kit DRC clean), the via-location check of the
+       block, and the rail-current check of step 7 (pending).
    * - D3
      - Fill cells drawn with rails and bias rail only leave a 0.48 um notch
        in the NWell band (NW.b) and untie the wells beyond a gap.
      - medium
      - Fill cells carry NWell and pSD across their whole width.
-     - drc and abutment of the fill cells and the routed block's DRC and LVS
-       (step 4, pending rows plan:cell:ipcalm_fill_1 to _4).
+     - signoff drc of ipcalm_fill_1, _2 and _4, the template check's fill
+       cases (``tests/cases/template_fill/``), and signoff routed with 101
+       fill cells in the block. Abutment beside every row cell passes except
+       a tap-to-tap corner that is no fill cell's (pending rows under
+       ipcalm:abutment).
    * - D4
      - Up to 1,450 ipcalm_fill_4 cells in a region add about 7 pF to the
        30 pF at which the replica is benched.
      - medium
      - fill_cbias row and a region VBN-load sum against 30 pF.
-     - Row fill_cbias and the region budget of step 7 (pending rows
-       ipcalm:spec:fill_cbias and plan:block:region_budget).
+     - Row fill_cbias passes at 34.2 fF typical and 32.8 fF slow (signoff
+       spec on the fill bench). At that value a region full of fill_4 would
+       add about 48 pF, not 7 pF, so the region budget of step 7 must count
+       each fill_4 at its measured capacitance (pending row
+       plan:block:region_budget).
    * - D5
      - CI characterised every cell before it routed the block, so a later
        cell's failure stopped CI before the central cells and the block were
@@ -409,8 +418,8 @@ them only the strap landing study of D2 exists.
      - medium
      - CI characterises the central cells, routes the block, then
        characterises the later cells, and runs signoff whole last.
-     - The stage order printed by .ci/run, once characterisation and the
-       block exist (steps 3 and 4).
+     - ``make`` runs and times stages 1 to 5 in that order, and ``make
+       test`` runs the tests and then signoff whole, as printed by .ci/run.
 
 6 Findings of the replica bias layout review
 =============================================

@@ -21,10 +21,27 @@ built yet, and signoff/pending names each of them.
 | ipcalm_buf_1   | buffer and inverter, drive 1                     | 4.32 x 7.56 um  |
 | ipcalm_rbias_1 | replica bias, sets VBN for a swing of VDD/3      | 21.12 x 7.56 um |
 | ipcalm_tap_1   | substrate and NWell ties, VBN decoupling to VSS  | 3.84 x 7.56 um  |
+| ipcalm_fill_1  | fill, rails, bias rail and wells                 | 0.48 x 7.56 um  |
+| ipcalm_fill_2  | fill, rails, bias rail and wells                 | 0.96 x 7.56 um  |
+| ipcalm_fill_4  | fill with VBN decoupling to VSS                  | 1.92 x 7.56 um  |
 
 The buffer's benches and its signoff fixture take VBN from the extracted
 ipcalm_rbias_1, as a block does. The replica bias is described in
-doc/rbias.rst, and the Liberty files and Verilog models in doc/liberty.rst.
+doc/rbias.rst, the fill cells in doc/fill.rst, and the Liberty files and
+Verilog models in doc/liberty.rst.
+
+## Routed block
+
+block/ holds a structural Verilog netlist that uses every row cell, and the
+OpenROAD flow that places and routes it (doc/block.rst). `make` assembles a
+platform for the flow in build/block/platform from the kit's technology LEF,
+the site and the cells' LEF, Liberty and GDS, with the project's own track,
+tap and power scripts, and runs the flow scripts of `$FLOW_HOME` on it. The
+flow skips synthesis, clock tree synthesis and every resizing step, so the
+pairs of the netlist reach the layout unchanged. Taps stand at both ends of
+every row and in aligned columns every 52 sites, and every power strap and
+its cuts stand over those columns. A check lists every power-grid via inside
+an instance other than a tap, and the build fails if it lists any.
 
 ## Requirements
 
@@ -35,6 +52,8 @@ The following must already be on the machine. `make` does not install them.
 - `signoff`, the sign-off command, on the PATH
 - KLayout, Magic, Netgen, ngspice and OpenSTA (sta) on the PATH (signoff
   runs them, and the power test of the Liberty files runs sta)
+- OpenROAD (openroad) on the PATH and OpenROAD flow scripts in
+  `$FLOW_HOME`, for the routed block
 - Icarus Verilog (iverilog and vvp) on the PATH, for the test of the Verilog
   models
 
@@ -52,19 +71,23 @@ removes build/ with the virtual environment.
 
 ## Use
 
-    make          # install packages, build the generator and cells, check, extract, characterise
-    make test     # unit tests, then signoff run signoff/ipcalm.toml
+    make          # install packages, build the generator and cells, check, extract, characterise, route the block
+    make test     # unit and bench tests, then signoff run signoff/ipcalm.toml
 
 `make test` ends with the verdict of `signoff run`. Only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the list of open items, signoff/pending, which CI prints after every run.
 No release is made while that list holds a row.
 
-`make` characterises every cell at both corners into build/lib/, with one
-ngspice worker for each core (`make JOBS=2` sets the number). `make views`
-copies the generated LEF abstracts, the pin access report and the Liberty
-files over the committed ones in lef/, doc/ and lib/, and writes the Verilog
-models' specify blocks from the typical Liberty file. signoff's rebuilt check
+`make` runs in stages and prints the time of each: install and build the
+generator, generate and extract the cells, characterise the central cells,
+route the block, characterise the later cells. It characterises every cell at
+both corners into build/lib/, with one ngspice worker for each core (`make
+JOBS=2` sets the number). `make views` copies the generated LEF abstracts,
+the pin access report and the Liberty files over the committed ones in lef/,
+doc/ and lib/, writes the Verilog models' specify blocks from the typical
+Liberty file, and writes the routed block's page doc/block.rst and its
+picture doc/block.png. signoff's rebuilt check
 compares the committed files with the ones just built. `make bench` prints the
 generator's time per cell.
 
@@ -80,8 +103,9 @@ generator's time per cell.
 | gen/          | the C++ generator, its tests and the layout checks   |
 | char/         | the characteriser, Liberty writer and its tests      |
 | bench/        | SPICE benches for the specification and the studies  |
+| block/        | routed block: netlist, flow, platform and checks     |
 | signoff/      | signoff configuration, locked limits, open items     |
 | setup/        | the Debian package step of `make`                    |
-| doc/          | template, replica bias, Liberty, pin access, review  |
+| doc/          | template, cells, Liberty, pin access, block, review  |
 | tests/cases/  | test inputs written by the project                   |
 | tests/faults/ | planted faults that signoff's faults check applies   |
