@@ -41,10 +41,10 @@ KIT_M1_TRACK := 0,0.48
 KIT_M2_TRACK := 0,0.42
 KIT_ACCESS   := $(patsubst %,build/access/kit/%.json,$(KIT_CELLS))
 
-# stage timer: prints the seconds a recipe took
+# stage timer: prints the seconds a recipe took, once it has passed, so that
+# a failed stage ends with make's own error lines
 define timed
-@start=$$(date +%s); $(2); status=$$?; \
- echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
+@start=$$(date +%s); $(2) && echo "stage $(1): $$(( $$(date +%s) - start )) s"
 endef
 
 .PHONY: all setup gen cells checks extract access lib later views test unit benchtest blocktest signoff bench clean

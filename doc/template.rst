@@ -186,7 +186,7 @@ VSS    1.20 um   2.40 to 3.60 um   2 x 3 Via1 cuts on the VSS rail
 Every landing is centred on its strap and its rail. The three columns of a
 2 x 3 array keep V1.b (0.22 um), but the two rows are 0.32 um apart, because
 the kit's technology LEF asks 0.29 um of any cut with three neighbours within
-0.311 um, and the power-grid generator keeps to it. The array is then
+0.311 um, and the block's power script keeps to it. The array is then
 1.01 x 0.70 um, inside a 1.20 um strap and a 1.00 um rail.
 ``gen/check/landing.py`` builds a column of four taps in alternating rows with
 the three straps and every landing, and runs the kit's default and maximal

@@ -28,7 +28,7 @@ ABSENT = "libgtest-dev"
 @pytest.fixture
 def tree(tmp_path):
     """A copy of the parts of the project that make's setup reads."""
-    for name in ("Makefile", "requirements.txt", "setup/debian.sh"):
+    for name in ("Makefile", "block/block.mk", "requirements.txt", "setup/debian.sh"):
         target = tmp_path / name
         target.parent.mkdir(parents=True, exist_ok=True)
         shutil.copy2(REPO / name, target)
