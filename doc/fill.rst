@@ -100,11 +100,13 @@ The largest current at both corners is the gate current of the capacitor
 from VBN to VSS. ipcalm_fill_1 and ipcalm_fill_2 hold no device and draw no
 DC current.
 
-The abutment check of the same run fails at one corner where two taps meet
-corner to corner across a shared VDD edge. The fill cells stand beside that
-corner, but the same corner with buffers in their place fails alike, because
-each tap opens the band's pSD across its whole width. The item is on the
-pending list (``ipcalm:abutment:rows_7.56um/pSD.a``).
+The abutment check of the same run failed at one corner where two taps met
+corner to corner across a shared VDD edge. The fill cells stood beside that
+corner, but the same corner with buffers in their place failed alike, because
+each tap then opened the band's pSD across its whole width. The tap's
+opening now stops short of its side and top edges (``doc/template.rst``,
+section 3), and the whole signoff run of that change passes the abutment
+check.
 
 5 Checks of the measurements
 ============================

@@ -44,9 +44,10 @@ VDD rail     Metal1         1.00 um        centred on y = 7.56 um
 VBN rail     Metal1         0.24 um        centred on y = 0.84 um (track 2)
 NWell        NWell          whole width    y = 4.62 um (track 11) to the top
 pSD          pSD            whole width    y = 4.62 um to the top, opened only
-                                           over the tap's NWell tie and,
-                                           through the top edge, around a
-                                           resistor in the band (section 5)
+                                           over the tap's NWell tie, short
+                                           of every edge, and, through the
+                                           top edge, around a resistor in
+                                           the band (section 5)
 Resistor     pSD, nSD and   resistor       lower band or NWell band
              EXTBlock       only           (sections 3 and 5)
 ===========  =============  =============  ===================================
@@ -122,6 +123,8 @@ Metal2, bottom and top edges               0.105 um, or on the edge for VSS
 pSD, bottom edge                           0.155 um
 Resistor implants, side and bottom edges   0.155 um
 SalBlock, side edges                       0.21 um
+Opening of the NWell band's pSD, side      0.31 um
+edges, and top edge over a tie
 Resistor implants, NWell band's pSD        0.31 um, so y = 4.31 um at most
                                            for a resistor below the band
 Resistor implants in the NWell band, top   0.31 um
@@ -153,10 +156,23 @@ below the band end short of it, and around a resistor in the band the band's pSD
 is opened up through the top edge (section 5). A mirrored row's pSD then runs
 up to the shared edge, which is why the implants keep a whole pSD.b from the
 top edge. From a side edge they keep pSD.b for the opening and pSD.a for the
-band's pSD left beside it, which must stand on its own where the neighbour is
-a tap. A mirrored tap keeps clear of the opening only while the taps of rows
-that share an edge stand in one column (section 4), because a tap's own
-opening spans its whole width.
+band's pSD left beside it, which must stand on its own where the neighbour
+holds an opening too.
+
+The opening over the tap's NWell tie keeps pSD.d (0.18 um) from the tie and
+leaves the band's pSD 0.31 um (pSD.a) wide at both side edges and along the
+top edge. It never reaches an edge, so the tap meets every cell of its own
+row and of the mirrored row at any offset. An opening that ran through the
+top edge could not do so. Cells move in whole sites of 0.48 um, so the facing
+edges of two such openings across a shared VDD edge come within 0.24 um of
+each other at some offset, and pSD.a and pSD.b each ask 0.31 um. In whole
+signoff runs the tap's first opening, across its whole width, failed the
+abutment check where two taps met corner to corner. An opening that kept
+pSD only at the side edges failed it where a tap stood over another one
+site along (a pSD neck of 0.14 um) and where a tap met the resistor opening
+of ``ipcalm_rbias_1`` (a notch of 0.18 um). Two resistor openings can still
+meet in this way, and no check covers every offset of two cells with a
+resistor in the band.
 
 4 Taps
 ======
@@ -202,8 +218,10 @@ Part                  Placement
 ====================  =======================================================
 Substrate tie         P+ Activ, y = 0.185 to 0.485 um, contacted by the VSS
                       rail, pSD from 0.155 um
-NWell tie             N+ Activ, y = 7.02 to 7.32 um, contacted by the VDD
-                      rail, pSD opened from 6.84 um
+NWell tie             N+ Activ, x = 0.49 to 3.35 um and y = 6.77 to
+                      7.07 um, joined to the VDD rail by a Metal1 tab, pSD
+                      opened over x = 0.31 to 3.53 um and y = 6.59 to
+                      7.25 um
 MOS capacitor         two horizontal gates of W 2.65 um and L 1.0 um above
                       the bias rail, gate on VBN through a GatPoly contact
                       under the rail, source on VSS through an N+ tongue
@@ -353,5 +371,6 @@ accepts pSD only at a substrate tie of a tap or as a resistor stack, where
 pSD, nSD and EXTBlock are identical, hold PolyRes and no Activ, and keep out
 of the NWell band's keep-out. In the band it accepts an opening of the pSD
 only over a tap's NWell tie or around a resistor stack whose SalBlock and
-PolyRes lie wholly in the NWell. Such an opening runs up through the top edge
-and stops short of both side edges.
+PolyRes lie wholly in the NWell. An opening around a stack runs up through
+the top edge, one over a tie stops 0.31 um below it, and both keep 0.31 um
+from the side edges.

@@ -20,11 +20,13 @@ column = 0
 w      = 0.98
 net    = "VSS"
 
+# The NWell tie stands 0.49 um in from either side edge, so that the band's
+# pSD beside its opening is 0.31 um wide (pSD.a).
 [[device]]
 name   = "tie_well"
 type   = "ntap"
 column = 0
-w      = 3.18
+w      = 2.86
 net    = "VDD"
 
 # decoupling capacitor, horizontal gates

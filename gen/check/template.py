@@ -279,11 +279,16 @@ class Template:
 
         # openings over NWell ties, or around resistor stacks in the band
         for opening in (nwell - band_psd).each():
-            where = box_text(opening.bbox())
+            outline = opening.bbox()
+            where = box_text(outline)
+            side = min(outline.left, self.box.right - outline.right)
+            if side <= 0:
+                problems.append(f"opening {where} reaches a side edge, to which the band's pSD must run")
+            elif side < tmpl.keepout_opening:
+                problems.append(f"opening {where} leaves the band's pSD {um(side)} um wide at a side edge "
+                                f"(at least {um(tmpl.keepout_opening)}, pSD.a)")
             around = band_stacks.interacting(db.Region(opening))
             if not around.is_empty():
-                if opening.bbox().left <= 0 or opening.bbox().right >= self.box.right:
-                    problems.append(f"opening {where} reaches a side edge, to which the band's pSD must run")
                 for stack in around.each():
                     extent = stack.bbox()
                     above = band_psd & db.Region(db.Box(extent.left, extent.top, extent.right, self.box.top))
@@ -294,6 +299,10 @@ class Template:
                 problems.append(f"opening {where} around no resistor stack in a cell that is not a tap")
             elif (db.Region(opening) & activ).is_empty():
                 problems.append(f"opening {where} over no NWell tie")
+            elif outline.top > self.box.top - tmpl.keepout_opening:
+                problems.append(f"opening {where} over the NWell tie leaves the band's pSD "
+                                f"{um(self.box.top - outline.top)} um wide at the top edge "
+                                f"(at least {um(tmpl.keepout_opening)}, pSD.a)")
 
         close = band_psd.separation_check(band_stacks, tmpl.keepout_implant_nwell)
         if not close.is_empty():

@@ -58,6 +58,9 @@ keepout_implant_nwell = 310
 keepout_implant_top   = 310
 keepout_implant_band  = 620
 
+# openings of the NWell band's pSD, over a tie or around a stack
+keepout_opening       = 310
+
 # LEF names, which the rules table does not hold
 site_name          = "ipcalm_site"
 core_classes       = ("CORE", "CORE WELLTAP", "CORE SPACER")

@@ -23,7 +23,7 @@ namespace {
 // tie of the mirrored row may stand at any offset beside it.
 constexpr Coord ptie_bottom   = tmpl::keepout_bottom_psd + rule::psd_over_pactiv;
 constexpr Coord ptie_top      = ptie_bottom + 2 * rule::activ_over_cont + rule::cont_size;
-constexpr Coord ntie_top      = tmpl::cell_height - tmpl::keepout_top_activ;
+constexpr Coord ntie_top      = tmpl::cell_height - tmpl::keepout_opening - rule::psd_activ_space;
 constexpr Coord ntie_bottom   = ntie_top - 2 * rule::activ_over_cont - rule::cont_size;
 constexpr Coord tongue_bottom = tmpl::keepout_bottom_nactiv;
 constexpr Coord tongue_offset = 950;     // room for a tie and the gate pad
@@ -33,14 +33,14 @@ constexpr Coord strip_end     = rule::activ_over_cont + rule::cont_size + rule::
 constexpr Coord spine_width   = rule::cont_size + 2 * rule::poly_over_cont;
 constexpr Coord m1_min_length = (rule::m1_area + rule::m1_width - 1) / rule::m1_width;  // M1.d at minimum width
 
-// The rails themselves cover the contacts of both ties and of the moscap's
-// tongue, so no tie needs a Metal1 tab. The NWell tie's contacts sit 0.03 um
-// inside the VDD rail, which M1.c allows because the rail runs on past them.
+// The VSS rail covers the contacts of the substrate tie and of the moscap's
+// tongue, so neither needs a Metal1 tab. The NWell tie stands below the
+// band's pSD along the top edge, and a tab joins its contacts to the VDD rail.
 constexpr Coord vss_rail_top    = tmpl::rail_width / 2;
 constexpr Coord vdd_rail_bottom = tmpl::cell_height - tmpl::rail_width / 2;
 static_assert(ptie_bottom + rule::activ_over_cont + rule::cont_size + rule::m1_endcap_cont <= vss_rail_top);
 static_assert(tongue_bottom + rule::activ_over_cont + rule::cont_size + rule::m1_endcap_cont <= vss_rail_top);
-static_assert(ntie_bottom + rule::activ_over_cont - rule::m1_over_cont >= vdd_rail_bottom);
+static_assert(ntie_top <= tmpl::cell_height - tmpl::keepout_top_activ);
 
 Coord column_x(int column) { return poly::origin - rule::activ_over_cont - rule::cont_size / 2 + column * poly::pitch; }
 
@@ -100,10 +100,11 @@ void draw_template(Cell &cell) {
     cell.add(layer::NWell, {0, tmpl::nwell_bottom, w, h});
 }
 
-// pSD over the NWell band, drawn as rectangles around its openings. Each
-// opening runs from its bottom edge up through the top edge of the cell:
-// across the cell over an NWell tie, around the stack of a resistor in the
-// band. A piece that would be narrower than pSD.a is opened too.
+// pSD over the NWell band, drawn as rectangles around its openings. An
+// opening around the stack of a resistor in the band runs from its bottom
+// edge up through the top edge of the cell. One over an NWell tie stops
+// below the top edge, and the pSD above it is drawn as a cap over the
+// opened slabs. A piece that would be narrower than pSD.a is opened too.
 void draw_psd(Cell &cell, const std::vector<Rect> &openings) {
     const Coord bottom = tmpl::nwell_bottom;
 
@@ -144,6 +145,25 @@ void draw_psd(Cell &cell, const std::vector<Rect> &openings) {
         if (tops[k] > bottom) cell.add(layer::pSD, {edges[k], bottom, edges[end], tops[k]});
         k = end;
     }
+
+    // caps over each run of opened slabs whose openings all stop below the top edge
+    for (std::size_t k = 0; k < slabs;) {
+        if (tops[k] == cell.height) {
+            ++k;
+            continue;
+        }
+        std::size_t end = k + 1;
+        while (end < slabs && tops[end] < cell.height) ++end;
+        bool closed = true;
+        Coord cap = bottom;
+        for (const Rect &opening : openings)
+            if (opening.x0 < edges[end] && edges[k] < opening.x1) {
+                closed = closed && opening.y1 < cell.height;
+                cap = std::max(cap, opening.y1);
+            }
+        if (closed) cell.add(layer::pSD, {edges[k], cap, edges[end], cell.height});
+        k = end;
+    }
 }
 
 // ----------------------------------------------------------------------------
@@ -161,14 +181,31 @@ void draw_ptap(Cell &cell, const SymDevice &device) {
     contacts(cell, columns, cy, device.net);
 }
 
-Rect draw_ntap(Cell &cell, const SymDevice &device) {
-    const Coord x0 = column_x(device.column), x1 = x0 + device.w;
+// The band's pSD is opened over the NWell tie, pSD.d around its Activ, and
+// kept pSD.a wide at each side edge and along the top edge. The opening then
+// never reaches an edge, so two taps that meet across a VDD edge at any
+// offset keep their pSD whole. A tie at column 0 stands against the side
+// keep-out, which lies right of the column.
+constexpr Coord ntie_side = tmpl::keepout_opening + rule::psd_activ_space;
+static_assert(tmpl::keepout_opening == rule::psd_width);
+
+Rect draw_ntap(const Symbolic &source, Cell &cell, const SymDevice &device) {
+    const Coord x0 = std::max(column_x(device.column), ntie_side), x1 = x0 + device.w;
+    if (x1 > cell.width - ntie_side)
+        refuse(source, device, "its Activ ends " + um(cell.width - x1) + " um from the right edge, inside the " +
+                                   um(ntie_side) + " um that its pSD opening and the NWell band's pSD beside it "
+                                   "need (pSD.d, pSD.a)");
     const auto columns = contact_columns(x0, x1);
     const Coord cy = ntie_bottom + rule::activ_over_cont;
 
     cell.add(layer::Activ, {x0, ntie_bottom, x1, ntie_top}, device.net);
     contacts(cell, columns, cy, device.net);
-    return {0, ntie_bottom - rule::psd_activ_space, cell.width, cell.height};
+    if (!columns.empty())
+        cell.add(layer::Metal1,
+                 {columns.front() - rule::m1_endcap_cont, cy, columns.back() + rule::cont_size + rule::m1_endcap_cont,
+                  vdd_rail_bottom},
+                 device.net);
+    return grown({x0, ntie_bottom, x1, ntie_top}, rule::psd_activ_space, rule::psd_activ_space);
 }
 
 // ----------------------------------------------------------------------------
@@ -745,7 +782,7 @@ Cell place_cell(const Symbolic &source) {
         if (device.type == "ptap") {
             draw_ptap(cell, device);
         } else if (device.type == "ntap") {
-            openings.push_back(draw_ntap(cell, device));
+            openings.push_back(draw_ntap(source, cell, device));
         } else {
             auto found = rows.find(device.row);
             if (found == rows.end()) refuse(source, device, "unknown row '" + device.row + "'");
@@ -767,8 +804,18 @@ Cell place_cell(const Symbolic &source) {
                                            " shape reaches into the side keep-out");
         owner.resize(cell.shapes.size(), &device);
     }
+    // A stack's opening runs through the top edge and a tie's does not, so
+    // where the two merged the cap over the tie would be left out.
+    const bool ntie = std::any_of(source.devices.begin(), source.devices.end(),
+                                  [](const SymDevice &device) { return device.type == "ntap"; });
     for (const Resistor &resistor : resistors)
-        if (resistor.band) openings.push_back(psd_opening(cell, resistor));
+        if (resistor.band) {
+            if (ntie)
+                refuse(source, *resistor.device,
+                       "a resistor in the NWell band cannot stand in a cell with an NWell tie, whose pSD opening "
+                       "stops below the top edge");
+            openings.push_back(psd_opening(cell, resistor));
+        }
     draw_psd(cell, openings);
 
     for (const SymPin &pin : source.pins) draw_pin(cell, pin);

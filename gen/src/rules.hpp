@@ -96,6 +96,9 @@ inline constexpr Coord keepout_salblock      = 210;  // Sal.b / 2, side edges
 inline constexpr Coord keepout_implant_nwell = 310;  // pSD.b, EXTB.c, the NWell band's pSD from any stack
 inline constexpr Coord keepout_implant_top   = 310;  // pSD.b, EXTB.c, a mirrored row's pSD at the top edge
 inline constexpr Coord keepout_implant_band  = 620;  // pSD.a + pSD.b, side edges, stacks in the NWell band
+
+// openings of the NWell band's pSD, over a tie or around a stack
+inline constexpr Coord keepout_opening       = 310;  // pSD.a, the band's pSD at the side edges, and the top over a tie
 }  // namespace tmpl
 
 // ----------------------------------------------------------------------------

@@ -112,6 +112,92 @@ TEST(Build, TapDrawsBothTiesAndTheCapacitor) {
     EXPECT_EQ(cell.pins[2].use, "GROUND");
 }
 
+// The band's pSD is opened pSD.d around the NWell tie and stays pSD.a wide
+// at both side edges and along the top edge, and a tab joins the tie's
+// contacts to the VDD rail.
+TEST(Build, TapOpensThePsdOverItsTieOnly) {
+    const Cell cell = build_cell(read_symbolic(std::string(IPCALM_CASES) + "/../../../sym/ipcalm_tap_1.sym"));
+    std::vector<Rect> ties;
+    for (const Rect &r : on(cell, layer::Activ))
+        if (r.y0 >= tmpl::nwell_bottom) ties.push_back(r);
+    ASSERT_EQ(ties.size(), 1u);
+    EXPECT_EQ(ties[0], (Rect{490, 6770, 3350, 7070}));
+
+    std::vector<Rect> band;
+    for (const Rect &r : on(cell, layer::pSD))
+        if (r.y1 > tmpl::nwell_bottom) band.push_back(r);
+    std::sort(band.begin(), band.end(), [](const Rect &a, const Rect &b) { return a.x0 != b.x0 ? a.x0 < b.x0 : a.y0 < b.y0; });
+    const Coord top = tmpl::cell_height;
+    ASSERT_EQ(band.size(), 4u);
+    EXPECT_EQ(band[0], (Rect{0, tmpl::nwell_bottom, tmpl::keepout_opening, top}));
+    EXPECT_EQ(band[1], (Rect{310, tmpl::nwell_bottom, 3530, 6770 - rule::psd_activ_space}));
+    EXPECT_EQ(band[2], (Rect{310, top - tmpl::keepout_opening, 3530, top}));
+    EXPECT_EQ(band[3], (Rect{cell.width - tmpl::keepout_opening, tmpl::nwell_bottom, cell.width, top}));
+
+    bool tab = false;
+    for (const Shape &shape : cell.shapes)
+        if (shape.layer == layer::Metal1 && shape.rect == Rect{510, 6840, 3150, top - tmpl::rail_width / 2})
+            tab = shape.net == "VDD";
+    EXPECT_TRUE(tab);
+}
+
+TEST(Build, NWellTieJustPastTheSideKeepouts) {
+    const std::string head = moscap_head + "y = 1.20\n";
+    auto tie = [](const std::string &column, const std::string &w, const std::string &name = "tie_well") {
+        return "[[device]]\nname   = \"" + name + "\"\ntype   = \"ntap\"\ncolumn = " + column + "\nw      = " + w +
+               "\nnet    = \"VDD\"\n";
+    };
+    auto activ = [](const Cell &cell) {
+        const std::vector<Rect> found = on(cell, layer::Activ);
+        return found.size() == 1 ? found[0] : Rect{};
+    };
+
+    // at column 0 the tie stands 0.49 um from the left edge, not at the column's 0.25 um
+    const Cell at_limit = place_cell(parse_symbolic(head + tie("0", "2.86"), "inline.sym"));
+    EXPECT_EQ(activ(at_limit).x0, 490);
+    EXPECT_EQ(activ(at_limit).x1, 3350);
+    EXPECT_EQ(refusal(head + tie("0", "2.865")),
+              "inline.sym:11: device 'tie_well': its Activ ends 0.485 um from the right edge, inside the 0.49 um "
+              "that its pSD opening and the NWell band's pSD beside it need (pSD.d, pSD.a)");
+
+    // at column 1 it stands on its column
+    const Cell on_column = place_cell(parse_symbolic(head + tie("1", "2.59"), "inline.sym"));
+    EXPECT_EQ(activ(on_column).x0, 760);
+    EXPECT_NE(refusal(head + tie("1", "2.595")).find("0.485 um from the right edge"), std::string::npos);
+
+    // between two ties a piece of 0.31 um stands, and one of 0.305 um is opened
+    auto band = [](const Cell &cell) {
+        std::vector<Rect> found;
+        for (const Rect &r : on(cell, layer::pSD))
+            if (r.y0 == tmpl::nwell_bottom && r.y1 == tmpl::cell_height) found.push_back(r);
+        std::sort(found.begin(), found.end(), [](const Rect &a, const Rect &b) { return a.x0 < b.x0; });
+        return found;
+    };
+    auto caps = [](const Cell &cell) {
+        std::vector<Rect> found;
+        for (const Rect &r : on(cell, layer::pSD))
+            if (r.y0 == tmpl::cell_height - tmpl::keepout_opening) found.push_back(r);
+        std::sort(found.begin(), found.end(), [](const Rect &a, const Rect &b) { return a.x0 < b.x0; });
+        return found;
+    };
+    const std::string second = tie("3", "0.5", "tie_right");
+    const Cell apart = place_cell(parse_symbolic(head + tie("0", "0.62") + second, "inline.sym"));
+    const auto kept = band(apart);
+    ASSERT_EQ(kept.size(), 3u);
+    EXPECT_EQ(kept[1], (Rect{1290, tmpl::nwell_bottom, 1600, tmpl::cell_height}));
+    ASSERT_EQ(caps(apart).size(), 2u);
+    EXPECT_EQ(caps(apart)[0].x1, 1290);
+    EXPECT_EQ(caps(apart)[1].x0, 1600);
+
+    const Cell merged = place_cell(parse_symbolic(head + tie("0", "0.625") + second, "inline.sym"));
+    const auto opened = band(merged);
+    ASSERT_EQ(opened.size(), 2u);
+    EXPECT_EQ(opened[0].x1, tmpl::keepout_opening);
+    EXPECT_EQ(opened[1].x0, 2460);
+    ASSERT_EQ(caps(merged).size(), 1u);
+    EXPECT_EQ(caps(merged)[0], (Rect{310, tmpl::cell_height - tmpl::keepout_opening, 2460, tmpl::cell_height}));
+}
+
 TEST(Build, RailsAtTemplateWidthAndBiasSpace) {
     const Cell cell = build_cell(read_symbolic(std::string(IPCALM_CASES) + "/../../../sym/ipcalm_tap_1.sym"));
     std::vector<Rect> rails;

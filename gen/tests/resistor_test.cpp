@@ -461,6 +461,14 @@ TEST(RhighBand, PsdOpenedAroundTheStack) {
     EXPECT_TRUE(inside(pactiv[0], pieces[1]));
 }
 
+TEST(RhighBand, RefusedBesideAnNWellTie) {
+    const std::string tie = "\n[[device]]\nname   = \"tie_well\"\ntype   = \"ntap\"\ncolumn = 9\nw      = 0.41\n"
+                            "net    = \"VDD\"\n";
+    EXPECT_EQ(refusal(band + tie),
+              "inline.sym:11: device 'r': a resistor in the NWell band cannot stand in a cell with an NWell tie, "
+              "whose pSD opening stops below the top edge");
+}
+
 TEST(RhighBand, PsdSliversOpened) {
     const std::string second = R"(
 [[device]]

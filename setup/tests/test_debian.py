@@ -28,7 +28,7 @@ ABSENT = "libgtest-dev"
 @pytest.fixture
 def tree(tmp_path):
     """A copy of the parts of the project that make's setup reads."""
-    for name in ("Makefile", "requirements.txt", "setup/debian.sh"):
+    for name in ("Makefile", "block/block.mk", "requirements.txt", "setup/debian.sh"):
         target = tmp_path / name
         target.parent.mkdir(parents=True, exist_ok=True)
         shutil.copy2(REPO / name, target)
@@ -62,7 +62,8 @@ def test_absent_package_stops_make_with_one_line(tree):
     lines = [line for line in result.stderr.splitlines() if not line.startswith("make")]
     assert lines == [f"missing Debian packages: {ABSENT}; as root run: "
                      f"apt-get update && apt-get install -y {ABSENT}"]
-    assert result.stdout == ""
+    # the default goal times its stages, the one that stopped too
+    assert [line for line in result.stdout.splitlines() if not line.startswith("stage ")] == []
     assert not (tree / STAMP).exists()
     assert not (tree / "build" / "venv").exists()
     assert apt_calls(tree) == []

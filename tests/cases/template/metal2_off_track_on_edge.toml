@@ -12,7 +12,7 @@ delete = true
 
 [[edit]]
 layer  = "1/0"
-select = {x0 = 0.25, y0 = 7.02, x1 = 3.43, y1 = 7.32}
+select = {x0 = 0.49, y0 = 6.77, x1 = 3.35, y1 = 7.07}
 delete = true
 
 [[edit]]
@@ -22,7 +22,7 @@ delete = true
 
 [[edit]]
 layer = "14/0"
-add   = {x0 = 0.0, y0 = 6.84, x1 = 3.84, y1 = 7.56}
+add   = {x0 = 0.0, y0 = 6.59, x1 = 3.84, y1 = 7.56}
 
 [[edit]]
 layer = "10/0"

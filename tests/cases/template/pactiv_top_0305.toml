@@ -4,7 +4,7 @@ fails  = "device keep-out"
 
 [[edit]]
 layer = "1/0"
-select = {x0 = 0.25, y0 = 7.02, x1 = 3.43, y1 = 7.32}
+select = {x0 = 0.49, y0 = 6.77, x1 = 3.35, y1 = 7.07}
 set   = {x1 = 1.2}
 
 [[edit]]
