@@ -62,8 +62,7 @@ def test_absent_package_stops_make_with_one_line(tree):
     lines = [line for line in result.stderr.splitlines() if not line.startswith("make")]
     assert lines == [f"missing Debian packages: {ABSENT}; as root run: "
                      f"apt-get update && apt-get install -y {ABSENT}"]
-    # the default goal times its stages, the one that stopped too
-    assert [line for line in result.stdout.splitlines() if not line.startswith("stage ")] == []
+    assert result.stdout == ""
     assert not (tree / STAMP).exists()
     assert not (tree / "build" / "venv").exists()
     assert apt_calls(tree) == []
