@@ -398,9 +398,10 @@ that now cover them.
      - Fill cells carry NWell and pSD across their whole width.
      - signoff drc of ipcalm_fill_1, _2 and _4, the template check's fill
        cases (``tests/cases/template_fill/``), and signoff routed with 101
-       fill cells in the block. Abutment beside every row cell passes except
-       a tap-to-tap corner that is no fill cell's (pending rows under
-       ipcalm:abutment).
+       fill cells in the block, and signoff abutment beside every row cell.
+       The abutment sample with the fill cells found a pSD checkerboard where
+       two taps met corner to corner across a VDD edge, and the tap's opening
+       now keeps 0.31 um of pSD at its side and top edges.
    * - D4
      - Up to 1,450 ipcalm_fill_4 cells in a region add about 7 pF to the
        30 pF at which the replica is benched.
