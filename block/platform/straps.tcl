@@ -13,6 +13,7 @@ set strap_width   1.20
 set strap_left    {VDD 0.24 VSS 2.40}
 set vbn_left      1.68
 set vbn_width     0.48
+set vbn_end       0.105
 set bias_offset   0.84
 set tap_centre    1.92
 set top_width     2.84
@@ -225,8 +226,8 @@ if { $row_count > $refeed_rows } {
 # of every column with one Via1 on every row's bias rail, because pdngen
 # draws nothing for a net whose only shapes are cell pins.
 set vbn_wire   [dict get $wires VBN]
-set vbn_bottom [expr {[tcl::mathfunc::min {*}$bias_rails] - 0.105}]
-set vbn_top    [expr {[tcl::mathfunc::max {*}$bias_rails] + 0.105}]
+set vbn_bottom [expr {[tcl::mathfunc::min {*}$bias_rails] - $vbn_end}]
+set vbn_top    [expr {[tcl::mathfunc::max {*}$bias_rails] + $vbn_end}]
 foreach column_x $columns {
   set x0 [expr {$column_x + $vbn_left}]
   set xc [expr {$x0 + $vbn_width / 2}]
