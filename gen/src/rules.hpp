@@ -156,6 +156,11 @@ inline constexpr Coord salblock_cont      = 200;   // Rhi.d, exactly, and Sal.e
 inline constexpr Coord salblock_space     = 420;   // Sal.b
 inline constexpr Coord salblock_unrelated = 200;   // Sal.d, to other GatPoly and Activ
 inline constexpr Coord extblock_space     = 310;   // EXTB.b, EXTB.c to other pSD
+inline constexpr Coord rppd_width         = 500;   // Rppd.a
+inline constexpr Coord rppd_length        = 500;   // the kit's least rppd l, as Rppd.e
+inline constexpr Coord rppd_psd_over_poly = 180;   // Rppd.b
+inline constexpr Coord rppd_cont_salblock = 200;   // Rppd.c, exactly
+inline constexpr Coord rppd_extblock_over = 180;   // Rppd.d
 }  // namespace rule
 
 // The VSS rail's wide Metal1 ends exactly M1.e below the bias rail.

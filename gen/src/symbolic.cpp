@@ -174,6 +174,7 @@ SymRow read_row(const Scope &scope) {
 
 bool is_mos(const std::string &type) { return type == "nmos" || type == "pmos"; }
 bool is_tie(const std::string &type) { return type == "ptap" || type == "ntap"; }
+bool is_resistor(const std::string &type) { return type == "rhigh" || type == "rppd"; }
 
 // the two end nets of a resistor, first segment first
 std::vector<std::string> read_ends(const Scope &scope) {
@@ -197,7 +198,7 @@ SymDevice read_device(const Scope &scope, int &gate_line) {
     SymDevice device;
     device.line = line_of(scope.table);
     device.name = read_name(scope, "name");
-    device.type = read_choice(scope, "type", {"nmos", "pmos", "moscap", "ptap", "ntap", "rhigh"});
+    device.type = read_choice(scope, "type", {"nmos", "pmos", "moscap", "ptap", "ntap", "rhigh", "rppd"});
 
     // keys that the device's type does not take
     std::vector<std::string_view> foreign;
@@ -207,6 +208,8 @@ SymDevice read_device(const Scope &scope, int &gate_line) {
         foreign = {"drain", "net", "ends"};
     else if (device.type == "rhigh")
         foreign = {"drain", "gate", "source", "net", "packed"};
+    else if (device.type == "rppd")
+        foreign = {"fingers", "drain", "gate", "source", "net", "packed"};
     else
         foreign = {"row", "l", "fingers", "drain", "gate", "source", "ends", "packed"};
     for (std::string_view key : foreign)
@@ -242,6 +245,20 @@ SymDevice read_device(const Scope &scope, int &gate_line) {
             refuse(scope.file, line_of(*scope.table.get("l")),
                    "'l' = " + um(device.l) + " um " + scope.where + " is below the kit's least rhigh length of " +
                        um(rule::rhigh_length) + " um");
+        device.ends = read_ends(scope);
+        return device;
+    }
+
+    // an rppd is always folded once, so it takes no finger count
+    if (device.type == "rppd") {
+        if (device.w < rule::rppd_width)
+            refuse(scope.file, line_of(*scope.table.get("w")),
+                   "'w' = " + um(device.w) + " um " + scope.where + " is below the " + um(rule::rppd_width) +
+                       " um of Rppd.a");
+        if (device.l < rule::rppd_length)
+            refuse(scope.file, line_of(*scope.table.get("l")),
+                   "'l' = " + um(device.l) + " um " + scope.where + " is below the kit's least rppd length of " +
+                       um(rule::rppd_length) + " um");
         device.ends = read_ends(scope);
         return device;
     }
@@ -292,14 +309,18 @@ Coord poly_steps(Coord length) { return (length + poly::pitch - 1) / poly::pitch
 
 // Columns that a device takes, from its left column to its right one.
 // A gate needs its length plus a contacted diffusion, a moscap its gate
-// contact on either side, a tie its own length. A resistor takes its
+// contact on either side, a tie its own length. An rhigh takes its
 // segments and the poly space after the last, so that the next resistor of
-// its row may start on the column where it ends.
+// its row may start on the column where it ends. An rppd takes its strap
+// lane, heads, legs and bend and the SalBlock past the bend.
 std::int64_t device_span(const SymDevice &device) {
     if (is_mos(device.type))
         return device.fingers * poly_steps(device.l + 2 * rule::cont_gate_space + rule::cont_size);
     if (device.type == "moscap") return poly_steps(device.w + 2 * (rule::poly_cont_activ + rule::cont_size));
     if (device.type == "rhigh") return poly_steps(device.fingers * (device.w + rule::poly_space));
+    if (device.type == "rppd")
+        return poly_steps(rule::m1_width + rule::m1_space + rule::cont_size + rule::rppd_cont_salblock + device.l +
+                          device.w + rule::salblock_over_poly);
     return poly_steps(device.w);
 }
 
@@ -330,7 +351,7 @@ void check_places(const Symbolic &source) {
                 if (a0 < b1 && b0 < a1)
                     refuse(source.file, later.line, "device " + in_quotes(later.name) + " overlaps device " +
                                                         in_quotes(earlier.name) + " in " + where + " (columns " + range + ")");
-                const bool resistors = earlier.type == "rhigh" && later.type == "rhigh";
+                const bool resistors = is_resistor(earlier.type) && is_resistor(later.type);
                 if ((a1 == b0 || b1 == a0) && !share_diffusion(earlier, later) && !resistors)
                     refuse(source.file, later.line,
                            "device " + in_quotes(later.name) + " shares its end column with device " + in_quotes(earlier.name) +
@@ -406,7 +427,7 @@ Symbolic parse_symbolic(const std::string &text, const std::string &path) {
                 refuse(path, line_of(*scope.table.get("row")), "unknown row " + in_quotes(device.row) + " " + scope.where);
             // a resistor row holds resistors only
             const bool fits = is_mos(device.type) ? row->kind == device.type.substr(0, 1)
-                                                  : (row->kind == "r") == (device.type == "rhigh");
+                                                  : (row->kind == "r") == is_resistor(device.type);
             if (!fits)
                 refuse(path, line_of(*scope.table.get("row")),
                        "a " + device.type + " cannot stand in " + row->kind + " row " + in_quotes(row->name) + " " +

@@ -29,15 +29,15 @@ struct SymRow {
 
 struct SymDevice {
     std::string name;
-    std::string type;  // nmos, pmos, moscap, ptap, ntap, rhigh
+    std::string type;  // nmos, pmos, moscap, ptap, ntap, rhigh, rppd
     std::string row;   // empty for ties, which sit under their rail
     int column = 0;    // poly grid column of the device's left edge
-    Coord w = 0;       // gate width of one finger, a tie's length, a resistor segment's width
-    Coord l = 0;       // gate length, or a resistor segment's body length
+    Coord w = 0;       // gate width of one finger, a tie's length, a resistor segment's or leg's width
+    Coord l = 0;       // gate length, a resistor segment's body length, or an rppd leg's up to its bend
     int fingers = 1;   // gate fingers, or resistor segments in series
     std::string drain, gate, source;  // MOS devices
     std::string net;                  // ties
-    std::vector<std::string> ends;    // resistors, first and last segment
+    std::vector<std::string> ends;    // resistors, first and last segment (an rppd's lower and upper leg)
     bool packed = false;              // moscap against the left keep-out, in a cell without a substrate tie
     int line = 0;
 };
