@@ -49,7 +49,9 @@ pSD          pSD            whole width    y = 4.62 um to the top, opened only
                                            top edge, around a resistor in
                                            the band (section 5)
 Resistor     pSD, nSD and   resistor       lower band or NWell band
-             EXTBlock       only           (sections 3 and 5)
+             EXTBlock       only           (sections 3 and 5); an rppd's
+                                           EXTBlock lies in the band's pSD
+                                           (section 5.1)
 ===========  =============  =============  ===================================
 
 VDD, VSS and VBN are pins on their rails and are labelled on Metal1 text
@@ -315,6 +317,81 @@ bulk. LVS does not compare the bulk terminal. Magic extracts each segment as
 an rhigh of the drawn body length, with its bulk on the substrate or on the
 NWell.
 
+5.1 P+ poly resistor
+--------------------
+
+A p+ poly resistor (rppd) stands in the NWell band under the band's own pSD,
+which needs no opening. Its two horizontal legs are joined by one bend at the
+right, a U folded once as the kit's rppd with b = 1 and ps = 0.18 um (Gat.b),
+and both heads stand at the left. The body lies under PolyRes, SalBlock and
+EXTBlock. It is written with the keys of an rhigh, except that it takes no
+``fingers``, and its keys are given in the following table.
+
+=========  ==================================================================
+Key        Value
+=========  ==================================================================
+row        a row of kind ``r``, whose ``y`` is the bottom of the lower leg
+type       ``rppd``
+column     poly-grid column of the strap lane, the device's left edge, which
+           lies on the side keep-out (x = 0.12 um) at column 0
+w          leg width, at least 0.50 um (Rppd.a)
+l          length of one leg from the SalBlock edge to the bend, the PCell's
+           l, at least 0.50 um
+ends       the nets of the lower and the upper head
+=========  ==================================================================
+
+The drawn geometry is given in the following table.
+
+========================  ===================================================
+Item                      Value
+========================  ===================================================
+Legs                      w high, ps = 0.18 um apart, each l + w long from
+                          the SalBlock edge to the bend's outer edge
+Bend                      w wide, joining the legs across ps
+Head                      0.43 um of GatPoly left of the SalBlock edge: the
+                          contact column 0.20 um from it (Rppd.c, exact), a
+                          0.16 um contact, 0.07 um of GatPoly past it
+Head contacts             as many as fit 0.07 um inside the leg, centred
+                          (one at w = 0.50 um)
+PolyRes                   the legs and the bend right of the SalBlock edge
+SalBlock                  from the SalBlock edge to 0.20 um past the bend,
+                          and 0.20 um above and below the legs (Sal.c)
+EXTBlock                  the SalBlock's box, stretched left to 0.18 um past
+                          the heads (Rppd.d)
+GatPoly in the band       y = 4.82 to 7.36 um, so that SalBlock and EXTBlock
+                          stay inside the band and the band's pSD holds the
+                          GatPoly by 0.20 um (Rppd.b asks 0.18 um)
+Strap lane                0.34 um left of the contact column, for a Metal1
+                          strap and its M1.b
+========================  ===================================================
+
+A head on VDD rises on Metal1 straight into the VDD rail, or, where another
+head stands above it, runs left into the strap lane and up to the rail. A head
+on any other net drops straight to y = 4.54 um, where its Metal1 covers
+track 11, or, where another head stands below it, leads right over the body
+and drops there, 0.18 um right of the contact column. Metal1 may cross a body,
+so two loads stacked in the band reach the VDD rail and the cell below it
+without Metal2. The GatPoly keeps 0.20 um from the top edge, not the band's
+Gat.b half of 0.09 um, because the replica bias opens the band's pSD through
+the top edge around its rhigh stack, and a mirrored row may place that
+opening over the load.
+
+Two loads of 0.50 x 3.55 um legs fill the band exactly. The lower one's lower
+leg stands at y = 4.82 um and the upper one's at y = 6.18 um, 0.18 um above
+the lower one's upper leg, where their SalBlock and EXTBlock overlap. The
+generator refuses an rppd narrower than Rppd.a, one whose GatPoly leaves the
+band (naming its edges), a signal head under the VDD rail (M1.e), and an rppd
+that comes closer than Rppd.b to an opening of the band's pSD, Rppd.c or
+Sal.e to a contact, EXTB.b or EXTB.c to another implant, Sal.b or Sal.d to
+unrelated SalBlock, GatPoly or Activ, or M1.b to Metal1 of another net.
+
+The schematic gives each load as the PCell would, with its leg length
+(``XR_L1 VDD Y_N VDD rppd w=0.5u l=3.55u b=1 ps=0.18u``). Magic measures the
+body along its middle as 2 (l + w) + ps, 8.28 um for these legs, and signoff
+matches it against the schematic's b and ps within 2w for the bend and writes
+the PCell's l, b and ps into the extracted netlist. The kit's model then adds
+2/kappa x w + ps for the bend. The bulk is the NWell.
+
 6 Cell wiring
 =============
 
@@ -373,4 +450,7 @@ of the NWell band's keep-out. In the band it accepts an opening of the pSD
 only over a tap's NWell tie or around a resistor stack whose SalBlock and
 PolyRes lie wholly in the NWell. An opening around a stack runs up through
 the top edge, one over a tie stops 0.31 um below it, and both keep 0.31 um
-from the side edges.
+from the side edges. An rppd stack is EXTBlock over PolyRes with no nSD. Its EXTBlock and
+SalBlock lie in the NWell band, its GatPoly from y = 4.82 to 7.36 um, the pSD
+holds its GatPoly by Rppd.b, and its EXTBlock may reach the top edge, because
+it lies in the band's pSD and not beside it.

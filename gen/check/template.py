@@ -267,6 +267,11 @@ class Template:
         bodies = self.region("PolyRes") & db.Region(self.nwell_box)
         return self.resistor_implants().interacting(bodies)
 
+    def rppd_stacks(self):
+        """EXTBlock over a PolyRes body with no nSD, the stacks of rppd resistors."""
+        extblock = self.region("EXTBlock")
+        return extblock.interacting(self.region("PolyRes")).not_interacting(self.region("nSD"))
+
     def check_psd(self):
         psd = self.region("pSD")
         activ = self.region("Activ")
@@ -335,10 +340,11 @@ class Template:
 
         implants = self.resistor_implants()
         band = self.band_stacks()
+        rppd = self.rppd_stacks()
         nwell = db.Region(self.nwell_box)
         ceiling = tmpl.nwell_bottom - tmpl.keepout_implant_nwell
         problems = []
-        for name, region in (("nSD", nsd), ("EXTBlock", extblock)):
+        for name, region in (("nSD", nsd), ("EXTBlock", extblock - rppd)):
             differs = region ^ implants
             if not differs.is_empty():
                 problems.append(f"{name} differs from the resistor pSD at {box_text(differs.bbox())}")
@@ -352,18 +358,33 @@ class Template:
             below = (region & band) - nwell
             if not below.is_empty():
                 problems.append(f"{name} of a resistor in the NWell band lies below it at {box_text(below.bbox())}")
+
+        # an rppd lies in the band, under its pSD, which holds its GatPoly by Rppd.b
+        rppd_poly = self.region("GatPoly").interacting(rppd)
+        room = db.Region(db.Box(0, tmpl.rppd_bottom, self.box.right, tmpl.rppd_top))
+        for name, region, limit in (("EXTBlock", rppd, nwell), ("SalBlock", salblock.interacting(rppd), nwell),
+                                    ("GatPoly", rppd_poly, room)):
+            outside = region - limit
+            if not outside.is_empty():
+                problems.append(f"{name} of an rppd lies outside y = {um(limit.bbox().bottom)}.."
+                                f"{um(limit.bbox().top)} um at {box_text(outside.bbox())}")
+        held = rppd_poly.sized(tmpl.keepout_rppd_psd) - self.region("pSD")
+        if not held.is_empty():
+            problems.append(f"pSD holds the GatPoly of an rppd by less than {um(tmpl.keepout_rppd_psd)} um "
+                            f"at {box_text(held.bbox())} (Rppd.b)")
         held = implants & self.region("Activ")
         if not held.is_empty():
             problems.append(f"Activ inside the resistor implants at {box_text(held.bbox())}")
-        outside = polyres - implants
+        outside = polyres - implants - rppd
         if not outside.is_empty():
             problems.append(f"PolyRes outside the resistor implants at {box_text(outside.bbox())}")
-        stray = salblock.not_interacting(implants)
+        stray = salblock.not_interacting(implants + rppd)
         if not stray.is_empty():
             problems.append(f"SalBlock over no resistor at {box_text(stray.bbox())}")
 
         detail = "; ".join(problems) or (f"{plural(implants.count(), 'stack')} of identical pSD, nSD and "
-                                         f"EXTBlock, {band.count()} in the NWell band")
+                                         f"EXTBlock, {band.count()} in the NWell band, "
+                                         f"{plural(rppd.count(), 'rppd stack')}")
         self.report(not problems, "resistors", detail)
 
     # ------------------------------------------------------------------------
@@ -424,8 +445,8 @@ class Template:
             if distance < tmpl.keepout_top_activ:
                 problems.append(f"Activ {um(distance)} um below the top edge "
                                 f"(at least {um(tmpl.keepout_top_activ)})")
-        for name in ("nSD", "EXTBlock"):
-            implant = self.region(name)
+        # an rppd's EXTBlock lies in the band's pSD, which runs to the top edge
+        for name, implant in (("nSD", self.region("nSD")), ("EXTBlock", self.region("EXTBlock") - self.rppd_stacks())):
             if not implant.is_empty() and self.box.top - implant.bbox().top < tmpl.keepout_implant_top:
                 problems.append(f"{name} {um(self.box.top - implant.bbox().top)} um below the top edge "
                                 f"(at least {um(tmpl.keepout_implant_top)})")

@@ -276,7 +276,7 @@ void check_rppd(const Symbolic &source, const Cell &cell, const Rppd &rppd, cons
     };
 
     for (const Rect &opening : openings)
-        if (closer_than(rppd.poly, opening, rule::rppd_psd_over_poly))
+        if (closer_than(rppd.poly, opening, tmpl::keepout_rppd_psd))
             too_close("GatPoly", opening, "an opening of the NWell band's pSD (Rppd.b)");
 
     for (std::size_t k = 0; k < cell.shapes.size(); ++k) {

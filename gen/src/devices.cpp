@@ -368,13 +368,11 @@ namespace {
 
 constexpr Coord rppd_head   = rule::rppd_cont_salblock + rule::cont_size + rule::poly_over_cont;
 constexpr Coord rppd_lane   = rule::m1_width + rule::m1_space;
-constexpr Coord rppd_bottom = tmpl::nwell_bottom + rule::salblock_over_poly;
-constexpr Coord rppd_top    = tmpl::cell_height - rule::salblock_over_poly;
 constexpr Coord drop_bottom = tmpl::nwell_bottom - rule::m1_width / 2;
 
 // SalBlock past the legs keeps the implants and the pSD past them too.
 static_assert(rule::salblock_over_poly >= rule::rppd_extblock_over);
-static_assert(rule::salblock_over_poly >= rule::rppd_psd_over_poly);
+static_assert(rule::salblock_over_poly >= tmpl::keepout_rppd_psd);
 static_assert(tmpl::keepout_inner + rppd_lane - rule::poly_over_cont - rule::rppd_extblock_over >=
               tmpl::keepout_implant);
 
@@ -409,9 +407,9 @@ Rppd place_rppd(const Symbolic &source, const SymDevice &device, const SymRow &r
                  top + rule::salblock_over_poly};
     rppd.implant = {rppd.poly.x0 - rule::rppd_extblock_over, rppd.body.y0, rppd.body.x1, rppd.body.y1};
 
-    if (row.y < rppd_bottom || top > rppd_top)
+    if (row.y < tmpl::rppd_bottom || top > tmpl::rppd_top)
         refuse(source, device, "its GatPoly spans y = " + um(row.y) + " to " + um(top) + " um, but must lie from y = " +
-                                   um(rppd_bottom) + " to " + um(rppd_top) + " um, " + um(rule::salblock_over_poly) +
+                                   um(tmpl::rppd_bottom) + " to " + um(tmpl::rppd_top) + " um, " + um(rule::salblock_over_poly) +
                                    " um inside the NWell band from " + um(tmpl::nwell_bottom) + " to " +
                                    um(tmpl::cell_height) + " um, so that its SalBlock stays in the band (Sal.c)");
     return rppd;

@@ -99,6 +99,11 @@ inline constexpr Coord keepout_implant_band  = 620;  // pSD.a + pSD.b, side edge
 
 // openings of the NWell band's pSD, over a tie or around a stack
 inline constexpr Coord keepout_opening       = 310;  // pSD.a, the band's pSD at the side edges, and the top over a tie
+
+// an rppd's GatPoly in the NWell band, its SalBlock Sal.c past it inside the band
+inline constexpr Coord rppd_bottom           = 4820;
+inline constexpr Coord rppd_top              = 7360;
+inline constexpr Coord keepout_rppd_psd      = 180;  // Rppd.b, the band's pSD and its openings from an rppd's GatPoly
 }  // namespace tmpl
 
 // ----------------------------------------------------------------------------
@@ -166,6 +171,9 @@ inline constexpr Coord rppd_extblock_over = 180;   // Rppd.d
 // The VSS rail's wide Metal1 ends exactly M1.e below the bias rail.
 static_assert(tmpl::bias_space == rule::m1_wide_space);
 static_assert(tmpl::rail_width / 2 + tmpl::bias_space == tmpl::bias_centre - tmpl::bias_width / 2);
+static_assert(tmpl::rppd_bottom == tmpl::nwell_bottom + rule::salblock_over_poly);
+static_assert(tmpl::rppd_top == tmpl::cell_height - rule::salblock_over_poly);
+static_assert(tmpl::keepout_rppd_psd == rule::rppd_psd_over_poly);
 
 // ----------------------------------------------------------------------------
 // Poly grid

@@ -15,6 +15,7 @@ GENERATOR = Path(os.environ.get("IPCALM_GEN", REPO / "build" / "gen" / "gen"))
 BASE_CELL = "ipcalm_tap_1"
 PROBE_CELL = "rhigh_probe"
 BAND_PROBE_CELL = "rhigh_band_probe"
+RPPD_PROBE_CELL = "rppd_probe"
 FILL_CELL = "ipcalm_fill_4"
 
 sys.path.insert(0, str(REPO / "gen" / "check"))
@@ -56,6 +57,12 @@ def probe(tmp_path_factory):
 def band_probe(tmp_path_factory):
     """The probe cell with an rhigh in the NWell band, the base of the band cases."""
     return generate(f"tests/cases/gen/{BAND_PROBE_CELL}.sym", BAND_PROBE_CELL, tmp_path_factory.mktemp("band_probe"))
+
+
+@pytest.fixture(scope="session")
+def rppd_probe(tmp_path_factory):
+    """The probe cell with two rppd loads stacked in the NWell band, the base of the rppd cases."""
+    return generate(f"tests/cases/gen/{RPPD_PROBE_CELL}.sym", RPPD_PROBE_CELL, tmp_path_factory.mktemp("rppd_probe"))
 
 
 @pytest.fixture(scope="session")

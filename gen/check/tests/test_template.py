@@ -12,6 +12,7 @@ import template_numbers
 CASES = sorted((casework.CASES / "template").glob("*.toml"))
 RESISTOR_CASES = sorted((casework.CASES / "template_rhigh").glob("*.toml"))
 BAND_CASES = sorted((casework.CASES / "template_rhigh_band").glob("*.toml"))
+RPPD_CASES = sorted((casework.CASES / "template_rppd").glob("*.toml"))
 FILL_CASES = sorted((casework.CASES / "template_fill").glob("*.toml"))
 RULES = casework.REPO / "gen" / "src" / "rules.hpp"
 
@@ -44,6 +45,7 @@ def test_cases_present():
     assert len(CASES) >= 20
     assert len(RESISTOR_CASES) >= 10
     assert len(BAND_CASES) >= 8
+    assert len(RPPD_CASES) >= 8
     assert len(FILL_CASES) >= 5
 
 
@@ -62,6 +64,12 @@ def test_resistor_case(path, probe, tmp_path):
 @pytest.mark.parametrize("path", BAND_CASES, ids=lambda path: path.stem)
 def test_band_case(path, band_probe, tmp_path):
     check_case(path, band_probe, tmp_path)
+
+
+# mutations of the rppd probe cell, two loads stacked in the NWell band
+@pytest.mark.parametrize("path", RPPD_CASES, ids=lambda path: path.stem)
+def test_rppd_case(path, rppd_probe, tmp_path):
+    check_case(path, rppd_probe, tmp_path)
 
 
 # mutations of the four-site fill cell, a spacer with a capacitor and no tie
