@@ -42,7 +42,9 @@ Shape        Layer          Width          Position
 VSS rail     Metal1         1.00 um        centred on y = 0
 VDD rail     Metal1         1.00 um        centred on y = 7.56 um
 VBN rail     Metal1         0.24 um        centred on y = 0.84 um (track 2)
-NWell        NWell          whole width    y = 4.62 um (track 11) to the top
+NWell        NWell          whole width    y = 4.62 um (track 11) to the top,
+                                           and under the body of an rppd
+                                           that starts below it (section 5.1)
 pSD          pSD            whole width    y = 4.62 um to the top, opened only
                                            over the tap's NWell tie, short
                                            of every edge, and, through the
@@ -133,6 +135,9 @@ Resistor implants in the NWell band, top   0.31 um
 edge
 Resistor implants in the NWell band, side  0.62 um
 edges
+SalBlock of an rppd, top edge              0.21 um
+EXTBlock of an rppd, top edge              0.155 um
+NWell below the band, side edges           0.31 um
 =========================================  ===================================
 
 The bottom and top keep-outs come from mirrored rows. Two cells meet across
@@ -358,9 +363,11 @@ SalBlock                  from the SalBlock edge to 0.20 um past the bend,
                           and 0.20 um above and below the legs (Sal.c)
 EXTBlock                  the SalBlock's box, stretched left to 0.18 um past
                           the heads (Rppd.d)
-GatPoly in the band       y = 4.82 to 7.36 um, so that SalBlock and EXTBlock
-                          stay inside the band and the band's pSD holds the
-                          GatPoly by 0.20 um (Rppd.b asks 0.18 um)
+GatPoly                   y = 4.42 to 7.15 um, so that the SalBlock keeps
+                          0.21 um (half of Sal.b) from the top edge
+Below the band            NWell under the body from its bottom to 4.62 um,
+                          and pSD under the EXTBlock, where the GatPoly
+                          starts below 4.62 um
 Strap lane                0.34 um left of the contact column, for a Metal1
                           strap and its M1.b
 ========================  ===================================================
@@ -371,17 +378,34 @@ on any other net drops straight to y = 4.54 um, where its Metal1 covers
 track 11, or, where another head stands below it, leads right over the body
 and drops there, 0.18 um right of the contact column. Metal1 may cross a body,
 so two loads stacked in the band reach the VDD rail and the cell below it
-without Metal2. The GatPoly keeps 0.20 um from the top edge, not the band's
-Gat.b half of 0.09 um, because the replica bias opens the band's pSD through
-the top edge around its rhigh stack, and a mirrored row may place that
-opening over the load.
+without Metal2.
 
-Two loads of 0.50 x 3.55 um legs fill the band exactly. The lower one's lower
-leg stands at y = 4.82 um and the upper one's at y = 6.18 um, 0.18 um above
-the lower one's upper leg, where their SalBlock and EXTBlock overlap. The
-generator refuses an rppd narrower than Rppd.a, one whose GatPoly leaves the
-band (naming its edges), a signal head under the VDD rail (M1.e), and an rppd
-that comes closer than Rppd.b to an opening of the band's pSD, Rppd.c or
+The SalBlock and the EXTBlock keep half of their spacing from the top edge,
+like every other layer there. Drawn up to the edge, the loads of two buffers
+that met across a VDD edge in the routed block left a neck of 0.06 um of
+EXTBlock (EXTB.a) and 0.28 um of SalBlock (Sal.a), and no placement of the
+SalBlock's ends avoids such necks at every offset. The GatPoly then ends at
+7.15 um, and the four legs of two loads, 2.54 um high, start at 4.61 um,
+0.01 um below the NWell band. The lower load's body therefore stands on an
+NWell of its own below the band and its stack on pSD of its own, as the
+following table gives for the buffer.
+
+========================  ===================================================
+Shape                     y (um)
+========================  ===================================================
+Lower load, legs          4.61 to 5.11 and 5.29 to 5.79
+Upper load, legs          5.97 to 6.47 and 6.65 to 7.15
+SalBlock and EXTBlock     4.41 to 5.99 and 5.77 to 7.35, which overlap
+NWell below the band      4.61 to 4.62, under the lower load's body
+pSD below the band        4.41 to 4.62, under the lower load's EXTBlock
+========================  ===================================================
+
+The Sal.d spacing of the SalBlock, which reaches Sal.c below the body, keeps
+N+ Activ NW.d from that NWell and pSD.d from that pSD, and with a gate's
+endcap keeps an NFET gate pSD.j from it. The generator refuses an rppd
+narrower than Rppd.a, one whose GatPoly leaves the room from 4.42 to 7.15 um
+(naming the band's edges), a signal head under the VDD rail (M1.e), and an
+rppd that comes closer than Rppd.b to an opening of the band's pSD, Rppd.c or
 Sal.e to a contact, EXTB.b or EXTB.c to another implant, Sal.b or Sal.d to
 unrelated SalBlock, GatPoly or Activ, or M1.b to Metal1 of another net.
 
@@ -450,7 +474,8 @@ of the NWell band's keep-out. In the band it accepts an opening of the pSD
 only over a tap's NWell tie or around a resistor stack whose SalBlock and
 PolyRes lie wholly in the NWell. An opening around a stack runs up through
 the top edge, one over a tie stops 0.31 um below it, and both keep 0.31 um
-from the side edges. An rppd stack is EXTBlock over PolyRes with no nSD. Its EXTBlock and
-SalBlock lie in the NWell band, its GatPoly from y = 4.82 to 7.36 um, the pSD
-holds its GatPoly by Rppd.b, and its EXTBlock may reach the top edge, because
-it lies in the band's pSD and not beside it.
+from the side edges. An rppd stack is EXTBlock over a PolyRes body in the
+band with no nSD. Its GatPoly lies from y = 4.42 to 7.15 um, its body on
+NWell, the pSD holds its GatPoly by Rppd.b, its SalBlock keeps 0.21 um and
+its EXTBlock 0.155 um from the top edge, and only under its body may NWell,
+and under its stack pSD, lie below the band.

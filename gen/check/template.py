@@ -246,15 +246,22 @@ class Template:
     def check_nwell(self):
         nwell = self.region("NWell")
         expected = db.Region(self.nwell_box)
+        # an rppd body below the band stands on NWell of its own
+        bodies = self.region("PolyRes").interacting(self.rppd_stacks())
+        below = nwell - expected
         if nwell.is_empty():
             detail = "nothing on 31/0"
         elif nwell.is_box():
             detail = box_text(nwell.bbox())
         else:
             detail = f"{nwell.count()} polygons over {box_text(nwell.bbox())}"
-        ok = not nwell.is_empty() and (nwell ^ expected).is_empty()
+        ok = not nwell.is_empty() and (expected - nwell).is_empty() and (below - bodies).is_empty()
         if not ok:
             detail += f", expected {box_text(self.nwell_box)}"
+            if not (below - bodies).is_empty():
+                detail += f" and below it only under an rppd's body, not at {box_text((below - bodies).bbox())}"
+        elif not below.is_empty():
+            detail += ", below the band under rppd bodies"
         self.report(ok, "NWell", detail)
 
     def resistor_implants(self):
@@ -268,9 +275,9 @@ class Template:
         return self.resistor_implants().interacting(bodies)
 
     def rppd_stacks(self):
-        """EXTBlock over a PolyRes body with no nSD, the stacks of rppd resistors."""
-        extblock = self.region("EXTBlock")
-        return extblock.interacting(self.region("PolyRes")).not_interacting(self.region("nSD"))
+        """EXTBlock over a PolyRes body in the NWell band with no nSD, the stacks of rppd resistors."""
+        bodies = self.region("PolyRes") & db.Region(self.nwell_box)
+        return self.region("EXTBlock").interacting(bodies).not_interacting(self.region("nSD"))
 
     def check_psd(self):
         psd = self.region("pSD")
@@ -316,7 +323,7 @@ class Template:
                             f"(at least {um(tmpl.keepout_implant_nwell)}, pSD.b, EXTB.c)")
 
         # a resistor's implants are judged by check_resistors
-        for piece in ((psd - nwell) - stacks).each():
+        for piece in ((psd - nwell) - stacks - self.rppd_stacks()).each():
             where = box_text(piece.bbox())
             if not self.tap:
                 problems.append(f"pSD {where} outside the NWell box in a cell that is not a tap")
@@ -359,15 +366,17 @@ class Template:
             if not below.is_empty():
                 problems.append(f"{name} of a resistor in the NWell band lies below it at {box_text(below.bbox())}")
 
-        # an rppd lies in the band, under its pSD, which holds its GatPoly by Rppd.b
+        # an rppd's GatPoly in its room, its body on NWell, and the pSD around
+        # its GatPoly by Rppd.b
         rppd_poly = self.region("GatPoly").interacting(rppd)
         room = db.Region(db.Box(0, tmpl.rppd_bottom, self.box.right, tmpl.rppd_top))
-        for name, region, limit in (("EXTBlock", rppd, nwell), ("SalBlock", salblock.interacting(rppd), nwell),
-                                    ("GatPoly", rppd_poly, room)):
-            outside = region - limit
-            if not outside.is_empty():
-                problems.append(f"{name} of an rppd lies outside y = {um(limit.bbox().bottom)}.."
-                                f"{um(limit.bbox().top)} um at {box_text(outside.bbox())}")
+        outside = rppd_poly - room
+        if not outside.is_empty():
+            problems.append(f"GatPoly of an rppd lies outside y = {um(tmpl.rppd_bottom)}..{um(tmpl.rppd_top)} um "
+                            f"at {box_text(outside.bbox())}")
+        off_well = (polyres & rppd) - self.region("NWell")
+        if not off_well.is_empty():
+            problems.append(f"PolyRes of an rppd lies off the NWell at {box_text(off_well.bbox())}")
         held = rppd_poly.sized(tmpl.keepout_rppd_psd) - self.region("pSD")
         if not held.is_empty():
             problems.append(f"pSD holds the GatPoly of an rppd by less than {um(tmpl.keepout_rppd_psd)} um "
@@ -403,6 +412,8 @@ class Template:
             limits.append((name, self.region(name), tmpl.keepout_implant))
         limits.append(("SalBlock", self.region("SalBlock"), tmpl.keepout_salblock))
         limits.append(("resistor implants in the NWell band", self.band_stacks(), tmpl.keepout_implant_band))
+        limits.append(("NWell below the band", self.region("NWell") - db.Region(self.nwell_box),
+                       tmpl.keepout_rppd_well))
 
         problems = []
         for name, region, limit in limits:
@@ -445,13 +456,19 @@ class Template:
             if distance < tmpl.keepout_top_activ:
                 problems.append(f"Activ {um(distance)} um below the top edge "
                                 f"(at least {um(tmpl.keepout_top_activ)})")
-        # an rppd's EXTBlock lies in the band's pSD, which runs to the top edge
-        for name, implant in (("nSD", self.region("nSD")), ("EXTBlock", self.region("EXTBlock") - self.rppd_stacks())):
-            if not implant.is_empty() and self.box.top - implant.bbox().top < tmpl.keepout_implant_top:
+        # An rppd's EXTBlock lies in the band's pSD, which runs to the top
+        # edge, so it keeps only half of EXTB.b, and its SalBlock half of Sal.b.
+        rppd = self.rppd_stacks()
+        limits = (("nSD", self.region("nSD"), tmpl.keepout_implant_top),
+                  ("EXTBlock", self.region("EXTBlock") - rppd, tmpl.keepout_implant_top),
+                  ("EXTBlock of an rppd", rppd, tmpl.keepout_implant),
+                  ("SalBlock of an rppd", self.region("SalBlock").interacting(rppd), tmpl.keepout_salblock))
+        for name, implant, limit in limits:
+            if not implant.is_empty() and self.box.top - implant.bbox().top < limit:
                 problems.append(f"{name} {um(self.box.top - implant.bbox().top)} um below the top edge "
-                                f"(at least {um(tmpl.keepout_implant_top)})")
+                                f"(at least {um(limit)})")
         self.report(not problems, "top keep-out",
-                    "; ".join(problems) or "Activ and resistor implants clear of the top edge")
+                    "; ".join(problems) or "Activ, resistor implants and SalBlock clear of the top edge")
 
     def check_inside_box(self):
         inside = db.Region(self.box)

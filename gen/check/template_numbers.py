@@ -61,10 +61,11 @@ keepout_implant_band  = 620
 # openings of the NWell band's pSD, over a tie or around a stack
 keepout_opening       = 310
 
-# an rppd's GatPoly in the NWell band, its SalBlock Sal.c past it inside the band
-rppd_bottom           = 4820
-rppd_top              = 7360
+# an rppd's GatPoly, and its NWell below the band
+rppd_bottom           = 4420
+rppd_top              = 7150
 keepout_rppd_psd      = 180
+keepout_rppd_well     = 310
 
 # LEF names, which the rules table does not hold
 site_name          = "ipcalm_site"

@@ -257,7 +257,14 @@ void check_resistor(const Symbolic &source, const Cell &cell, const Resistor &re
 // An rppd against every shape of the other devices and pins, and against
 // the openings of the band's pSD: Rppd.b, Rppd.c, EXTB.b, EXTB.c, Sal.b,
 // Sal.d, Sal.e, Gat.b and M1.b. Two rppd whose SalBlock or EXTBlock overlap
-// share them, as the loads of one cell stacked in the band do.
+// share them, as the loads of one cell stacked in the band do. Below the
+// band, Sal.d from the SalBlock, which lies Sal.c past the body and as low as
+// the pSD under the stack, also keeps N+ Activ NW.d from the body's NWell and
+// pSD.d from that pSD, and with a gate's endcap keeps the gate pSD.j from it.
+static_assert(rule::salblock_unrelated + rule::salblock_over_poly >= rule::nwell_to_nactiv);
+static_assert(rule::salblock_unrelated >= rule::psd_activ_space);
+static_assert(rule::salblock_unrelated + rule::poly_endcap >= rule::psd_ngate_space);
+
 void check_rppd(const Symbolic &source, const Cell &cell, const Rppd &rppd, const std::vector<const SymDevice *> &owner,
                 const std::vector<Rect> &openings) {
     const SymDevice &device = *rppd.device;

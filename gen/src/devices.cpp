@@ -358,6 +358,12 @@ Resistor draw_rhigh(const Symbolic &source, Cell &cell, const SymDevice &device,
 // EXTBlock and the band's pSD. Both heads stand at the left, their contact
 // column exactly Rppd.c from the SalBlock edge.
 //
+// The SalBlock keeps half of Sal.b from the top edge, because two loads that
+// meet across a VDD edge at any offset would otherwise leave a neck of
+// SalBlock or EXTBlock. Two stacked loads then start 0.01 um below the NWell
+// band, so a body that reaches below it stands on an NWell of its own, ended
+// half of NW.b short of the side edges, and its stack on pSD of its own.
+//
 // A head on VDD rises straight to the VDD rail, or, where another head
 // stands above it, along a strap in the lane left of the heads. A head on
 // any other net drops straight to the band's bottom track, or, where another
@@ -375,6 +381,11 @@ static_assert(rule::salblock_over_poly >= rule::rppd_extblock_over);
 static_assert(rule::salblock_over_poly >= tmpl::keepout_rppd_psd);
 static_assert(tmpl::keepout_inner + rppd_lane - rule::poly_over_cont - rule::rppd_extblock_over >=
               tmpl::keepout_implant);
+
+// The NWell under a body keeps NW.b / 2 from the side edges, because the
+// heads and the SalBlock past the bend keep more.
+static_assert(tmpl::keepout_inner + rppd_lane + rule::cont_size + rule::rppd_cont_salblock >= tmpl::keepout_rppd_well);
+static_assert(tmpl::keepout_salblock + rule::salblock_over_poly >= tmpl::keepout_rppd_well);
 
 // whether a head of any rppd of the cell stands in the contact column of
 // head k, above it or below it
@@ -406,12 +417,15 @@ Rppd place_rppd(const Symbolic &source, const SymDevice &device, const SymRow &r
     rppd.body = {start, row.y - rule::salblock_over_poly, end + rule::salblock_over_poly,
                  top + rule::salblock_over_poly};
     rppd.implant = {rppd.poly.x0 - rule::rppd_extblock_over, rppd.body.y0, rppd.body.x1, rppd.body.y1};
+    if (row.y < tmpl::nwell_bottom) rppd.well = {start, row.y, end, tmpl::nwell_bottom};
 
     if (row.y < tmpl::rppd_bottom || top > tmpl::rppd_top)
         refuse(source, device, "its GatPoly spans y = " + um(row.y) + " to " + um(top) + " um, but must lie from y = " +
-                                   um(tmpl::rppd_bottom) + " to " + um(tmpl::rppd_top) + " um, " + um(rule::salblock_over_poly) +
-                                   " um inside the NWell band from " + um(tmpl::nwell_bottom) + " to " +
-                                   um(tmpl::cell_height) + " um, so that its SalBlock stays in the band (Sal.c)");
+                                   um(tmpl::rppd_bottom) + " to " + um(tmpl::rppd_top) + " um, at most " +
+                                   um(tmpl::nwell_bottom - tmpl::rppd_bottom) +
+                                   " um below the NWell band's bottom edge at " + um(tmpl::nwell_bottom) +
+                                   " um and with its SalBlock " + um(tmpl::keepout_salblock) +
+                                   " um below the top edge at " + um(tmpl::cell_height) + " um (Sal.c, Sal.b)");
     return rppd;
 }
 
@@ -430,6 +444,10 @@ void draw_rppd(const Symbolic &source, Cell &cell, const Rppd &rppd, const std::
     cell.add(layer::PolyRes, bend);
     cell.add(layer::SalBlock, rppd.body);
     cell.add(layer::EXTBlock, rppd.implant);
+    if (!rppd.well.empty()) {
+        cell.add(layer::NWell, rppd.well);
+        cell.add(layer::pSD, {rppd.implant.x0, rppd.implant.y0, rppd.implant.x1, tmpl::nwell_bottom});
+    }
 
     // heads, the first end on the lower leg
     const Coord x0 = rppd.contact, x1 = x0 + rule::cont_size;

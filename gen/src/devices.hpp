@@ -58,6 +58,7 @@ struct Rppd {
     Rect poly;            // legs, bend and heads
     Rect body;            // SalBlock
     Rect implant;         // EXTBlock
+    Rect well;            // NWell under a body below the band, empty where none
 };
 
 void draw_ptap(Cell &cell, const SymDevice &device);

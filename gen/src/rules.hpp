@@ -100,10 +100,12 @@ inline constexpr Coord keepout_implant_band  = 620;  // pSD.a + pSD.b, side edge
 // openings of the NWell band's pSD, over a tie or around a stack
 inline constexpr Coord keepout_opening       = 310;  // pSD.a, the band's pSD at the side edges, and the top over a tie
 
-// an rppd's GatPoly in the NWell band, its SalBlock Sal.c past it inside the band
-inline constexpr Coord rppd_bottom           = 4820;
-inline constexpr Coord rppd_top              = 7360;
+// An rppd's GatPoly, whose SalBlock keeps half of Sal.b from the top edge. It
+// may start below the NWell band over an NWell of its own under its body.
+inline constexpr Coord rppd_bottom           = 4420;
+inline constexpr Coord rppd_top              = 7150;
 inline constexpr Coord keepout_rppd_psd      = 180;  // Rppd.b, the band's pSD and its openings from an rppd's GatPoly
+inline constexpr Coord keepout_rppd_well     = 310;  // NW.b / 2, an rppd's NWell below the band from the side edges
 }  // namespace tmpl
 
 // ----------------------------------------------------------------------------
@@ -171,8 +173,8 @@ inline constexpr Coord rppd_extblock_over = 180;   // Rppd.d
 // The VSS rail's wide Metal1 ends exactly M1.e below the bias rail.
 static_assert(tmpl::bias_space == rule::m1_wide_space);
 static_assert(tmpl::rail_width / 2 + tmpl::bias_space == tmpl::bias_centre - tmpl::bias_width / 2);
-static_assert(tmpl::rppd_bottom == tmpl::nwell_bottom + rule::salblock_over_poly);
-static_assert(tmpl::rppd_top == tmpl::cell_height - rule::salblock_over_poly);
+static_assert(tmpl::rppd_bottom == tmpl::nwell_bottom - rule::salblock_over_poly);
+static_assert(tmpl::rppd_top == tmpl::cell_height - tmpl::keepout_salblock - rule::salblock_over_poly);
 static_assert(tmpl::keepout_rppd_psd == rule::rppd_psd_over_poly);
 
 // ----------------------------------------------------------------------------

@@ -69,9 +69,9 @@ bool inside(const Rect &inner, const Rect &outer) {
     return inner.x0 >= outer.x0 && inner.y0 >= outer.y0 && inner.x1 <= outer.x1 && inner.y1 <= outer.y1;
 }
 
-// the lower load of the probe lies from 4.62 to 6.20 um with its stack,
-// the upper one from 5.98 to 7.56 um
-constexpr Coord lower0 = 4620, lower1 = 6200, upper0 = 5980, upper1 = 7560;
+// the lower load of the probe lies from 4.41 to 5.99 um with its stack,
+// the upper one from 5.77 to 7.35 um
+constexpr Coord lower0 = 4410, lower1 = 5990, upper0 = 5770, upper1 = 7350;
 constexpr Coord leg = 3550, width = 500;
 
 }  // namespace
@@ -87,9 +87,9 @@ TEST(Rppd, LegsAndBendAsTheKitDraws) {
     const auto poly = on(cell, layer::GatPoly, lower0, lower1);
     ASSERT_EQ(poly.size(), 3u);
     const Rect &lower = poly[0], &upper = poly[1], &bend = poly[2];
-    EXPECT_EQ(lower, (Rect{390, 4820, 4870, 5320}));
-    EXPECT_EQ(upper, (Rect{390, 5500, 4870, 6000}));
-    EXPECT_EQ(bend, (Rect{4370, 5320, 4870, 5500}));
+    EXPECT_EQ(lower, (Rect{390, 4610, 4870, 5110}));
+    EXPECT_EQ(upper, (Rect{390, 5290, 4870, 5790}));
+    EXPECT_EQ(bend, (Rect{4370, 5110, 4870, 5290}));
     EXPECT_EQ(upper.y0 - lower.y1, rule::poly_space);
 
     const auto salblock = on(cell, layer::SalBlock, lower0, lower1);
@@ -142,11 +142,16 @@ TEST(Rppd, StackOverTheBody) {
             EXPECT_TRUE(inside(grown(piece, rule::rppd_extblock_over, rule::rppd_extblock_over), extblock[0]));
         EXPECT_TRUE(inside(salblock[0], extblock[0]));
 
-        // the band's pSD holds the GatPoly by Rppd.b
+        // the band's pSD, and below the band the stack's own, hold the GatPoly by Rppd.b
         const Rect held = grown(legs, rule::rppd_psd_over_poly, rule::rppd_psd_over_poly);
-        EXPECT_TRUE(std::any_of(cell.shapes.begin(), cell.shapes.end(), [&](const Shape &shape) {
-            return shape.layer == layer::pSD && inside(held, shape.rect);
-        }));
+        const Rect in_band{held.x0, std::max(held.y0, tmpl::nwell_bottom), held.x1, held.y1};
+        const Rect under_band{held.x0, held.y0, held.x1, std::min(held.y1, tmpl::nwell_bottom)};
+        for (const Rect &part : {in_band, under_band}) {
+            if (part.empty()) continue;
+            EXPECT_TRUE(std::any_of(cell.shapes.begin(), cell.shapes.end(), [&](const Shape &shape) {
+                return shape.layer == layer::pSD && inside(part, shape.rect);
+            }));
+        }
     }
 }
 
@@ -160,6 +165,28 @@ TEST(Rppd, HeadContactsAtRppdC) {
         ASSERT_EQ(cuts.size(), 2 * count) << w;
         for (const Rect &cut : cuts) EXPECT_EQ(salblock.x0 - cut.x1, rule::rppd_cont_salblock) << w;
     }
+}
+
+// The lowest leg starts 0.01 um below the NWell band, so the lower load
+// stands on an NWell of its own under its body and on pSD of its own under
+// its stack. The upper load needs neither.
+TEST(Rppd, NWellUnderABodyBelowTheBand) {
+    const Cell cell = placed(probe());
+    const Rect body{820, 4610, 4870, tmpl::nwell_bottom};
+    const auto wells = on(cell, layer::NWell, 0, tmpl::nwell_bottom);
+    ASSERT_EQ(wells.size(), 1u);
+    EXPECT_EQ(wells[0], body);
+    EXPECT_GE(wells[0].x0, tmpl::keepout_rppd_well);
+    EXPECT_LE(wells[0].x1, cell.width - tmpl::keepout_rppd_well);
+
+    const auto implants = on(cell, layer::pSD, 0, tmpl::nwell_bottom);
+    ASSERT_EQ(implants.size(), 1u);
+    EXPECT_EQ(implants[0], (Rect{210, 4410, 5070, tmpl::nwell_bottom}));
+
+    // a load that starts in the band draws neither
+    const Cell higher = placed(with(single(), "y    = 4.61", "y    = 4.62"));
+    EXPECT_TRUE(on(higher, layer::NWell, 0, tmpl::nwell_bottom).empty());
+    EXPECT_TRUE(on(higher, layer::pSD, 0, tmpl::nwell_bottom).empty());
 }
 
 // ----------------------------------------------------------------------------
@@ -210,54 +237,55 @@ TEST(Rppd, SingleLoadTurnsItsEnds) {
 
 TEST(Rppd, RefusesNarrowLeg) {
     EXPECT_EQ(refusal(with(single(), "w      = 0.5", "w      = 0.495")),
-              "inline.sym:28: 'w' = 0.495 um in [[device]] 'load_a' is below the 0.5 um of Rppd.a");
+              "inline.sym:29: 'w' = 0.495 um in [[device]] 'load_a' is below the 0.5 um of Rppd.a");
 }
 
 TEST(Rppd, RefusesShortLeg) {
     EXPECT_EQ(refusal(with(single(), "l      = 3.55", "l      = 0.495")),
-              "inline.sym:29: 'l' = 0.495 um in [[device]] 'load_a' is below the kit's least rppd length of 0.5 um");
+              "inline.sym:30: 'l' = 0.495 um in [[device]] 'load_a' is below the kit's least rppd length of 0.5 um");
     EXPECT_NO_THROW(placed(with(single(), "l      = 3.55", "l      = 0.5")));
 }
 
 TEST(Rppd, RefusesBodyBelowTheBand) {
-    EXPECT_EQ(refusal(with(single(), "y    = 4.82", "y    = 4.815")),
-              "inline.sym:23: device 'load_a': its GatPoly spans y = 4.815 to 5.995 um, but must lie from y = 4.82 "
-              "to 7.36 um, 0.2 um inside the NWell band from 4.62 to 7.56 um, so that its SalBlock stays in the band "
-              "(Sal.c)");
+    EXPECT_NO_THROW(placed(with(single(), "y    = 4.61", "y    = 4.42")));
+    EXPECT_EQ(refusal(with(single(), "y    = 4.61", "y    = 4.415")),
+              "inline.sym:24: device 'load_a': its GatPoly spans y = 4.415 to 5.595 um, but must lie from y = 4.42 "
+              "to 7.15 um, at most 0.2 um below the NWell band's bottom edge at 4.62 um and with its SalBlock 0.21 um "
+              "below the top edge at 7.56 um (Sal.c, Sal.b)");
 }
 
 TEST(Rppd, RefusesBodyAboveTheBand) {
-    EXPECT_EQ(refusal(with(probe(), "y    = 6.18", "y    = 6.185")),
-              "inline.sym:32: device 'load_b': its GatPoly spans y = 6.185 to 7.365 um, but must lie from y = 4.82 "
-              "to 7.36 um, 0.2 um inside the NWell band from 4.62 to 7.56 um, so that its SalBlock stays in the band "
-              "(Sal.c)");
+    EXPECT_EQ(refusal(with(probe(), "y    = 5.97", "y    = 5.975")),
+              "inline.sym:33: device 'load_b': its GatPoly spans y = 5.975 to 7.155 um, but must lie from y = 4.42 "
+              "to 7.15 um, at most 0.2 um below the NWell band's bottom edge at 4.62 um and with its SalBlock 0.21 um "
+              "below the top edge at 7.56 um (Sal.c, Sal.b)");
 }
 
 TEST(Rppd, RefusesFingers) {
     EXPECT_EQ(refusal(with(single(), "l      = 3.55\n", "l      = 3.55\nfingers = 2\n")),
-              "inline.sym:30: key 'fingers' does not belong to a rppd in [[device]] 'load_a'");
+              "inline.sym:31: key 'fingers' does not belong to a rppd in [[device]] 'load_a'");
 }
 
 TEST(Rppd, RefusesMosRow) {
     EXPECT_EQ(refusal(with(single(), "kind = \"r\"", "kind = \"p\"")),
-              "inline.sym:26: a rppd cannot stand in p row 'lower' in [[device]] 'load_a'");
+              "inline.sym:27: a rppd cannot stand in p row 'lower' in [[device]] 'load_a'");
 }
 
 TEST(Rppd, RefusesSideKeepout) {
     EXPECT_EQ(refusal(with(single(), "column = 0", "column = 1")),
-              "inline.sym:23: device 'load_a': a 5/0 shape reaches into the side keep-out");
+              "inline.sym:24: device 'load_a': a 5/0 shape reaches into the side keep-out");
 }
 
 TEST(Rppd, RefusesSignalHeadUnderTheRail) {
     EXPECT_EQ(refusal(with(probe(), "ends   = [\"B\", \"VDD\"]", "ends   = [\"VDD\", \"B\"]")),
-              "inline.sym:32: device 'load_b': its head on net 'B' ends its Metal1 at y = 7.24 um, past y = 6.84 um, "
+              "inline.sym:33: device 'load_b': its head on net 'B' ends its Metal1 at y = 7.03 um, past y = 6.84 um, "
               "0.22 um below the VDD rail (M1.e)");
 }
 
 // Both loads would lead a signal over the lower load's body in one lane.
 TEST(Rppd, RefusesLeadsThatMeet) {
     const std::string message = refusal(with(probe(), "ends   = [\"A\", \"VDD\"]", "ends   = [\"VDD\", \"A\"]"));
-    EXPECT_TRUE(starts_with(message, "inline.sym:23: device 'load_a': too close to Metal1 of net 'B' (M1.b) for its "
+    EXPECT_TRUE(starts_with(message, "inline.sym:24: device 'load_a': too close to Metal1 of net 'B' (M1.b) for its "
                                      "Metal1 on net 'A'"))
         << message;
 }
@@ -276,7 +304,7 @@ l      = 1.0
 ends   = ["B", "VDD"]
 )";
     const std::string message = refusal(short_load + second);
-    EXPECT_TRUE(starts_with(message, "inline.sym:23: device 'load_a': too close to another implant (EXTB.b, EXTB.c) "
+    EXPECT_TRUE(starts_with(message, "inline.sym:24: device 'load_a': too close to another implant (EXTB.b, EXTB.c) "
                                      "for its EXTBlock"))
         << message;
     EXPECT_NO_THROW(placed(short_load + with(second, "column = 5", "column = 6")));
@@ -284,11 +312,38 @@ ends   = ["B", "VDD"]
 
 // An NWell tie opens the band's pSD, which must hold the GatPoly by Rppd.b.
 TEST(Rppd, RefusesOpeningOfTheBandPsd) {
-    const std::string load = with(with(single(), "y    = 4.82", "y    = 6.18"), "l      = 3.55", "l      = 1.125");
+    const std::string load = with(with(single(), "y    = 4.61", "y    = 5.97"), "l      = 3.55", "l      = 1.125");
     const std::string tie = "\n[[device]]\nname   = \"tie_well\"\ntype   = \"ntap\"\ncolumn = 5\nw      = 0.41\n"
                             "net    = \"VDD\"\n";
     EXPECT_EQ(refusal(load + tie),
-              "inline.sym:23: device 'load_a': too close to an opening of the NWell band's pSD (Rppd.b) for its "
+              "inline.sym:24: device 'load_a': too close to an opening of the NWell band's pSD (Rppd.b) for its "
               "GatPoly at (2.62, 6.59)-(3.39, 7.25) um");
     EXPECT_NO_THROW(placed(load + with(tie, "column = 5", "column = 7")));
+}
+
+// Below the band the SalBlock, as low as the stack's own pSD, keeps Sal.d
+// from an NMOS gate, which also holds pSD.j there.
+TEST(Rppd, RefusesNmosBelowTheStack) {
+    const std::string nmos = R"(
+[[row]]
+name = "n"
+kind = "n"
+y    = 3.035
+
+[[device]]
+name   = "tail"
+type   = "nmos"
+row    = "n"
+column = 2
+w      = 1.0
+l      = 0.5
+drain  = "A"
+gate   = "VBN"
+source = "VSS"
+)";
+    const std::string message = refusal(single() + nmos);
+    EXPECT_TRUE(starts_with(message, "inline.sym:24: device 'load_a': too close to GatPoly (Sal.d) for its SalBlock "
+                                     "at ("))
+        << message;
+    EXPECT_NO_THROW(placed(single() + with(nmos, "y    = 3.035", "y    = 3.03")));
 }

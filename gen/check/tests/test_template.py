@@ -45,7 +45,7 @@ def test_cases_present():
     assert len(CASES) >= 20
     assert len(RESISTOR_CASES) >= 10
     assert len(BAND_CASES) >= 8
-    assert len(RPPD_CASES) >= 8
+    assert len(RPPD_CASES) >= 12
     assert len(FILL_CASES) >= 5
 
 

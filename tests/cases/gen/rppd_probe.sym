@@ -7,18 +7,19 @@ class = "core"
 sites = 11
 ports = ["A", "B", "VBN", "VDD", "VSS"]
 
-# The four legs fill the band from 4.82 to 7.36 um. The upper load's lower
-# head leads over the lower load's body, and the lower load's upper head
-# reaches VDD by the strap left of the heads.
+# The four legs fill the room from 4.61 to 7.15 um, the lowest leg 0.01 um
+# below the NWell band. The upper load's lower head leads over the lower
+# load's body, and the lower load's upper head reaches VDD by the strap left
+# of the heads.
 [[row]]
 name = "lower"
 kind = "r"
-y    = 4.82
+y    = 4.61
 
 [[row]]
 name = "upper"
 kind = "r"
-y    = 6.18
+y    = 5.97
 
 [[device]]
 name   = "load_a"

@@ -4,4 +4,4 @@ detail = "differs from the resistor pSD"
 
 [[edit]]
 layer = "7/0"
-add   = {x0 = 0.21, y0 = 4.62, x1 = 5.07, y1 = 6.2}
+add   = {x0 = 0.21, y0 = 4.41, x1 = 5.07, y1 = 5.99}

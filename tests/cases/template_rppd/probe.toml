@@ -1,1 +1,1 @@
-about = "the rppd probe as generated: two loads, EXTBlock and SalBlock from 4.62 to 7.56 um"
+about = "the rppd probe as generated: two loads from 4.61 to 7.15 um, the lower one on NWell and pSD of its own below the band"
