@@ -3,7 +3,7 @@ ipcalm buffer fast-corner operating point
 * buf_fast.sp         tail current and output levels of ipcalm_buf_1
 * ============================================================================
 
-.param sites   = 9
+.param sites   = 11
 .param in_high = {vdd - 0.03}
 .param in_low  = {vdd - 0.30}
 

@@ -12,7 +12,7 @@ MN_AN Y    A_N  TAIL VSS sg13_lv_nmos m=1 w=2u   l=0.13u ng=1
 * tail
 MN_TL TAIL VBN  VSS  VSS sg13_lv_nmos m=2 w=2u   l=0.5u  ng=1
 
-* triode loads
-MP_L1 Y_N  VSS  VDD  VDD sg13_lv_pmos m=1 w=0.6u l=0.13u ng=1
-MP_L2 Y    VSS  VDD  VDD sg13_lv_pmos m=1 w=0.6u l=0.13u ng=1
+* p+ poly loads, folded once: legs of 3.55 um, about 4.2 kOhm each
+XR_L1 VDD  Y_N  VDD      rppd w=0.5u l=3.55u b=1 ps=0.18u
+XR_L2 VDD  Y    VDD      rppd w=0.5u l=3.55u b=1 ps=0.18u
 .ENDS

@@ -7,10 +7,36 @@ Buffer ipcalm_buf_1
 
 ipcalm_buf_1 is the one-level CML buffer and inverter of drive 1. The pair
 (2/0.13 um) steers the tail current (two fingers of 2/0.5 um, gate on VBN)
-into two triode PMOS loads (0.6/0.13 um, gates on VSS). Y follows A and Y_N
-follows A_N, so an inverter is the same cell with its output pins exchanged.
-The cell is 9 sites wide (4.32 x 7.56 um), and the schematic is
-``cdl/ipcalm_buf_1.cdl``.
+into two p+ poly loads (rppd, 0.5 um wide, folded once with legs of 3.55 um).
+Y follows A and Y_N follows A_N, so an inverter is the same cell with its
+output pins exchanged. The cell is 11 sites wide (5.28 x 7.56 um), and the
+schematic is ``cdl/ipcalm_buf_1.cdl``.
+
+The two loads stand one above the other in the NWell band, the lowest leg
+0.01 um below it on an NWell of its own, as the template page describes in its
+section 5.1. Both reach the VDD rail on Metal1. Their other heads lead on
+Metal1 to track 11, and the router joins each to its drain with one Metal2
+jumper. The loads' figures are given in the following table.
+
+=====================================  ======================================
+Figure                                 Value
+=====================================  ======================================
+Extracted device                       rppd w = 0.5 um, l = 3.55 um, b = 1,
+                                       ps = 0.18 um, bulk on the NWell
+Length that Magic measures             8.28 um, 2 (l + w) + ps
+Hand resistance                        4.21 kOhm: 260 Ohm/sq over 15.64
+                                       squares (two legs of 7.1 squares, the
+                                       bend as the model counts it,
+                                       2/1.85 x w + ps) and 2 x 70 Ohm of
+                                       heads (rzspec / w)
+Resistance of the extracted netlist    4.11 kOhm in ngspice, typical, 25 C,
+                                       where the model widens the leg by
+                                       2 x 6 nm
+=====================================  ======================================
+
+The figures of sections 2 and 3 were measured with the earlier triode PMOS
+loads (0.6/0.13 um, gates on VSS) and are measured again when the cell is
+characterised with its rppd loads.
 
 2 Specification bench
 =====================

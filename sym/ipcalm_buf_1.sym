@@ -4,20 +4,27 @@
 
 cell  = "ipcalm_buf_1"
 class = "core"
-sites = 9
+sites = 11
 ports = ["A", "A_N", "Y", "Y_N", "VBN", "VDD", "VSS"]
 
-# The NMOS row puts the pair gates' contacts on track 9 and the PMOS row
-# the load gates' contacts on track 12.
+# The NMOS row puts the pair gates' contacts on track 9. The two rppd loads
+# fill the room from 4.61 to 7.15 um, the lowest leg 0.01 um below the NWell
+# band, each folded once with 3.55 um legs, which with their strap lane and
+# SalBlock take the whole 11 sites.
 [[row]]
 name = "n"
 kind = "n"
 y    = 1.38
 
 [[row]]
-name = "p"
-kind = "p"
-y    = 5.44
+name = "lower"
+kind = "r"
+y    = 4.61
+
+[[row]]
+name = "upper"
+kind = "r"
+y    = 5.97
 
 # pair and tail in one Activ, the tail in the middle on two fingers
 [[device]]
@@ -54,28 +61,25 @@ drain  = "Y"
 gate   = "A_N"
 source = "TAIL"
 
-# triode loads
+# loads, VDD on each upper head; Y_N drops straight from the lower load's
+# head at the left, Y leads over the lower load's body
 [[device]]
 name   = "load_y_n"
-type   = "pmos"
-row    = "p"
+type   = "rppd"
+row    = "lower"
 column = 0
-w      = 0.6
-l      = 0.13
-drain  = "Y_N"
-gate   = "VSS"
-source = "VDD"
+w      = 0.5
+l      = 3.55
+ends   = ["Y_N", "VDD"]
 
 [[device]]
 name   = "load_y"
-type   = "pmos"
-row    = "p"
-column = 5
-w      = 0.6
-l      = 0.13
-drain  = "Y"
-gate   = "VSS"
-source = "VDD"
+type   = "rppd"
+row    = "upper"
+column = 0
+w      = 0.5
+l      = 3.55
+ends   = ["Y", "VDD"]
 
 [[pin]]
 name      = "A"
@@ -94,13 +98,13 @@ to        = 6
 [[pin]]
 name      = "Y_N"
 direction = "output"
-track     = 11
+track     = 10
 from      = 0
 to        = 3
 
 [[pin]]
 name      = "Y"
 direction = "output"
-track     = 11
-from      = 4
-to        = 7
+track     = 15
+from      = 1
+to        = 5

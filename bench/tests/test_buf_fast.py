@@ -21,7 +21,7 @@ CONFIG = ROOT / "signoff" / "ipcalm.toml"
 CASE_LOG = ROOT / "tests" / "cases" / "bench" / "buf_fast_schematic.out"
 
 VDD = 1.32
-SITES = 9
+SITES = 11
 CORNER = [".lib cornerMOSlv.lib mos_ff", ".lib cornerRES.lib res_bcs", ".temp -40", f".param vdd={VDD}"]
 
 NAMES = ["itail_alow_ua", "itail_ahigh_ua", "itail_ua", "itail_per_site_ua", "iref_ua", "vbn_v",

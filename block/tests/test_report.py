@@ -21,12 +21,12 @@ def case(name):
 
 
 def database(wire_um=1057.0, vias=275):
-    # two buffers, a tap and a fill in a 10 x 7.56 um core
-    instances = [{"master": "ipcalm_buf_1", "area": 32.6592},
-                 {"master": "ipcalm_buf_1", "area": 32.6592},
+    # two buffers, a tap and a fill in a 20 x 7.56 um core
+    instances = [{"master": "ipcalm_buf_1", "area": 39.9168},
+                 {"master": "ipcalm_buf_1", "area": 39.9168},
                  {"master": "ipcalm_tap_1", "area": 29.0304},
                  {"master": "ipcalm_fill_4", "area": 14.5152}]
-    return {"design": "case", "rows": 1, "die": [0, 0, 20, 20], "core": [5, 5, 15, 12.56],
+    return {"design": "case", "rows": 1, "die": [0, 0, 30, 20], "core": [5, 5, 25, 12.56],
             "instances": instances, "wire_um": wire_um, "vias": vias}
 
 
@@ -102,9 +102,9 @@ def test_via_count_just_past_band_fails(vias):
 
 
 def test_utilisation_by_hand():
-    # (2 x 4.32 x 7.56 + 3.84 x 7.56) / (10 x 7.56), the fill left out
+    # (2 x 5.28 x 7.56 + 3.84 x 7.56) / (20 x 7.56), the fill left out
     figures = report.block_figures(database(), case("route_clean.log"), case("drc_empty.rpt"))
-    assert figures["utilisation"] == pytest.approx((2 * 4.32 + 3.84) / 10, rel=1e-6)
+    assert figures["utilisation"] == pytest.approx((2 * 5.28 + 3.84) / 20, rel=1e-6)
     assert figures["counts"] == {"ipcalm_buf_1": 2, "ipcalm_fill_4": 1, "ipcalm_tap_1": 1}
 
 

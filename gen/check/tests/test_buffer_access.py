@@ -15,18 +15,18 @@ CELL = "ipcalm_buf_1"
 # Pin A read off the layout: a Metal1 bar 0.575..1.825 x 3.675..3.885 um on
 # track 9. Metal2 tracks 1, 2 and 3 (x = 0.72, 1.20, 1.68) cross it with
 # 0.145 um or more of bar on each side of the cut. Track 0 (0.24) lies
-# outside it. The cell's only Metal2 runs on tracks 0, 7 and 8, so each of the
-# three landings keeps 0.28 um or more from it, and nothing blocks tracks 1 to
-# 3 above or below the pin.
+# outside it. The cell's only Metal2 are the jumpers of Y_N on track 0 and of
+# Y on track 7, so the landing on track 1 keeps 0.28 um from the nearer one,
+# and nothing blocks tracks 1 to 3 above or below the pin.
 #
-# Pin Y: a bar 2.015..3.745 x 4.515..4.725 um on track 11, which tracks 4 to 7
-# (x = 2.16 to 3.60) cross with at least the 0.05 um end enclosure. Y's own
-# Metal2 jumper, 3.50..3.70 x 2.795..6.025 um on track 7, covers the landing
-# of (3.60, 4.62) and removes that point, because the LEF gives the jumper to
-# the router as an obstruction. The landing on track 6 ends 0.275 um from it.
+# Pin Y: a bar 0.575..2.785 x 6.195..6.405 um on track 15, over the upper
+# load's body, which tracks 1 to 5 (x = 0.72 to 2.64) cross with at least the
+# 0.145 um end enclosure. Both jumpers lie on other tracks and end below
+# y = 4.77 um, so each of the five tracks is free from its landing up to the
+# top edge and down to the bottom edge.
 HAND_COUNT = {
     "A": [(720, 3780), (1200, 3780), (1680, 3780)],
-    "Y": [(2160, 4620), (2640, 4620), (3120, 4620)],
+    "Y": [(720, 6300), (1200, 6300), (1680, 6300), (2160, 6300), (2640, 6300)],
 }
 
 CUT = 190
