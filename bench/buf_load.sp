@@ -1,13 +1,14 @@
 ipcalm buffer load device
 * ============================================================================
-* buf_load.sp         drop across one triode load against its current
+* buf_load.sp         drop across one rppd load against its current
 * ============================================================================
 
-* Xload is one load of ipcalm_buf_1 (architecture, section 2.2). Iload draws
-* the current swept.
+* Xload is one load of ipcalm_buf_1 as the extraction writes it (architecture,
+* section 2.2). The test supplies ipcalm_buf_1_load, a subcircuit of ends a
+* and b and bulk bn. Iload draws the current swept.
 Vdd    vdd  0    {vdd}
 Iload  out  0    dc 0
-Xload  out  0    vdd  vdd  sg13_lv_pmos  w=0.6u  l=0.13u
+Xload  vdd  out  vdd  ipcalm_buf_1_load
 
 .control
 set wr_singlescale

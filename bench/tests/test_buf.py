@@ -102,10 +102,48 @@ def test_search_brackets_the_rate(bench):
 # Swing against the load
 # ----------------------------------------------------------------------------
 
+RPPD_LINE = re.compile(r"(?im)^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+rppd\s+(.*)$")
+
+
+def rppd_loads(text):
+    """The rppd lines of the buffer's subcircuit as (ends, bulk, parameters),
+    the parameters in metres."""
+    _, lines = rbias.subcircuit(text, buf.CELL)
+    loads = []
+    for line in lines:
+        found = RPPD_LINE.match(line)
+        if not found:
+            continue
+        params = {}
+        for token in found[4].split():
+            key, _, value = token.partition("=")
+            try:
+                params[key.lower()] = float(value.lower().rstrip("u")) * (1e-6 if value.lower().endswith("u") else 1)
+            except ValueError:
+                raise ValueError(f"garbled rppd parameter {token!r}: {line}") from None
+        loads.append(({found[1].upper(), found[2].upper()}, found[3].upper(), params))
+    return loads
+
+
+def load_subcircuit(text, output="Y"):
+    """ipcalm_buf_1_load a b bn: the extracted load from VDD to output."""
+    _, lines = rbias.subcircuit(text, buf.CELL)
+    found = [line for line in lines if RPPD_LINE.match(line)
+             and {RPPD_LINE.match(line)[1].upper(), RPPD_LINE.match(line)[2].upper()} == {"VDD", output}]
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} rppd loads from VDD to {output} in {buf.CELL}")
+    tokens = found[0].split()
+    ends = ["a" if token.upper() == "VDD" else "b" for token in tokens[1:3]]
+    return "\n".join([f".subckt {buf.CELL}_load a b bn", " ".join([tokens[0], *ends, "bn", *tokens[4:]]),
+                      f".ends {buf.CELL}_load", ""])
+
+
 @pytest.fixture(scope="module")
 def load_curve(tmp_path_factory):
     folder = tmp_path_factory.mktemp("buf_load")
-    run_deck(LOAD_DECK, TYPICAL, extracted_netlist(buf.CELL), folder)
+    load = folder / f"{buf.CELL}_load.spice"
+    load.write_text(load_subcircuit(extracted_netlist(buf.CELL).read_text()))
+    run_deck(LOAD_DECK, [*TYPICAL, f'.include "{load}"'], extracted_netlist(buf.CELL), folder)
     current, drop = rbias.read_columns(folder / "buf_load.txt", 2)
     assert np.all(np.diff(drop) > 0), "the load's drop does not rise with its current"
     return np.array(current), np.array(drop)
@@ -120,6 +158,67 @@ def test_swing_matches_the_load_at_the_on_current(bench, load_curve, output):
     assert 0 < off < LARGEST_OFF_SHARE * figures["itail_ua"] * 1e-6, off
     expected = np.interp(on, current, drop) - np.interp(off, current, drop)
     assert agree(figures[f"{output}_swing_v"], expected, 2), (figures[f"{output}_swing_v"], expected)
+
+
+# Hand calculation of one load from its drawn squares: two legs of l over w,
+# one U bend of two corner squares (0.56 each) and the fold gap ps over w,
+# the kit's typical sheet resistance (cornerRES.lib, res_typ) and one head
+# resistance rzspec / w at each end (resistors_mod.lib). The model widens the
+# leg by 12 nm, which puts the simulator about 2.4% under the drawn squares.
+RPPD_SHEET_OHM = 260.0
+RPPD_HEAD_OHM_M = 35e-6
+CORNER_SQUARES = 0.56
+FOLD_GAP = 0.18e-6
+LOAD_BAND_PCT = 3
+
+
+def drawn_loads():
+    """(w, l) in metres of every rppd device of the buffer's source."""
+    source = tomllib.loads((ROOT / "sym" / f"{buf.CELL}.sym").read_text())
+    return [(device["w"] * 1e-6, device["l"] * 1e-6) for device in source.get("device", [])
+            if device.get("type") == "rppd"]
+
+
+def hand_load_ohm(w, l, bends=1, gap=FOLD_GAP):
+    squares = (bends + 1) * l / w + bends * (2 * CORNER_SQUARES + gap / w)
+    return RPPD_SHEET_OHM * squares + 2 * RPPD_HEAD_OHM_M / w
+
+
+def test_hand_load_counts_legs_bend_and_heads():
+    # 14.2 squares of legs, 1.48 of bend, 140 Ohm of heads
+    assert hand_load_ohm(0.5e-6, 3.55e-6) == pytest.approx(260 * 15.68 + 140)
+    assert hand_load_ohm(0.5e-6, 3.55e-6, bends=0) == pytest.approx(260 * 7.1 + 140)
+
+
+def test_load_resistance_matches_hand_calculation(load_curve, record_property):
+    current, drop = load_curve
+    simulated = float(np.interp(100e-6, current, drop)) / 100e-6
+    loads = drawn_loads()
+    assert len(loads) == 2 and loads[0] == loads[1], loads
+    hand = hand_load_ohm(*loads[0])
+    record_property("load_ohm", simulated)
+    print(f"rppd load: {simulated:.0f} Ohm simulated, {hand:.0f} Ohm by hand")
+    assert agree(simulated, hand, LOAD_BAND_PCT), (simulated, hand)
+
+
+def test_both_loads_extracted_with_one_fold():
+    loads = rppd_loads(extracted_netlist(buf.CELL).read_text())
+    assert sorted(sorted(ends) for ends, _, _ in loads) == [["VDD", "Y"], ["VDD", "Y_N"]], loads
+    # The buffer holds no well tie, so the extraction names the NWell under
+    # the loads by its own net, which a block ties to VDD through its taps.
+    assert loads[0][1] == loads[1][1] and (loads[0][1] == "VDD" or loads[0][1].startswith("WELL_")), loads
+    assert loads[0][2] == loads[1][2] and loads[0][2].get("b") == 1, loads
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt ipcalm_buf_1 A Y VDD\nX1 VDD Y VDD rppd w=0.5u l=abc\n.ends\n", "garbled"),
+    (".subckt ipcalm_buf_1 A Y VDD\nX1 VDD A VDD rppd w=0.5u l=3u\n.ends\n", "0 rppd loads"),
+    (".subckt other A Y VDD\nX1 VDD Y VDD rppd w=0.5u l=3u\n.ends\n", "no subcircuit"),
+])
+def test_unusable_load_netlist_fails(text, message):
+    with pytest.raises((ValueError, rbias.NetlistError), match=message):
+        rppd_loads(text)
+        load_subcircuit(text)
 
 
 # ----------------------------------------------------------------------------
