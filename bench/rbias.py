@@ -7,6 +7,7 @@ import math
 import os
 import re
 import sys
+from collections import Counter
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -22,10 +23,12 @@ LOOP_PORT = "VBN_LOOP"
 TAIL_NETS = {"REP_TAIL", "REP_MID"}
 TAIL_FINGERS = 4
 SENSE_PORT = "REP_SUPPLY"
+LOAD_NET = "REP_LOAD"
 LOAD_FINGERS = 1
 
 SETTLE_BAND = 0.01
 MOS_MODEL = re.compile(r"sg13_(?:lv|hv)_[np]mos", re.IGNORECASE)
+RPPD_MODEL = re.compile(r"rppd", re.IGNORECASE)
 
 OPERATING_FIGURES = ["vdd_v", "vbn_v", "vref_v", "rep_v", "mir_v", "swing_v", "swing_error_pct", "idd_ua",
                      "vbn_open_v", "cell_swing_v"]
@@ -88,10 +91,30 @@ def subcircuit(text, cell=CELL):
     return ports, lines[start + 1:end]
 
 
+def device_terminals(tokens, line):
+    """The kind ("mos" or "rppd") and the terminal nets of a device line,
+    upper case, or None for any other line. A MOS has drain, gate, source
+    and bulk, an rppd its two ends and its bulk."""
+    if tokens[0][0].upper() not in "MX":
+        return None
+    if any(MOS_MODEL.fullmatch(token) for token in tokens[1:]):
+        model = next(index for index, token in enumerate(tokens) if MOS_MODEL.fullmatch(token))
+        if model != 5 or any("=" in token for token in tokens[1:5]):
+            raise NetlistError(f"MOS line without drain, gate, source and bulk: {line}")
+        return "mos", [token.upper() for token in tokens[1:5]]
+    if any(RPPD_MODEL.fullmatch(token) for token in tokens[1:]):
+        model = next(index for index, token in enumerate(tokens) if RPPD_MODEL.fullmatch(token))
+        if model != 4 or any("=" in token for token in tokens[1:4]):
+            raise NetlistError(f"rppd line without two ends and a bulk: {line}")
+        return "rppd", [token.upper() for token in tokens[1:4]]
+    return None
+
+
 def moved_copy(text, choose, port, suffix, fingers, cell=CELL):
     """A copy of cell's subcircuit, renamed cell_suffix with port added, in
-    which choose(nets) gives the terminals (0 drain, 1 gate, 2 source,
-    3 bulk) of each MOS that move to port. The moved devices' multiplicity
+    which choose(kind, nets, index) gives the terminals of the index-th body
+    line that move to port (for a MOS 0 drain, 1 gate, 2 source, 3 bulk, for
+    an rppd 0 and 1 its ends, 2 its bulk). The moved devices' multiplicity
     must add up to fingers."""
     ports, lines = subcircuit(text, cell)
     nets = {token.upper() for line in lines for token in line.split()[1:] if "=" not in token}
@@ -99,17 +122,16 @@ def moved_copy(text, choose, port, suffix, fingers, cell=CELL):
         raise NetlistError(f"{cell} already has a net {port}")
 
     body, moved = [], 0
-    for line in lines:
+    for index, line in enumerate(lines):
         tokens = line.split()
-        if tokens[0][0].upper() in "MX" and any(MOS_MODEL.fullmatch(token) for token in tokens[1:]):
-            model = next(index for index, token in enumerate(tokens) if MOS_MODEL.fullmatch(token))
-            if model != 5 or any("=" in token for token in tokens[1:5]):
-                raise NetlistError(f"MOS line without drain, gate, source and bulk: {line}")
-            terminals = choose([token.upper() for token in tokens[1:5]])
+        device = device_terminals(tokens, line)
+        if device:
+            kind, terminals_nets = device
+            terminals = choose(kind, terminals_nets, index)
             if terminals:
                 for terminal in terminals:
                     tokens[1 + terminal] = port
-                moved += _multiplicity(tokens[6:], line)
+                moved += _multiplicity(tokens[len(terminals_nets) + 2:], line)
         body.append(" ".join(tokens))
 
     if moved != fingers:
@@ -118,7 +140,9 @@ def moved_copy(text, choose, port, suffix, fingers, cell=CELL):
     return "\n".join([f".subckt {name} {' '.join(ports)} {port}", *body, f".ends {name}", ""])
 
 
-def _tail_gate(nets):
+def _tail_gate(kind, nets, _index=None):
+    if kind != "mos":
+        return []
     drain, gate, source, _ = nets
     return [1] if gate == "VBN" and {drain, source} & TAIL_NETS else []
 
@@ -140,7 +164,7 @@ def gate_load(text):
         if tokens[0][0].upper() not in "MX" or not any(MOS_MODEL.fullmatch(token) for token in tokens[1:]):
             continue
         nets = [token.upper() for token in tokens[1:5]]
-        if not _tail_gate(nets):
+        if not _tail_gate("mos", nets):
             continue
         if any(net not in rename for net in nets):
             raise NetlistError(f"replica tail on a net other than {', '.join(rename)}: {line}")
@@ -152,17 +176,53 @@ def gate_load(text):
     return "\n".join([f".subckt {name} VBN LOAD_TAIL LOAD_MID VSS", *body, f".ends {name}", ""])
 
 
-def _load_supply(nets):
-    drain, _, source, _ = nets
-    if {drain, source} == {"VDD", "REP_LOAD"}:
-        return [0 if drain == "VDD" else 2]
-    return []
+def upper_rppd_piece(lines):
+    """The body line index of the rppd piece that joins the upper replica
+    load to VDD, or None where the loads are no rppd lines. The load may be
+    one line or pieces in series through nets that only rppd ends touch, as
+    an extraction writes a load drawn in legs."""
+    devices = [device_terminals(line.split(), line) for line in lines]
+    pieces = {index: device[1][:2] for index, device in enumerate(devices) if device and device[0] == "rppd"}
+    if not pieces:
+        return None
+    touches = Counter(net for device in devices if device for net in device[1])
+    ends = Counter(net for nets in pieces.values() for net in nets)
+
+    found = []
+    for start, nets in pieces.items():
+        if LOAD_NET not in nets or nets[0] == nets[1]:
+            continue
+        index, net = start, nets[1] if nets[0] == LOAD_NET else nets[0]
+        seen = {start}
+        while net != "VDD" and ends[net] == 2 and touches[net] == 2:
+            index = next(other for other, pair in pieces.items() if other not in seen and net in pair)
+            seen.add(index)
+            pair = pieces[index]
+            net = pair[1] if pair[0] == net else pair[0]
+        if net == "VDD":
+            found.append(index)
+    if len(found) != 1:
+        raise NetlistError(f"{len(found)} rppd paths from {LOAD_NET} to VDD, expected 1")
+    return found[0]
 
 
 def replica_sensed(text):
     """A copy of the cell whose upper replica load takes its supply from
-    REP_SUPPLY, so that the replica's current can be sensed."""
-    return moved_copy(text, _load_supply, SENSE_PORT, "sensed", LOAD_FINGERS)
+    REP_SUPPLY, so that the replica's current can be sensed. The load is an
+    rppd line or pieces of one, whose bulk stays on the NWell's VDD, or a
+    PMOS between VDD and REP_LOAD."""
+    _, lines = subcircuit(text)
+    upper = upper_rppd_piece(lines)
+
+    def load_supply(kind, nets, index):
+        if kind == "rppd":
+            return [nets.index("VDD")] if index == upper else []
+        drain, _, source, _ = nets
+        if {drain, source} == {"VDD", LOAD_NET}:
+            return [0 if drain == "VDD" else 2]
+        return []
+
+    return moved_copy(text, load_supply, SENSE_PORT, "sensed", LOAD_FINGERS)
 
 
 def simulable(text):

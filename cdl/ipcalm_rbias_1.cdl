@@ -11,23 +11,23 @@ XR_D2 VREF DIV  VDD rhigh w=0.5u l=5.58u
 XR_D3 DIV  VSS  VDD rhigh w=0.5u l=5.58u
 
 * replica half-cell at half current, loads and tails in series
-MP_R1 REP_LOAD VSS  VDD      VDD sg13_lv_pmos m=1 w=0.6u l=0.13u ng=1
-MP_R2 REP      VSS  REP_LOAD VDD sg13_lv_pmos m=1 w=0.6u l=0.13u ng=1
+XR_R1 VDD      REP_LOAD VDD rppd w=0.5u l=8u
+XR_R2 REP_LOAD REP      VDD rppd w=0.5u l=8u
 MN_RS REP      VDD  REP_TAIL VSS sg13_lv_nmos m=1 w=2u   l=0.13u ng=1
 MN_RU REP_TAIL VBN  REP_MID  VSS sg13_lv_nmos m=2 w=2u   l=0.5u  ng=1
 MN_RL REP_MID  VBN  VSS      VSS sg13_lv_nmos m=2 w=2u   l=0.5u  ng=1
 
-* amplifier, mirror ratio 3
-MN_A1 MIR  REP  AMP_TAIL VSS sg13_lv_nmos m=1 w=0.45u l=0.5u ng=1
-MN_A2 VBN  VREF AMP_TAIL VSS sg13_lv_nmos m=3 w=0.45u l=0.5u ng=1
-MP_M1 MIR  MIR  VDD      VDD sg13_lv_pmos m=1 w=0.45u l=0.13u ng=1
-MP_M2 VBN  MIR  VDD      VDD sg13_lv_pmos m=3 w=0.45u l=0.13u ng=1
-MN_AT AMP_TAIL NB VSS    VSS sg13_lv_nmos m=1 w=0.75u l=0.6u ng=1
+* amplifier, mirror ratio 2
+MN_A1 MIR  REP  AMP_TAIL VSS sg13_lv_nmos m=1 w=1.8u l=0.5u  ng=1
+MN_A2 VBN  VREF AMP_TAIL VSS sg13_lv_nmos m=2 w=1.8u l=0.5u  ng=1
+MP_M1 MIR  MIR  VDD      VDD sg13_lv_pmos m=1 w=1.2u l=0.26u ng=1
+MP_M2 VBN  MIR  VDD      VDD sg13_lv_pmos m=2 w=1.2u l=0.26u ng=1
+MN_AT AMP_TAIL NB VSS    VSS sg13_lv_nmos m=1 w=1.1u l=0.6u  ng=1
 
 * amplifier bias, resistor in the NWell band
 XR_B  VDD NB VDD rhigh w=0.5u l=13.02u
 MN_D  NB  NB VSS VSS sg13_lv_nmos m=1 w=0.75u l=0.5u ng=1
 
 * compensation
-MC0   VSS VBN VSS VSS sg13_lv_nmos m=1 w=9.6u l=2.0u ng=1
+MC0   VSS VBN VSS VSS sg13_lv_nmos m=1 w=8u l=2.9u ng=1
 .ENDS

@@ -147,8 +147,8 @@ the following table.
        plan:block:vss_difference).
    * - S2
      - The loop corrects the replica's own swing exactly, so the replica's
-       mismatch passes to every cell of its region. The study
-       ``bench/studies/replica_mismatch.sp`` uses the kit's mismatch models
+       mismatch passes to every cell of its region. The first form of the
+       study ``bench/studies/replica_mismatch.sp`` used the kit's mismatch models
        (``mos_tt_mismatch``, 100 samples, seed 1, and the same deck with
        ``mos_ss_mismatch`` at 1.08 V and 125 C). The quarter-size
        replica half-cell at fixed VBN swings 0.403 V with a sigma of 38.2 mV
@@ -161,9 +161,10 @@ the following table.
        half-cell on the replica's VBN between 0.30 and 0.48 V at three sigma
        over 100 mismatch samples.
      - ``bench/rbias.sp`` prints the swing of a drive 1 half-cell on the
-       extracted replica's VBN for each of signoff's 100 samples. The row
-       misses at the typical corner (0.321 to 0.533 V at three sigma) and
-       stands on the pending list as ipcalm:spec:rbias_cell_swing.
+       extracted replica's VBN for each of signoff's 100 samples. With the
+       PMOS loads the row missed at the typical corner (0.321 to 0.533 V at
+       three sigma). ``bench/replica_mismatch.py`` splits the spread by
+       device at the typical and the slow corner (doc/rbias.rst, section 4).
    * - S3
      - A drive 4 flip-flop needs about 28 um of gates and cannot fit between
        tap columns, which leave 21.16 um.
@@ -248,10 +249,11 @@ the template, gave the findings in the following table.
        ``via1_bottom_0105``, ``metal2_bottom_0100``,
        ``metal2_off_track_on_edge`` and the passing ``metal2_vss_on_edge``.
    * - B5
-     - The quarter-size replica does not track a drive 1 cell. In
-       ``bench/studies/replica_mismatch.sp`` at the typical corner the quarter
-       replica needs VBN of 0.637 V and 34.8 uA for a swing of VDD/3, against
-       0.538 V and 87.5 uA for a full half-cell, so four replicas draw 139 uA
+     - The quarter-size replica does not track a drive 1 cell. In the
+       first form of ``bench/studies/replica_mismatch.sp``, at the typical
+       corner, the quarter replica needs VBN of 0.637 V and 34.8 uA for a
+       swing of VDD/3, against 0.538 V and 87.5 uA for a full half-cell, so
+       four replicas draw 139 uA
        where one cell draws 87.5 uA. The narrow load conducts about 1.6 times
        more per um of width than the full one.
      - high

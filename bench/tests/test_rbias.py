@@ -30,7 +30,7 @@ TYPICAL = [".lib cornerMOSlv.lib mos_tt", ".lib cornerRES.lib res_typ", ".temp 2
 MARGIN_BAND_DEG = 5
 
 # The amplifier's output sits at V(MIR) when its inputs are equal, because
-# MN_A2 and MP_M2 are three copies of MN_A1 and MP_M1. Moving it to VBN takes
+# MN_A2 and MP_M2 are two copies of MN_A1 and MP_M1. Moving it to VBN takes
 # an input error of (VBN - V(MIR)) over the DC gain. The 25% covers the gain's
 # change between the two points and the mirror node's own shift.
 STATIC_ERROR_MARGIN = 1.25
@@ -127,11 +127,52 @@ def test_five_fingers_fail():
         rbias.open_loop(text)
 
 
+def ends_of(copy, name):
+    return nets_of(copy, name)[:3]
+
+
 def test_sensed_copy_moves_the_upper_load_supply_only():
     copy = rbias.replica_sensed((CASES / "rbias_tails_fingers.spice").read_text())
+    assert copy.splitlines()[0].split()[1:] == ["ipcalm_rbias_1_sensed", "vbn", "vdd", "vss", "REP_SUPPLY"]
+    assert ends_of(copy, "X0") == ["REP_SUPPLY", "REP_LOAD", "VDD"]
+    assert ends_of(copy, "X1") == ["REP", "REP_LOAD", "VDD"]
+    assert nets_of(copy, "X3")[1] == "VBN"
+
+
+def test_sensed_copy_of_the_schematic_keeps_the_bulk_on_vdd():
+    copy = rbias.replica_sensed((CASES / "rbias_tails_m2.cdl").read_text())
+    assert ends_of(copy, "XR_R1") == ["REP_SUPPLY", "REP_LOAD", "VDD"]
+    assert ends_of(copy, "XR_R2") == ["REP_LOAD", "REP", "VDD"]
+
+
+def test_sensed_copy_follows_a_load_drawn_in_legs():
+    copy = rbias.replica_sensed((CASES / "rbias_load_legs.spice").read_text())
+    assert ends_of(copy, "X0") == ["REP_SUPPLY", "NET_4_1", "VDD"]
+    assert ends_of(copy, "X10") == ["NET_4_1", "REP_LOAD", "VDD"]
+    assert ends_of(copy, "X1") == ["REP_LOAD", "NET_6_2", "VDD"]
+    assert ends_of(copy, "X11") == ["REP", "NET_6_2", "VDD"]
+
+
+def test_sensed_copy_of_pmos_loads_moves_the_upper_source():
+    copy = rbias.replica_sensed((CASES / "rbias_pmos_loads.spice").read_text())
     assert nets_of(copy, "X0") == ["REP_LOAD", "VSS", "REP_SUPPLY", "VDD"]
     assert nets_of(copy, "X1") == ["REP", "VSS", "REP_LOAD", "VDD"]
-    assert nets_of(copy, "X3")[1] == "VBN"
+
+
+@pytest.mark.parametrize("case, message", [
+    ("rbias_load_missing.spice", "0 rppd paths"),
+    ("rbias_load_twice.spice", "2 rppd paths"),
+    ("rbias_load_garbled.spice", "two ends and a bulk"),
+])
+def test_broken_loads_fail(case, message):
+    with pytest.raises(NetlistError, match=message):
+        rbias.replica_sensed((CASES / case).read_text())
+
+
+def test_open_loop_leaves_the_loads_alone():
+    copy = rbias.open_loop((CASES / "rbias_load_legs.spice").read_text())
+    assert ends_of(copy, "X0") == ["VDD", "NET_4_1", "VDD"]
+    assert ends_of(copy, "X11") == ["REP", "NET_6_2", "VDD"]
 
 
 def test_schematic_mos_lines_become_subcircuit_calls():
@@ -560,26 +601,27 @@ def test_swing_matches_divider_within_static_error(netlist, typical):
 # Resistor bulks
 # ----------------------------------------------------------------------------
 
-def rhigh_bulks(text):
-    """The bulk net of every rhigh line, upper case."""
+def resistor_bulks(text):
+    """The bulk net of every rhigh and rppd line, upper case."""
     bulks = []
     for line in rbias.spice_lines(text):
         tokens = line.split()
-        if len(tokens) > 4 and tokens[4].lower() == "rhigh":
+        if len(tokens) > 4 and tokens[4].lower() in ("rhigh", "rppd"):
             bulks.append(tokens[3].upper())
     if not bulks:
-        raise rbias.NetlistError("no rhigh line")
+        raise rbias.NetlistError("no rhigh or rppd line")
     return bulks
 
 
-def test_rhigh_bulks_read_from_lines():
-    text = "X0 A B VDD rhigh w=0.5u l=2u\nX1 B C vss rhigh w=0.5u l=2u\nX2 A C VSS sg13_lv_nmos w=1u l=1u\n"
-    assert rhigh_bulks(text) == ["VDD", "VSS"]
+def test_resistor_bulks_read_from_lines():
+    text = ("X0 A B VDD rhigh w=0.5u l=2u\nX1 B C vss rhigh w=0.5u l=2u\nX2 A C VSS sg13_lv_nmos w=1u l=1u\n"
+            "X3 C D vdd RPPD w=0.5u l=8u\n")
+    assert resistor_bulks(text) == ["VDD", "VSS", "VDD"]
 
 
-def test_netlist_without_rhigh_fails():
-    with pytest.raises(rbias.NetlistError, match="no rhigh"):
-        rhigh_bulks("X2 A C VSS VSS sg13_lv_nmos w=1u l=1u\n")
+def test_netlist_without_resistors_fails():
+    with pytest.raises(rbias.NetlistError, match="no rhigh or rppd"):
+        resistor_bulks("X2 A C VSS VSS sg13_lv_nmos w=1u l=1u\n")
 
 
 # Every resistor of the cell stands in the NWell band, so LVS, which compares
@@ -587,5 +629,5 @@ def test_netlist_without_rhigh_fails():
 # the well; the extraction can.
 def test_every_resistor_sits_on_the_nwell(netlist):
     path, kind = netlist
-    bulks = rhigh_bulks(path.read_text())
+    bulks = resistor_bulks(path.read_text())
     assert set(bulks) == {"VDD"}, (kind, bulks)

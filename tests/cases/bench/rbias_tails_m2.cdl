@@ -3,11 +3,11 @@
 * ============================================================================
 
 .SUBCKT ipcalm_rbias_1 VBN VDD VSS
-MP_R1 REP_LOAD VSS  VDD      VDD sg13_lv_pmos m=1 w=0.6u l=0.13u ng=1
-MP_R2 REP      VSS  REP_LOAD VDD sg13_lv_pmos m=1 w=0.6u l=0.13u ng=1
+XR_R1 VDD      REP_LOAD VDD rppd w=0.5u l=8u
+XR_R2 REP_LOAD REP      VDD rppd w=0.5u l=8u
 MN_RS REP      VDD  REP_TAIL VSS sg13_lv_nmos m=1 w=2u   l=0.13u ng=1
 MN_RU REP_TAIL VBN  REP_MID  VSS sg13_lv_nmos m=2 w=2u   l=0.5u  ng=1
 MN_RL REP_MID  VBN  VSS      VSS sg13_lv_nmos m=2 w=2u   l=0.5u  ng=1
-MN_A2 VBN      VREF AMP_TAIL VSS sg13_lv_nmos m=3 w=0.5u l=0.5u  ng=1
+MN_A2 VBN      VREF AMP_TAIL VSS sg13_lv_nmos m=2 w=1.8u l=0.5u ng=1
 MC0   VSS      VBN  VSS      VSS sg13_lv_nmos m=2 w=12u  l=1.0u  ng=1
 .ENDS

@@ -3,8 +3,8 @@
 * ============================================================================
 
 .subckt IPCALM_RBIAS_1 vbn vdd vss
-X0 rep_load vss vdd vdd sg13_lv_pmos ad=0.204p pd=1.88u as=0.204p ps=1.88u w=0.6u l=0.13u
-X1 Rep vss rep_load vdd SG13_LV_PMOS ad=0.204p pd=1.88u as=0.204p ps=1.88u w=0.6u l=0.13u
+X0 vdd rep_load vdd rppd l=8u w=0.5u
+X1 Rep Rep_Load VDD RPPD l=8u w=0.5u
 X2 rep vdd rep_tail vss sg13_lv_nmos ad=0.45p pd=2.45u as=0.45p ps=2.45u w=2u l=0.13u
 X3 rep_tail Vbn rep_mid vss sg13_lv_nmos ad=0.45p pd=2.45u as=0.45p ps=2.45u
 + w=2u l=0.5u
