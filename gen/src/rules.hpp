@@ -99,6 +99,11 @@ inline constexpr Coord keepout_implant_band  = 620;  // pSD.a + pSD.b, side edge
 
 // openings of the NWell band's pSD, over a tie or around a stack
 inline constexpr Coord keepout_opening       = 310;  // pSD.a, the band's pSD at the side edges, and the top over a tie
+
+// an rppd's GatPoly in the NWell band, its SalBlock Sal.c past it inside the band
+inline constexpr Coord rppd_bottom           = 4820;
+inline constexpr Coord rppd_top              = 7360;
+inline constexpr Coord keepout_rppd_psd      = 180;  // Rppd.b, the band's pSD and its openings from an rppd's GatPoly
 }  // namespace tmpl
 
 // ----------------------------------------------------------------------------
@@ -156,11 +161,19 @@ inline constexpr Coord salblock_cont      = 200;   // Rhi.d, exactly, and Sal.e
 inline constexpr Coord salblock_space     = 420;   // Sal.b
 inline constexpr Coord salblock_unrelated = 200;   // Sal.d, to other GatPoly and Activ
 inline constexpr Coord extblock_space     = 310;   // EXTB.b, EXTB.c to other pSD
+inline constexpr Coord rppd_width         = 500;   // Rppd.a
+inline constexpr Coord rppd_length        = 500;   // the kit's least rppd l, as Rppd.e
+inline constexpr Coord rppd_psd_over_poly = 180;   // Rppd.b
+inline constexpr Coord rppd_cont_salblock = 200;   // Rppd.c, exactly
+inline constexpr Coord rppd_extblock_over = 180;   // Rppd.d
 }  // namespace rule
 
 // The VSS rail's wide Metal1 ends exactly M1.e below the bias rail.
 static_assert(tmpl::bias_space == rule::m1_wide_space);
 static_assert(tmpl::rail_width / 2 + tmpl::bias_space == tmpl::bias_centre - tmpl::bias_width / 2);
+static_assert(tmpl::rppd_bottom == tmpl::nwell_bottom + rule::salblock_over_poly);
+static_assert(tmpl::rppd_top == tmpl::cell_height - rule::salblock_over_poly);
+static_assert(tmpl::keepout_rppd_psd == rule::rppd_psd_over_poly);
 
 // ----------------------------------------------------------------------------
 // Poly grid
