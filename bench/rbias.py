@@ -24,6 +24,7 @@ TAIL_NETS = {"REP_TAIL", "REP_MID"}
 TAIL_FINGERS = 4
 SENSE_PORT = "REP_SUPPLY"
 LOAD_NET = "REP_LOAD"
+OUTPUT_NET = "REP"
 LOAD_FINGERS = 1
 
 SETTLE_BAND = 0.01
@@ -177,10 +178,11 @@ def gate_load(text):
 
 
 def upper_rppd_piece(lines):
-    """The body line index of the rppd piece that joins the upper replica
-    load to VDD, or None where the loads are no rppd lines. The load may be
-    one line or pieces in series through nets that only rppd ends touch, as
-    an extraction writes a load drawn in legs."""
+    """The body line index of the rppd piece that joins the replica's loads
+    to VDD, or None where the loads are no rppd lines. The path runs from REP
+    through nets that only rppd ends touch, so REP_LOAD may be unnamed, as an
+    extraction that merges the series loads leaves it, and a load may come
+    in pieces."""
     devices = [device_terminals(line.split(), line) for line in lines]
     pieces = {index: device[1][:2] for index, device in enumerate(devices) if device and device[0] == "rppd"}
     if not pieces:
@@ -190,19 +192,19 @@ def upper_rppd_piece(lines):
 
     found = []
     for start, nets in pieces.items():
-        if LOAD_NET not in nets or nets[0] == nets[1]:
+        if OUTPUT_NET not in nets or nets[0] == nets[1]:
             continue
-        index, net = start, nets[1] if nets[0] == LOAD_NET else nets[0]
+        index, net = start, nets[1] if nets[0] == OUTPUT_NET else nets[0]
         seen = {start}
         while net != "VDD" and ends[net] == 2 and touches[net] == 2:
             index = next(other for other, pair in pieces.items() if other not in seen and net in pair)
             seen.add(index)
             pair = pieces[index]
             net = pair[1] if pair[0] == net else pair[0]
-        if net == "VDD":
+        if net == "VDD" and len(seen) >= 2:
             found.append(index)
     if len(found) != 1:
-        raise NetlistError(f"{len(found)} rppd paths from {LOAD_NET} to VDD, expected 1")
+        raise NetlistError(f"{len(found)} rppd paths of two loads or more from {OUTPUT_NET} to VDD, expected 1")
     return found[0]
 
 

@@ -28,7 +28,7 @@ Crail  vbn   0         {crail}
 * section 2.1.
 Ehalf        half_vbn   0        vbn        0   1
 Vhalf_in     half_in    0        {vdd - 0.03}
-Xhalf_load   vdd        half_out vdd        rppd          w=0.5u  l=8u
+Xhalf_load   vdd        half_out vdd        rppd          w=0.5u  l=3.55u  b=1  ps=0.18u
 Xhalf_switch half_out   half_in  half_tail  0    sg13_lv_nmos  w=2u    l=0.13u
 Xhalf_tail   half_tail  half_vbn 0          0    sg13_lv_nmos  w=2u    l=0.5u  m=2
 

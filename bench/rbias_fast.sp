@@ -22,7 +22,7 @@ Xbias  vbn   vdd_cell    0  rep_supply  ipcalm_rbias_1_sensed
 
 Vhalf    vdd   half_supply  0
 Vin      in    0            {in_high}
-Xload    half_supply  out   vdd   rppd  w=0.5u  l=8u
+Xload    half_supply  out   vdd   rppd  w=0.5u  l=3.55u  b=1  ps=0.18u
 Xswitch  out   in    tail         0    sg13_lv_nmos  w=2u    l=0.13u
 Xtail    tail  vbn   0            0    sg13_lv_nmos  w=2u    l=0.5u  m=2
 

@@ -19,15 +19,16 @@ um, and the schematic is ``cdl/ipcalm_rbias_1.cdl``.
 Part                Devices          Size
 ==================  ===============  ===========================================
 Reference divider   XR_D1 to XR_D3   rhigh, w 0.5, three segments of 1.86 each
-Replica loads       XR_R1, XR_R2     rppd 0.5 x 8 in series, bulk on VDD
+Replica loads       XR_R1, XR_R2     rppd 0.5 wide, legs of 3.55 folded once
+                                     (b = 1), in series, bulk on VDD
 Replica switch      MN_RS            2/0.13, gate on VDD
 Replica tails       MN_RU, MN_RL     two fingers of 2/0.5 each, in series
-Amplifier pair      MN_A1, MN_A2     1.8/0.5, one finger on REP, two on VREF
-Mirror              MP_M1, MP_M2     1.2/0.26, one finger and two
-Amplifier tail      MN_AT            1.1/0.6
-Amplifier bias      XR_B, MN_D       rhigh of seven 1.86 um segments, diode
-                                     0.75/0.5
-Compensation        MC0              MOS capacitor 8.0/2.9, VBN to VSS
+Amplifier pair      MN_A1, MN_A2     1.3/0.5, one finger on REP, two on VREF
+Mirror              MP_M1, MP_M2     1.2/0.2, one finger and two
+Amplifier tail      MN_AT            1.0/0.55
+Amplifier bias      XR_B, MN_D       rhigh, w 0.56, six segments of 1.86,
+                                     diode 1.0/0.6
+Compensation        MC0              MOS capacitor 8.2/2.52, VBN to VSS
 ==================  ===============  ===========================================
 
 The amplifier's output sits on the mirror side with a ratio of 2, so it
@@ -37,99 +38,106 @@ resistor, so the amplifier draws current as soon as VDD passes the diode's
 threshold and never depends on VBN for it.
 
 The rppd loads raise the replica's VBN at the slow corner from 0.524 to
-0.584 V, and with the first amplifier (0.45/0.5 pair, 0.45/0.13 mirror of
-ratio 3, 0.75/0.6 tail) VBN took 1163 ns to settle with 30 pF. The amplifier
-was resized for that settling, for the phase margin with 20 fF and for the
-spread of the swing:
+0.588 V. With the first amplifier (0.45/0.5 pair, 0.45/0.13 mirror of ratio
+3, 0.75/0.6 tail on seven rhigh segments, 9.6/2.0 capacitor) VBN then took
+1163 ns to settle with 30 pF on the schematic. The amplifier was resized for
+that settling, for the phase margin with 20 fF and for the spread of the
+swing:
 
-- The pair has four times the gate area of the first one, which halves its
-  offset. A wider pair at the same area would load REP further, and the
-  replica's own pole there sets the phase margin with 20 fF.
-- The mirror is 0.26 um long, which raises the amplifier's gain at the
-  typical corner from 8.3 (a 1.8/0.13 mirror) to 12.2 and holds the static
-  swing error at the fast corner within 5% (4.1%, against 7.1% for a
-  0.9/0.13 mirror).
-  Its width keeps V(MIR) at VBN at the slow corner, where VDD - VBN is
-  0.50 V, so the mirror's output stays in saturation.
-- The tail is 1.1 um wide on the same diode and resistor, which raises the
-  amplifier's current from 13 to 20 uA at the typical corner. The
-  transconductance that this buys settles the loop with 30 pF at the slow
-  corner, and the fast corner's supply current stays at 137 uA.
+- The pair has 2.9 times the first pair's gate area per finger. Its offset
+  adds to the replica's swing, and its gate loads REP, whose pole with the
+  8.4 kOhm of the replica's loads sets the phase margin with 20 fF. A 1.5 um
+  pair gave 59.7 degrees at the fast corner on the extracted cell, the 1.3 um
+  pair 61.7.
+- The mirror is 0.2 um long and 1.2 um wide (4.1 times the area of a first
+  mirror finger). Its width keeps V(MIR) at VBN at the slow corner, where
+  VDD - VBN is 0.50 V, so the mirror's output stays in saturation, and its
+  length holds the amplifier's gain at 11.4 (typical), which keeps the static
+  swing error at the fast corner within 5%. A 0.9/0.13 mirror of ratio 3
+  gave 7.1% there (schematic).
+- The bias resistor has six segments of 0.56 um in place of seven of 0.5 um
+  and feeds the diode 20 uA at the typical corner against 15 uA, and the tail
+  draws 20 uA against 13 uA. The transconductance that this buys settles the
+  loop with 30 pF at the slow corner. The fast corner's supply current is
+  141 uA.
 - A mirror ratio of 2 in place of 3 puts a third of the tail current on the
-  diode side, which raises the mirror's pole and gains 8 degrees of phase
+  diode side, which raises the mirror's pole and gained 8 degrees of phase
   margin with 20 fF at the typical corner for 136 ns more settling at the
-  slow corner.
-- The capacitor grows from 19.2 to 23.2 um2, the most that the lower band
-  holds beside the replica and the amplifier.
+  slow corner (schematic).
+- The capacitor grows from 19.2 to 20.7 um2, the most that the lower band
+  holds under the mirror and the loads (section 2).
 
 The divider keeps its area. Its resistors stand in the NWell band, which the
-rppd loads, the mirror and the bias resistor fill (section 2), and four times
-its area would need 36 segments. The mismatch bench (section 4) gives VREF a
-sigma of 9.5 mV at the slow corner, and the window holds with it.
+rppd loads, the mirror and the bias resistor fill (section 2). Four times its
+area would need 36 segments, 24.5 um of band. The mismatch bench (section 4)
+gives VREF a sigma of 8.8 mV at the slow corner, and the window holds with
+it.
 
 2 Layout
 ========
 
-The cell is 44 sites wide (21.12 x 7.56 um). The budget for the sizes of
-section 1 is given in the following table, from the left edge, in columns of
-the 0.51 um poly grid for MOS devices.
+The cell is 44 sites wide (21.12 x 7.56 um). The drawn parts are given in the
+following table, from the left edge.
 
 ==========================  ===============================  ==============
 Part                        Footprint                        x (um)
 ==========================  ===============================  ==============
 NWell band, y 4.62 to 7.56
 ---------------------------------------------------------------------------
-Side keep-out of a stack    pSD.a + pSD.b                    0 to 0.62
-Bias resistor and divider   16 rhigh segments at 0.68 pitch  0.62 to 11.68
-                            (7 + 3 x 3), implants included
-pSD opening to P+ Activ     pSD.b + pSD.c                    11.68 to 12.17
-Mirror                      3 fingers of 2 columns           12.17 to 15.23
-Replica loads               two folded rppd loads stacked    15.5 to 20.3
-Lower band, y 1.0 to 4.3
+Divider and bias resistor   15 rhigh segments in one stack,  0.78 to 11.52
+                            implants                         (implants)
+pSD opening of the stack    through the top edge             0.47 to 11.83
+Mirror                      3 fingers, Activ                 12.49 to 15.85
+Replica loads               two folded rppd loads stacked,   16.02 to 20.88
+                            EXTBlock
+Lower band, y 0.18 to 4.31
 ---------------------------------------------------------------------------
-Replica tails and switch    9 columns, W 2                   0.25 to 4.84
-Amplifier pair              6 columns, W 1.8                 5.35 to 8.41
-Amplifier tail and diode    4 columns                        8.92 to 10.96
-Capacitor                   17 columns, 8.0 x 2.9            11.98 to 20.65
+Replica tails and switch    9 columns, W 2                   0.25 to 5.14
+Diode and amplifier tail    sharing their VSS column         5.35 to 7.69
+Amplifier pair              6 columns, W 1.3                 7.90 to 11.26
+Capacitor                   8.2 x 2.52, Activ                12.58 to 20.78
 ==========================  ===============================  ==============
 
 The rhigh stack's lower heads and implants reach below the NWell edge to
-about y = 4.0 um, so the devices under it stay below y = 3.83 um (pSD.d). The
-pair (1.8 um wide) and the replica's tails (2 um) do. The capacitor stands
-under the mirror and the rppd loads, whose shapes stay inside the band, so its
-gate can be 2.9 um long. The layout is drawn once the generator draws rppd
-loads, and this table is replaced by the drawn cell's.
+y = 4.01 um, so the devices under it stay below y = 3.83 um (pSD.d). The
+capacitor stands under the mirror and the loads, whose shapes stay inside
+the band, so its Activ rises to y = 4.31 um (NW.d). The bias resistor's
+segments are 0.56 um wide, which makes the stack's opening 11.36 um wide, so
+that the opening overlaps its own image in a mirrored row 23 sites away by
+more than pSD.b.
 
 3 Performance
 =============
 
-The figures below were measured on the schematic (``signoff sim
-signoff/ipcalm.toml rbias --schematic`` at the two signoff corners, and
-``bench/rbias.py`` with ``bench/rbias_fast.sp`` at the fast corner, which is no
-signoff corner yet). Phase margin and start-up are given with 20 fF and with
-30 pF on VBN.
+The figures below were measured on the netlist of ``signoff extract`` by
+``signoff run signoff/ipcalm.toml --only spec`` (bench ``bench/rbias.sp``
+through ``bench/rbias.py``), and at the fast corner, which is no signoff
+corner yet, by ``bench/rbias.py`` with the fast corner's models and by
+``bench/rbias_fast.sp``, as ``bench/tests/test_rbias_fast.py`` runs them.
+Phase margin and start-up are given with 20 fF and with 30 pF on VBN.
 
 =========================  =========  ============  ============  =============
 Figure                     Limit      typ 1.20 V    slow 1.08 V   fast 1.32 V
                                       25 C          125 C         -40 C
 =========================  =========  ============  ============  =============
-VBN                                   0.5645 V      0.5844 V      0.5400 V
-Replica swing error        5 %        1.43 %        1.12 %        4.12 %
-Phase margin, 20 fF        60 deg     68.2 deg      78.1 deg      60.9 deg
-Phase margin, 30 pF        60 deg     91.4 deg      92.5 deg      92.7 deg
-Start-up, 20 fF            1000 ns    11.2 ns       14.3 ns       9.9 ns
-Start-up, 30 pF            1000 ns    349 ns        761 ns        161 ns
-Supply current             150 uA     105.1 uA      85.3 uA       137.3 uA
-Tracking of a drive 1      2 %        -1.00 %       -3.43 %       +0.39 %
+VBN                                   0.5681 V      0.5886 V      0.5433 V
+Replica swing error        5 %        1.81 %        0.82 %        4.52 %
+Phase margin, 20 fF        60 deg     69.4 deg      78.8 deg      61.7 deg
+Phase margin, 30 pF        60 deg     91.6 deg      92.6 deg      92.3 deg
+Start-up, 20 fF            1000 ns    10.7 ns       14.0 ns       9.8 ns
+Start-up, 30 pF            1000 ns    376 ns        797 ns        179 ns
+Supply current             150 uA     108.8 uA      88.5 uA       141.4 uA
+Tracking of a drive 1      2 %        -1.09 %       -3.62 %       +0.27 %
 half-cell
 =========================  =========  ============  ============  =============
 
 Tracking is the tail current of a drive 1 half-cell on the replica's VBN
 (switch at the input high level) against twice the replica's current. At the
-slow corner the cell's tail sits lowest and draws 3.4% less, inside
-itail_ratio's 5% but outside the 2% that the architecture aims at. The loop is
-broken for the AC run at the replica tails' gates, and a copy of the tails on
-the amplifier's side keeps their gate capacitance on VBN.
+slow corner the cell's tail sits lowest and draws 3.6% less, inside
+itail_ratio's 5% but outside the 2% that the architecture aims at
+(signoff/pending, plan:rbias:slow_tracking). The loop is broken for the AC run
+at the replica tails' gates, and a copy of the tails on the amplifier's side
+keeps their gate capacitance on VBN.
 
 4 Mismatch
 ==========
@@ -142,28 +150,29 @@ of the half-cell's swing less and plus three sigma. The half-cell's sigma is
 split by runs in which only its load, only its tail or only the replica bias
 cell is sampled, the other devices keeping their mean (mm_ok = 0), and the
 root-sum-square of the three is checked against the all-sampled sigma. The
-results on the schematic are given in the following table (sigmas in mV).
+results on the extracted cell are given in the following table (sigmas in
+mV).
 
 =============================  =============  =============  =============
 Figure                         typ            slow           fast
 =============================  =============  =============  =============
-Window (3 sigma)               0.357 to       0.307 to       0.412 to
-                               0.448 V        0.383 V        0.510 V
-Half-cell swing, mean          0.4025 V       0.3446 V       0.4608 V
-Half-cell swing, sigma         15.3           12.7           16.4
-Replica swing, sigma           12.4           11.7           11.7
-VREF, sigma                    10.5           9.5            11.5
-Half-cell load only            4.1            3.5
-Half-cell tail only            7.6            5.3
-Replica bias cell only         13.4           11.4
-Root-sum-square of the three   15.9 (1.04)    13.0 (1.03)
+Window (3 sigma)               0.359 to       0.307 to       0.415 to
+                               0.444 V        0.380 V        0.506 V
+Half-cell swing, mean          0.4019 V       0.3434 V       0.4606 V
+Half-cell swing, sigma         14.2           12.1           15.1
+Replica swing, sigma           12.4           12.0           11.9
+VREF, sigma                    9.6            8.8            10.4
+Half-cell load only            4.2            3.6
+Half-cell tail only            7.5            5.2
+Replica bias cell only         12.0           10.3
+Root-sum-square of the three   14.8 (1.04)    12.1 (1.00)
 =============================  =============  =============  =============
 
-signoff's own samples of rbias_cell_swing on the schematic give 0.355 to
-0.449 V at the typical corner and 0.307 to 0.382 V at the slow corner. The
-fast corner's window passes the row's 0.48 V ceiling and stands on the
-pending list (plan:corner:rbias_fast_window) until the fast corner is signed
-off.
+signoff's own samples of rbias_cell_swing on the extracted cell give 0.356 to
+0.449 V at the typical corner and 0.305 to 0.383 V at the slow corner
+(sigma 15.6 and 13.0 mV). The fast corner's window passes the row's 0.48 V
+ceiling and stands on the pending list (plan:corner:rbias_fast_window) until
+the fast corner is signed off.
 
 5 Checks of the measurements
 ============================

@@ -7,10 +7,17 @@ class = "core"
 sites = 44
 ports = ["VBN", "VDD", "VSS"]
 
-# The replica stands at the cell's left end, so that no net crosses it. Each
-# MOS row puts its gate contacts on a Metal1 track (2.10, 3.78 and 5.04 um).
-# The resistors stand in the NWell band over the amplifier and the
-# capacitor, whose gates stay 0.30 um below the resistors' implants (pSD.j).
+# The replica's NMOS devices stand at the cell's left end, and the diode,
+# the amplifier's tail and its pair follow, all under the rhigh stack, whose
+# lower heads and implants reach below the NWell edge. The capacitor stands
+# under the mirror and the rppd loads, which keep inside the band, so its gate
+# can be long. Each MOS row puts its gate contacts on a Metal1 track (2.94,
+# 3.36 and 3.78 um).
+#
+# The stack's pSD opening runs through the top edge. The bias resistor's
+# segments are 0.56 um wide, which makes the opening 11.36 um wide, so that it
+# overlaps its own image in a mirrored row shifted by 23 sites by more than
+# pSD.b.
 
 [[row]]
 name = "n"
@@ -20,17 +27,17 @@ y    = 1.38
 [[row]]
 name = "na"
 kind = "n"
-y    = 1.25
+y    = 1.66
 
 [[row]]
 name = "nb"
 kind = "n"
-y    = 2.63
+y    = 1.54
 
 [[row]]
 name = "cap"
 kind = "n"
-y    = 1.10
+y    = 1.07
 
 [[row]]
 name = "p"
@@ -41,6 +48,16 @@ y    = 5.44
 name = "r"
 kind = "r"
 y    = 4.19
+
+[[row]]
+name = "load_lower"
+kind = "r"
+y    = 4.82
+
+[[row]]
+name = "load_upper"
+kind = "r"
+y    = 6.18
 
 # replica at half current, loads and tails in series
 [[device]]
@@ -89,34 +106,30 @@ gate    = "VDD"
 source  = "REP_TAIL"
 
 [[device]]
-name    = "load_upper"
-type    = "pmos"
-row     = "p"
-column  = 7
-w       = 0.6
-l       = 0.13
-drain   = "REP_LOAD"
-gate    = "VSS"
-source  = "VDD"
+name    = "load_lower"
+type    = "rppd"
+row     = "load_lower"
+column  = 31
+w       = 0.5
+l       = 3.55
+ends    = ["REP", "REP_LOAD"]
 
 [[device]]
-name    = "load_lower"
-type    = "pmos"
-row     = "p"
-column  = 8
-w       = 0.6
-l       = 0.13
-drain   = "REP"
-gate    = "VSS"
-source  = "REP_LOAD"
+name    = "load_upper"
+type    = "rppd"
+row     = "load_upper"
+column  = 31
+w       = 0.5
+l       = 3.55
+ends    = ["REP_LOAD", "VDD"]
 
-# amplifier, mirror ratio 3
+# amplifier, mirror ratio 2
 [[device]]
 name    = "amp_rep"
 type    = "nmos"
 row     = "na"
-column  = 11
-w       = 0.45
+column  = 15
+w       = 1.3
 l       = 0.5
 drain   = "MIR"
 gate    = "REP"
@@ -126,34 +139,34 @@ source  = "AMP_TAIL"
 name    = "amp_ref"
 type    = "nmos"
 row     = "na"
-column  = 13
-w       = 0.45
+column  = 17
+w       = 1.3
 l       = 0.5
-fingers = 3
+fingers = 2
 drain   = "VBN"
 gate    = "VREF"
 source  = "AMP_TAIL"
 
 [[device]]
-name    = "mirror_out"
+name    = "mirror_in"
 type    = "pmos"
 row     = "p"
-column  = 10
-w       = 0.45
-l       = 0.13
-fingers = 3
-drain   = "VBN"
+column  = 24
+w       = 1.2
+l       = 0.2
+drain   = "MIR"
 gate    = "MIR"
 source  = "VDD"
 
 [[device]]
-name    = "mirror_in"
+name    = "mirror_out"
 type    = "pmos"
 row     = "p"
-column  = 13
-w       = 0.45
-l       = 0.13
-drain   = "MIR"
+column  = 26
+w       = 1.2
+l       = 0.2
+fingers = 2
+drain   = "VBN"
 gate    = "MIR"
 source  = "VDD"
 
@@ -163,8 +176,8 @@ name    = "amp_tail"
 type    = "nmos"
 row     = "nb"
 column  = 12
-w       = 0.75
-l       = 0.6
+w       = 1.0
+l       = 0.55
 drain   = "AMP_TAIL"
 gate    = "NB"
 source  = "VSS"
@@ -173,29 +186,19 @@ source  = "VSS"
 name    = "diode"
 type    = "nmos"
 row     = "nb"
-column  = 14
-w       = 0.75
-l       = 0.5
+column  = 10
+w       = 1.0
+l       = 0.6
 drain   = "NB"
 gate    = "NB"
 source  = "VSS"
 
-[[device]]
-name    = "bias"
-type    = "rhigh"
-row     = "r"
-column  = 29
-w       = 0.5
-l       = 1.86
-fingers = 7
-ends    = ["VDD", "NB"]
-
-# reference divider, VREF = 2/3 VDD
+# reference divider, VREF = 2/3 VDD, and the amplifier's bias resistor
 [[device]]
 name    = "divider_upper"
 type    = "rhigh"
 row     = "r"
-column  = 17
+column  = 1
 w       = 0.5
 l       = 1.86
 fingers = 3
@@ -205,7 +208,7 @@ ends    = ["VREF", "VDD"]
 name    = "divider_middle"
 type    = "rhigh"
 row     = "r"
-column  = 21
+column  = 5
 w       = 0.5
 l       = 1.86
 fingers = 3
@@ -215,19 +218,29 @@ ends    = ["DIV", "VREF"]
 name    = "divider_lower"
 type    = "rhigh"
 row     = "r"
-column  = 25
+column  = 9
 w       = 0.5
 l       = 1.86
 fingers = 3
 ends    = ["DIV", "VSS"]
+
+[[device]]
+name    = "bias"
+type    = "rhigh"
+row     = "r"
+column  = 13
+w       = 0.56
+l       = 1.86
+fingers = 6
+ends    = ["VDD", "NB"]
 
 # compensation
 [[device]]
 name    = "cap"
 type    = "moscap"
 row     = "cap"
-column  = 20
-w       = 9.6
-l       = 2.0
+column  = 23
+w       = 8.2
+l       = 2.52
 gate    = "VBN"
 source  = "VSS"

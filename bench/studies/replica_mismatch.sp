@@ -20,7 +20,7 @@ Xbias   vbn   vdd   0     ipcalm_rbias_1
 * The switch's gate sits at the input high level of the ipcalm architecture,
 * section 2.1.
 Vin     in    0     {vdd - 0.03}
-Xload   vdd   out   vdd   rppd          w=0.5u  l=8u    mm_ok={load_mm}
+Xload   vdd   out   vdd   rppd          w=0.5u  l=3.55u b=1 ps=0.18u mm_ok={load_mm}
 Xswitch out   in    tail  0    sg13_lv_nmos  w=2u    l=0.13u mm_ok={switch_mm}
 Xtail   tail  vbn   0     0    sg13_lv_nmos  w=2u    l=0.5u  m=2  mm_ok={tail_mm}
 

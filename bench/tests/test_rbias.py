@@ -153,6 +153,12 @@ def test_sensed_copy_follows_a_load_drawn_in_legs():
     assert ends_of(copy, "X11") == ["REP", "NET_6_2", "VDD"]
 
 
+def test_sensed_copy_follows_an_unnamed_joint_of_the_loads():
+    copy = rbias.replica_sensed((CASES / "rbias_load_unnamed.spice").read_text())
+    assert ends_of(copy, "X2") == ["REP_SUPPLY", "NET_15_69_5_5", "VDD"]
+    assert ends_of(copy, "X20") == ["NET_15_69_5_5", "REP", "VDD"]
+
+
 def test_sensed_copy_of_pmos_loads_moves_the_upper_source():
     copy = rbias.replica_sensed((CASES / "rbias_pmos_loads.spice").read_text())
     assert nets_of(copy, "X0") == ["REP_LOAD", "VSS", "REP_SUPPLY", "VDD"]
@@ -161,7 +167,9 @@ def test_sensed_copy_of_pmos_loads_moves_the_upper_source():
 
 @pytest.mark.parametrize("case, message", [
     ("rbias_load_missing.spice", "0 rppd paths"),
-    ("rbias_load_twice.spice", "2 rppd paths"),
+    ("rbias_load_twice.spice", "0 rppd paths"),
+    ("rbias_load_single.spice", "0 rppd paths"),
+    ("rbias_load_parallel.spice", "2 rppd paths"),
     ("rbias_load_garbled.spice", "two ends and a bulk"),
 ])
 def test_broken_loads_fail(case, message):

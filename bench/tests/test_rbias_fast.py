@@ -93,8 +93,8 @@ def test_replica_holds_its_swing_at_every_corner(corners, netlist):
 # With rppd loads the series tails of the replica carry relatively more than
 # a drive 1 tail at the slow corner, where the cell's tail sits lowest.
 SLOW_TRACKING_MISS = pytest.mark.xfail(
-    strict=True, reason="a drive 1 half-cell draws 3.4% less than twice the replica's current at the slow corner "
-                        "(schematic and extracted replica with rppd loads), inside itail_ratio's 5% but past 2%")
+    strict=True, reason="a drive 1 half-cell draws 3.6% less than twice the replica's current at the slow corner "
+                        "(extracted replica with rppd loads), inside itail_ratio's 5% but past 2%")
 
 
 TRACKING_CORNERS = ["typ_1p20V_25C", pytest.param("slow_1p08V_125C", marks=SLOW_TRACKING_MISS), "fast_1p32V_m40C"]
@@ -138,7 +138,7 @@ def test_tracking_just_past_target(tracking_pct, within):
 
 def test_reads_every_figure_of_a_log():
     figures = parse_figures(CASE_LOG.read_text(), NAMES)
-    assert figures["idd_ua"] == 137.2668 and figures["tracking_pct"] == 0.3913037
+    assert figures["idd_ua"] == 145.1443 and figures["tracking_pct"] == 0.2774567
 
 
 def test_missing_figure_raises():
@@ -147,6 +147,6 @@ def test_missing_figure_raises():
 
 
 def test_garbled_figure_raises():
-    text = CASE_LOG.read_text().replace("tracking_pct = 3.913037e-01", "tracking_pct = 3.913037e-01%")
+    text = CASE_LOG.read_text().replace("tracking_pct = 2.774567e-01", "tracking_pct = 2.774567e-01%")
     with pytest.raises(FigureError, match="garbled"):
         parse_figures(text, NAMES)

@@ -5,6 +5,8 @@
 #include "devices.hpp"
 
 #include <algorithm>
+#include <limits>
+#include <utility>
 #include <vector>
 
 #include "units.hpp"
@@ -474,6 +476,25 @@ int gate_steps(Coord length) { return int((length + strip + poly::pitch - 1) / p
 
 int device_columns(const SymDevice &device) { return device.fingers * gate_steps(device.l); }
 
+namespace {
+// The nearest gate edges of the other MOS devices of the row that share the
+// contact column at x, left and right of it. A neighbour's longer gate can
+// stand closer to the column than the device's own end, and a tongue drawn
+// there must keep Gat.d from it.
+std::pair<Coord, Coord> shared_column_gates(const Symbolic &source, const SymDevice &device, Coord x) {
+    Coord left = std::numeric_limits<Coord>::min() / 2, right = std::numeric_limits<Coord>::max() / 2;
+    for (const SymDevice &other : source.devices) {
+        if (&other == &device || other.row != device.row || (other.type != "nmos" && other.type != "pmos")) continue;
+        const Coord step = gate_steps(other.l) * poly::pitch;
+        const Coord first = poly::origin + other.column * poly::pitch;
+        const Coord last = first + other.fingers * step;
+        if (last == x) left = std::max(left, last - step / 2 - other.l / 2 + other.l);
+        if (first == x) right = std::min(right, first + step / 2 - other.l / 2);
+    }
+    return {left, right};
+}
+}  // namespace
+
 // the net on contact column k of a device, drain and source swapped when flipped
 const std::string &column_net(const SymDevice &device, bool flipped, int k) {
     return (k % 2 == 1) != flipped ? device.drain : device.source;
@@ -512,8 +533,13 @@ void draw_mos(const Symbolic &source, Cell &cell, const SymDevice &device, const
         // unless a device of a lower row stands in the way; a narrower or
         // blocked one is left to the router's Metal2
         if (!pmos && net == "VSS") {
-            const Coord left = k > 0 ? gates[k - 1].second + rule::poly_activ_space : first - half - rule::activ_over_cont;
-            const Coord right = k < device.fingers ? gates[k].first - rule::poly_activ_space : last + half + rule::activ_over_cont;
+            Coord left = k > 0 ? gates[k - 1].second + rule::poly_activ_space : first - half - rule::activ_over_cont;
+            Coord right = k < device.fingers ? gates[k].first - rule::poly_activ_space : last + half + rule::activ_over_cont;
+            if (k == 0 || k == device.fingers) {
+                const auto [near_left, near_right] = shared_column_gates(source, device, cx);
+                left = std::max(left, near_left + rule::poly_activ_space);
+                right = std::min(right, near_right - rule::poly_activ_space);
+            }
             const auto under = contact_columns(left, right);
             const Rect tongue{left, tongue_bottom, right, y0};
             const bool blocked = std::any_of(cell.shapes.begin(), cell.shapes.end(), [&](const Shape &shape) {

@@ -3,6 +3,7 @@
 // ============================================================================
 
 #include <algorithm>
+#include <limits>
 #include <string>
 
 #include <gtest/gtest.h>
@@ -456,6 +457,69 @@ TEST(Build, TongueLeftOutOverADeviceOfALowerRow) {
         return shape.layer == layer::Metal1 && shape.net == "VSS" && shape.rect.y0 > 2000;
     });
     EXPECT_EQ(strips, 1);
+}
+
+namespace {
+
+// Two NMOS devices of one row that share a VSS column, the left one with the
+// longer gate
+std::string shared_tongue_case(const std::string &left_l, const std::string &right_l) {
+    return R"(
+cell  = "case_shared_tongue"
+class = "core"
+sites = 16
+ports = ["A", "B", "C", "D", "VBN", "VDD", "VSS"]
+
+[[row]]
+name = "n"
+kind = "n"
+y    = 1.54
+
+[[device]]
+name   = "left"
+type   = "nmos"
+row    = "n"
+column = 2
+w      = 1.0
+l      = )" + left_l + R"(
+drain  = "A"
+gate   = "B"
+source = "VSS"
+
+[[device]]
+name   = "right"
+type   = "nmos"
+row    = "n"
+column = 4
+w      = 1.0
+l      = )" + right_l + R"(
+drain  = "C"
+gate   = "D"
+source = "VSS"
+)";
+}
+
+// least space from a VSS tongue's Activ to any GatPoly beside it
+Coord tongue_gate_space(const Cell &cell) {
+    Coord least = std::numeric_limits<Coord>::max();
+    for (const Shape &tongue : cell.shapes) {
+        if (!(tongue.layer == layer::Activ) || tongue.net != "VSS" || tongue.rect.y0 >= 500) continue;
+        for (const Rect &gate : on(cell, layer::GatPoly)) {
+            if (gate.y1 <= tongue.rect.y0 || gate.y0 >= tongue.rect.y1) continue;
+            least = std::min(least, std::max(gate.x0 - tongue.rect.x1, tongue.rect.x0 - gate.x1));
+        }
+    }
+    return least;
+}
+
+}  // namespace
+
+TEST(Build, SharedTongueKeepsGatDFromTheLongerGate) {
+    for (const auto &[left_l, right_l] : {std::pair{"0.6", "0.45"}, std::pair{"0.45", "0.6"}, std::pair{"0.5", "0.5"}}) {
+        const Cell cell = place_cell(parse_symbolic(shared_tongue_case(left_l, right_l), "inline.sym"));
+        EXPECT_TRUE(has_tongue(cell)) << left_l << " " << right_l;
+        EXPECT_GE(tongue_gate_space(cell), rule::poly_activ_space) << left_l << " " << right_l;
+    }
 }
 
 // ----------------------------------------------------------------------------

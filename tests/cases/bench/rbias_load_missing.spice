@@ -3,8 +3,8 @@
 * ============================================================================
 
 .subckt IPCALM_RBIAS_1 vbn vdd vss
-X0 mir rep_load vdd rppd l=8u w=0.5u
-X1 Rep Rep_Load VDD RPPD l=8u w=0.5u
+X0 mir rep_load vdd rppd l=3.55u w=0.5u b=1 ps=0.18u
+X1 Rep Rep_Load VDD RPPD l=3.55u w=0.5u b=1 ps=0.18u
 X2 rep vdd rep_tail vss sg13_lv_nmos ad=0.45p pd=2.45u as=0.45p ps=2.45u w=2u l=0.13u
 X3 rep_tail Vbn rep_mid vss sg13_lv_nmos ad=0.45p pd=2.45u as=0.45p ps=2.45u
 + w=2u l=0.5u

@@ -3,8 +3,8 @@
 * ============================================================================
 
 .SUBCKT ipcalm_rbias_1 VBN VDD VSS
-XR_R1 VDD      REP_LOAD VDD rppd w=0.5u l=8u
-XR_R2 REP_LOAD REP      VDD rppd w=0.5u l=8u
+XR_R1 VDD      REP_LOAD VDD rppd w=0.5u l=3.55u b=1 ps=0.18u
+XR_R2 REP_LOAD REP      VDD rppd w=0.5u l=3.55u b=1 ps=0.18u
 MN_RS REP      VDD  REP_TAIL VSS sg13_lv_nmos m=1 w=2u   l=0.13u ng=1
 MN_RU REP_TAIL VBN  REP_MID  VSS sg13_lv_nmos m=2 w=2u   l=0.5u  ng=1
 MN_RL REP_MID  VBN  VSS      VSS sg13_lv_nmos m=2 w=2u   l=0.5u  ng=1
