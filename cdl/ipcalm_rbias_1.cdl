@@ -29,5 +29,5 @@ XR_B  VDD NB VDD rhigh w=0.56u l=11.16u
 MN_D  NB  NB VSS VSS sg13_lv_nmos m=1 w=1u l=0.6u ng=1
 
 * compensation
-MC0   VSS VBN VSS VSS sg13_lv_nmos m=1 w=8.2u l=2.52u ng=1
+MC0   VSS VBN VSS VSS sg13_lv_nmos m=1 w=8.2u l=2.42u ng=1
 .ENDS

@@ -28,7 +28,7 @@ Mirror              MP_M1, MP_M2     1.2/0.2, one finger and two
 Amplifier tail      MN_AT            1.0/0.55
 Amplifier bias      XR_B, MN_D       rhigh, w 0.56, six segments of 1.86,
                                      diode 1.0/0.6
-Compensation        MC0              MOS capacitor 8.2/2.52, VBN to VSS
+Compensation        MC0              MOS capacitor 8.2/2.42, VBN to VSS
 ==================  ===============  ===========================================
 
 The amplifier's output sits on the mirror side with a ratio of 2, so it
@@ -95,7 +95,7 @@ Lower band, y 0.18 to 4.31
 Replica tails and switch    9 columns, W 2                   0.25 to 5.14
 Diode and amplifier tail    sharing their VSS column         5.35 to 7.69
 Amplifier pair              6 columns, W 1.3                 7.90 to 11.26
-Capacitor                   8.2 x 2.52, Activ                12.58 to 20.78
+Capacitor                   8.2 x 2.42, Activ                12.58 to 20.78
 ==========================  ===============================  ==============
 
 The rhigh stack's lower heads and implants reach below the NWell edge to

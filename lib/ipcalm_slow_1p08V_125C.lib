@@ -51,30 +51,30 @@ library (ipcalm_slow_1p08V_125C) {
     index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
   }
   cell (ipcalm_buf_1) {
-    area : 32.6592;
-    cell_leakage_power : 55907;
+    area : 39.9168;
+    cell_leakage_power : 81269;
     leakage_power () {
       when : "!A&A_N";
-      value : 55907;
+      value : 81168;
     }
     leakage_power () {
       when : "A&!A_N";
-      value : 55907;
+      value : 81371;
     }
     pin (A) {
       direction : input;
       input_voltage : cml_input;
-      capacitance : 0.0039486;
-      rise_capacitance : 0.003951;
-      fall_capacitance : 0.0039463;
+      capacitance : 0.0042858;
+      rise_capacitance : 0.0042876;
+      fall_capacitance : 0.0042841;
       max_transition : 1;
     }
     pin (A_N) {
       direction : input;
       input_voltage : cml_input;
-      capacitance : 0.0039632;
-      rise_capacitance : 0.0039656;
-      fall_capacitance : 0.0039607;
+      capacitance : 0.0038935;
+      rise_capacitance : 0.0038958;
+      fall_capacitance : 0.0038912;
       max_transition : 1;
     }
     pin (Y) {
@@ -90,52 +90,52 @@ library (ipcalm_slow_1p08V_125C) {
           index_1 ("0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.02851, 0.040953, 0.061661, 0.10314, 0.18615, 0.26917", \
-            "0.028037, 0.039754, 0.059952, 0.10104, 0.18383, 0.26676", \
-            "0.026208, 0.039984, 0.060118, 0.10004, 0.18209, 0.26477", \
-            "0.019027, 0.035776, 0.059766, 0.10134, 0.18072, 0.26243", \
-            "-0.0025276, 0.017714, 0.047855, 0.098747, 0.18352, 0.26198", \
-            "-0.047846, -0.026336, 0.0087461, 0.071975, 0.17686, 0.26608", \
-            "-0.13781, -0.11717, -0.081604, -0.010199, 0.11964, 0.23227" \
+            "0.022091, 0.031065, 0.046258, 0.076821, 0.13811, 0.19944", \
+            "0.024115, 0.032277, 0.046465, 0.076205, 0.13695, 0.1981", \
+            "0.024909, 0.034857, 0.049875, 0.077675, 0.13692, 0.19749", \
+            "0.024978, 0.036239, 0.053512, 0.084159, 0.1401, 0.19865", \
+            "0.022962, 0.035089, 0.054627, 0.090702, 0.15369, 0.21023", \
+            "0.018198, 0.030566, 0.051012, 0.090834, 0.16443, 0.23071", \
+            "0.0086188, 0.021037, 0.041698, 0.082783, 0.16311, 0.2396" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.041999, 0.063829, 0.10032, 0.17344, 0.31964, 0.46586", \
-            "0.048031, 0.066864, 0.10102, 0.17347, 0.31964, 0.46585", \
-            "0.064505, 0.078387, 0.10804, 0.17554, 0.31966, 0.46585", \
-            "0.1051, 0.11369, 0.13297, 0.18937, 0.32364, 0.46637", \
-            "0.20063, 0.20235, 0.21318, 0.24777, 0.35468, 0.48361", \
-            "0.39733, 0.39124, 0.38985, 0.40679, 0.4726, 0.56677", \
-            "0.80197, 0.79049, 0.77665, 0.76724, 0.79491, 0.85138" \
+            "0.036203, 0.054337, 0.084831, 0.14602, 0.26849, 0.39093", \
+            "0.045989, 0.060319, 0.087537, 0.14628, 0.26852, 0.39092", \
+            "0.06708, 0.076498, 0.098569, 0.15184, 0.26909, 0.39096", \
+            "0.11575, 0.12125, 0.13356, 0.17451, 0.27974, 0.39509", \
+            "0.22427, 0.2272, 0.23469, 0.25626, 0.33137, 0.42995", \
+            "0.43705, 0.43842, 0.44214, 0.45492, 0.49589, 0.55758", \
+            "0.86503, 0.86569, 0.86739, 0.87338, 0.89641, 0.93157" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.033105, 0.049794, 0.07783, 0.13301, 0.24228, 0.3511", \
-            "0.034, 0.048179, 0.075395, 0.13076, 0.24018, 0.34906", \
-            "0.042358, 0.053539, 0.076331, 0.13029, 0.23922, 0.34791", \
-            "0.055841, 0.069473, 0.090533, 0.13507, 0.24069, 0.34816", \
-            "0.081166, 0.096729, 0.12106, 0.16618, 0.25523, 0.35688", \
-            "0.12704, 0.14404, 0.17096, 0.22132, 0.31433, 0.40208", \
-            "0.21636, 0.2343, 0.26332, 0.3185, 0.42099, 0.51722" \
+            "0.020399, 0.029204, 0.044417, 0.075106, 0.13611, 0.19696", \
+            "0.023809, 0.030606, 0.044143, 0.074256, 0.13518, 0.19599", \
+            "0.027166, 0.036042, 0.048965, 0.075511, 0.13548, 0.19599", \
+            "0.029786, 0.040688, 0.057054, 0.085423, 0.13937, 0.19832", \
+            "0.032813, 0.044815, 0.064025, 0.099108, 0.15953, 0.21293", \
+            "0.037852, 0.050127, 0.070388, 0.1097, 0.18191, 0.24656", \
+            "0.047588, 0.059927, 0.080443, 0.12118, 0.20059, 0.27598" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.07528, 0.1163, 0.18311, 0.31433, 0.57433, 0.83341", \
-            "0.069903, 0.11122, 0.17897, 0.31283, 0.57415, 0.8333", \
-            "0.076035, 0.11422, 0.17852, 0.30935, 0.57338, 0.83307", \
-            "0.11162, 0.13841, 0.19452, 0.31535, 0.57021, 0.831", \
-            "0.21763, 0.23065, 0.26429, 0.36248, 0.59147, 0.83714", \
-            "0.42153, 0.43495, 0.45738, 0.51461, 0.69459, 0.90854", \
-            "0.82743, 0.8411, 0.86397, 0.90981, 1.0163, 1.1723" \
+            "0.033653, 0.053192, 0.084678, 0.14628, 0.26795, 0.38916", \
+            "0.034716, 0.052042, 0.082389, 0.14434, 0.26759, 0.38911", \
+            "0.052078, 0.062464, 0.088423, 0.14547, 0.26585, 0.38868", \
+            "0.10025, 0.10528, 0.11764, 0.16326, 0.27199, 0.38866", \
+            "0.20911, 0.21183, 0.2188, 0.23871, 0.31839, 0.41868", \
+            "0.42205, 0.42332, 0.4268, 0.43874, 0.47623, 0.54037", \
+            "0.84917, 0.84977, 0.85137, 0.85704, 0.87866, 0.91134" \
           );
         }
       }
@@ -145,26 +145,26 @@ library (ipcalm_slow_1p08V_125C) {
           index_1 ("0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "-0.0021737, -0.005657, -0.011465, -0.023079, -0.04627, -0.06941", \
-            "-0.0022087, -0.0056914, -0.011498, -0.023111, -0.046302, -0.069444", \
-            "-0.0022481, -0.0057328, -0.01154, -0.023154, -0.046347, -0.069492", \
-            "-0.0023232, -0.0058096, -0.011619, -0.023235, -0.046435, -0.069585", \
-            "-0.0024766, -0.0059645, -0.011777, -0.023399, -0.046614, -0.069777", \
-            "-0.0027584, -0.0062464, -0.012061, -0.023695, -0.046936, -0.070121", \
-            "-0.0033063, -0.0067959, -0.012616, -0.024264, -0.047537, -0.070755" \
+            "-0.0024289, -0.0059177, -0.011734, -0.023366, -0.046634, -0.069903", \
+            "-0.0024827, -0.0059708, -0.011786, -0.023418, -0.046684, -0.069953", \
+            "-0.002553, -0.006043, -0.011859, -0.023492, -0.046758, -0.070027", \
+            "-0.0026889, -0.0061808, -0.011999, -0.023633, -0.046901, -0.07017", \
+            "-0.0029773, -0.0064698, -0.012289, -0.023926, -0.047198, -0.070471", \
+            "-0.003523, -0.0070137, -0.012832, -0.024469, -0.047747, -0.071027", \
+            "-0.0045941, -0.008081, -0.013894, -0.025528, -0.04881, -0.072101" \
           );
         }
         fall_power (energy_template) {
           index_1 ("0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "-0.0024581, -0.0059412, -0.011749, -0.023362, -0.04655, -0.069688", \
-            "-0.0024925, -0.0059754, -0.011782, -0.023394, -0.046582, -0.069722", \
-            "-0.0025319, -0.0060167, -0.011824, -0.023437, -0.046628, -0.06977", \
-            "-0.0026071, -0.0060936, -0.011903, -0.023519, -0.046716, -0.069863", \
-            "-0.0027607, -0.0062486, -0.012061, -0.023683, -0.046896, -0.070056", \
-            "-0.0030427, -0.0065307, -0.012346, -0.023979, -0.047218, -0.070401", \
-            "-0.0035907, -0.0070802, -0.0129, -0.024548, -0.047819, -0.071035" \
+            "-0.0022441, -0.0057322, -0.011547, -0.02318, -0.046449, -0.069718", \
+            "-0.0022955, -0.0057838, -0.011599, -0.023231, -0.046499, -0.069767", \
+            "-0.0023653, -0.0058557, -0.011672, -0.023305, -0.046572, -0.069841", \
+            "-0.0025014, -0.0059935, -0.011812, -0.023447, -0.046715, -0.069984", \
+            "-0.0027899, -0.0062826, -0.012103, -0.02374, -0.047013, -0.070285", \
+            "-0.0033358, -0.0068266, -0.012645, -0.024282, -0.047561, -0.070841", \
+            "-0.0044073, -0.0078943, -0.013708, -0.025341, -0.048624, -0.071915" \
           );
         }
       }
@@ -176,52 +176,52 @@ library (ipcalm_slow_1p08V_125C) {
           index_1 ("0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.02851, 0.040953, 0.061661, 0.10314, 0.18615, 0.26917", \
-            "0.028037, 0.039754, 0.059952, 0.10104, 0.18383, 0.26676", \
-            "0.026208, 0.039984, 0.060118, 0.10004, 0.18209, 0.26477", \
-            "0.019027, 0.035776, 0.059766, 0.10134, 0.18072, 0.26243", \
-            "-0.0025276, 0.017714, 0.047855, 0.098747, 0.18352, 0.26198", \
-            "-0.047846, -0.026336, 0.0087461, 0.071975, 0.17686, 0.26608", \
-            "-0.13781, -0.11717, -0.081604, -0.010199, 0.11964, 0.23227" \
+            "0.022091, 0.031065, 0.046258, 0.076821, 0.13811, 0.19944", \
+            "0.024115, 0.032277, 0.046465, 0.076205, 0.13695, 0.1981", \
+            "0.024909, 0.034857, 0.049875, 0.077675, 0.13692, 0.19749", \
+            "0.024978, 0.036239, 0.053512, 0.084159, 0.1401, 0.19865", \
+            "0.022962, 0.035089, 0.054627, 0.090702, 0.15369, 0.21023", \
+            "0.018198, 0.030566, 0.051012, 0.090834, 0.16443, 0.23071", \
+            "0.0086188, 0.021037, 0.041698, 0.082783, 0.16311, 0.2396" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.041999, 0.063829, 0.10032, 0.17344, 0.31964, 0.46586", \
-            "0.048031, 0.066864, 0.10102, 0.17347, 0.31964, 0.46585", \
-            "0.064505, 0.078387, 0.10804, 0.17554, 0.31966, 0.46585", \
-            "0.1051, 0.11369, 0.13297, 0.18937, 0.32364, 0.46637", \
-            "0.20063, 0.20235, 0.21318, 0.24777, 0.35468, 0.48361", \
-            "0.39733, 0.39124, 0.38985, 0.40679, 0.4726, 0.56677", \
-            "0.80197, 0.79049, 0.77665, 0.76724, 0.79491, 0.85138" \
+            "0.036203, 0.054337, 0.084831, 0.14602, 0.26849, 0.39093", \
+            "0.045989, 0.060319, 0.087537, 0.14628, 0.26852, 0.39092", \
+            "0.06708, 0.076498, 0.098569, 0.15184, 0.26909, 0.39096", \
+            "0.11575, 0.12125, 0.13356, 0.17451, 0.27974, 0.39509", \
+            "0.22427, 0.2272, 0.23469, 0.25626, 0.33137, 0.42995", \
+            "0.43705, 0.43842, 0.44214, 0.45492, 0.49589, 0.55758", \
+            "0.86503, 0.86569, 0.86739, 0.87338, 0.89641, 0.93157" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.033105, 0.049794, 0.07783, 0.13301, 0.24228, 0.3511", \
-            "0.034, 0.048179, 0.075395, 0.13076, 0.24018, 0.34906", \
-            "0.042358, 0.053539, 0.076331, 0.13029, 0.23922, 0.34791", \
-            "0.055841, 0.069473, 0.090533, 0.13507, 0.24069, 0.34816", \
-            "0.081166, 0.096729, 0.12106, 0.16618, 0.25523, 0.35688", \
-            "0.12704, 0.14404, 0.17096, 0.22132, 0.31433, 0.40208", \
-            "0.21636, 0.2343, 0.26332, 0.3185, 0.42099, 0.51722" \
+            "0.020399, 0.029204, 0.044417, 0.075106, 0.13611, 0.19696", \
+            "0.023809, 0.030606, 0.044143, 0.074256, 0.13518, 0.19599", \
+            "0.027166, 0.036042, 0.048965, 0.075511, 0.13548, 0.19599", \
+            "0.029786, 0.040688, 0.057054, 0.085423, 0.13937, 0.19832", \
+            "0.032813, 0.044815, 0.064025, 0.099108, 0.15953, 0.21293", \
+            "0.037852, 0.050127, 0.070388, 0.1097, 0.18191, 0.24656", \
+            "0.047588, 0.059927, 0.080443, 0.12118, 0.20059, 0.27598" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.07528, 0.1163, 0.18311, 0.31433, 0.57433, 0.83341", \
-            "0.069903, 0.11122, 0.17897, 0.31283, 0.57415, 0.8333", \
-            "0.076035, 0.11422, 0.17852, 0.30935, 0.57338, 0.83307", \
-            "0.11162, 0.13841, 0.19452, 0.31535, 0.57021, 0.831", \
-            "0.21763, 0.23065, 0.26429, 0.36248, 0.59147, 0.83714", \
-            "0.42153, 0.43495, 0.45738, 0.51461, 0.69459, 0.90854", \
-            "0.82743, 0.8411, 0.86397, 0.90981, 1.0163, 1.1723" \
+            "0.033653, 0.053192, 0.084678, 0.14628, 0.26795, 0.38916", \
+            "0.034716, 0.052042, 0.082389, 0.14434, 0.26759, 0.38911", \
+            "0.052078, 0.062464, 0.088423, 0.14547, 0.26585, 0.38868", \
+            "0.10025, 0.10528, 0.11764, 0.16326, 0.27199, 0.38866", \
+            "0.20911, 0.21183, 0.2188, 0.23871, 0.31839, 0.41868", \
+            "0.42205, 0.42332, 0.4268, 0.43874, 0.47623, 0.54037", \
+            "0.84917, 0.84977, 0.85137, 0.85704, 0.87866, 0.91134" \
           );
         }
       }
@@ -231,26 +231,26 @@ library (ipcalm_slow_1p08V_125C) {
           index_1 ("0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "-0.0021737, -0.005657, -0.011465, -0.023079, -0.04627, -0.06941", \
-            "-0.0022087, -0.0056914, -0.011498, -0.023111, -0.046302, -0.069444", \
-            "-0.0022481, -0.0057328, -0.01154, -0.023154, -0.046347, -0.069492", \
-            "-0.0023232, -0.0058096, -0.011619, -0.023235, -0.046435, -0.069585", \
-            "-0.0024766, -0.0059645, -0.011777, -0.023399, -0.046614, -0.069777", \
-            "-0.0027584, -0.0062464, -0.012061, -0.023695, -0.046936, -0.070121", \
-            "-0.0033063, -0.0067959, -0.012616, -0.024264, -0.047537, -0.070755" \
+            "-0.0024289, -0.0059177, -0.011734, -0.023366, -0.046634, -0.069903", \
+            "-0.0024827, -0.0059708, -0.011786, -0.023418, -0.046684, -0.069953", \
+            "-0.002553, -0.006043, -0.011859, -0.023492, -0.046758, -0.070027", \
+            "-0.0026889, -0.0061808, -0.011999, -0.023633, -0.046901, -0.07017", \
+            "-0.0029773, -0.0064698, -0.012289, -0.023926, -0.047198, -0.070471", \
+            "-0.003523, -0.0070137, -0.012832, -0.024469, -0.047747, -0.071027", \
+            "-0.0045941, -0.008081, -0.013894, -0.025528, -0.04881, -0.072101" \
           );
         }
         fall_power (energy_template) {
           index_1 ("0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "-0.0024581, -0.0059412, -0.011749, -0.023362, -0.04655, -0.069688", \
-            "-0.0024925, -0.0059754, -0.011782, -0.023394, -0.046582, -0.069722", \
-            "-0.0025319, -0.0060167, -0.011824, -0.023437, -0.046628, -0.06977", \
-            "-0.0026071, -0.0060936, -0.011903, -0.023519, -0.046716, -0.069863", \
-            "-0.0027607, -0.0062486, -0.012061, -0.023683, -0.046896, -0.070056", \
-            "-0.0030427, -0.0065307, -0.012346, -0.023979, -0.047218, -0.070401", \
-            "-0.0035907, -0.0070802, -0.0129, -0.024548, -0.047819, -0.071035" \
+            "-0.0022441, -0.0057322, -0.011547, -0.02318, -0.046449, -0.069718", \
+            "-0.0022955, -0.0057838, -0.011599, -0.023231, -0.046499, -0.069767", \
+            "-0.0023653, -0.0058557, -0.011672, -0.023305, -0.046572, -0.069841", \
+            "-0.0025014, -0.0059935, -0.011812, -0.023447, -0.046715, -0.069984", \
+            "-0.0027899, -0.0062826, -0.012103, -0.02374, -0.047013, -0.070285", \
+            "-0.0033358, -0.0068266, -0.012645, -0.024282, -0.047561, -0.070841", \
+            "-0.0044073, -0.0078943, -0.013708, -0.025341, -0.048624, -0.071915" \
           );
         }
       }
@@ -268,52 +268,52 @@ library (ipcalm_slow_1p08V_125C) {
           index_1 ("0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.026853, 0.039215, 0.059935, 0.10144, 0.18446, 0.26749", \
-            "0.026468, 0.038141, 0.058298, 0.099365, 0.18214, 0.26507", \
-            "0.024105, 0.03817, 0.05849, 0.098363, 0.18041, 0.26308", \
-            "0.016462, 0.033575, 0.057893, 0.099741, 0.17906, 0.26075", \
-            "-0.0054975, 0.014982, 0.045484, 0.096799, 0.18187, 0.26035", \
-            "-0.050851, -0.029364, 0.0058792, 0.069511, 0.17487, 0.26433", \
-            "-0.1407, -0.12013, -0.08464, -0.013133, 0.11712, 0.23006" \
+            "0.021722, 0.030712, 0.045951, 0.076535, 0.13784, 0.19918", \
+            "0.0239, 0.032037, 0.046217, 0.075946, 0.13669, 0.19784", \
+            "0.024392, 0.034519, 0.049741, 0.077463, 0.13668, 0.19724", \
+            "0.024261, 0.035637, 0.053078, 0.083949, 0.13992, 0.19843", \
+            "0.022147, 0.034313, 0.05394, 0.090196, 0.15342, 0.21012", \
+            "0.017354, 0.029732, 0.050203, 0.090109, 0.16389, 0.23032", \
+            "0.0077603, 0.020181, 0.040849, 0.081956, 0.16236, 0.23895" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.039055, 0.060877, 0.097391, 0.17048, 0.31668, 0.4629", \
-            "0.04571, 0.064257, 0.098186, 0.17052, 0.31669, 0.4629", \
-            "0.063059, 0.076257, 0.1055, 0.17273, 0.3167, 0.46289", \
-            "0.10409, 0.11223, 0.13103, 0.18685, 0.32082, 0.46345", \
-            "0.20069, 0.20169, 0.21197, 0.24609, 0.35221, 0.4809", \
-            "0.39827, 0.39161, 0.38948, 0.40568, 0.47101, 0.56457", \
-            "0.8034, 0.79166, 0.77731, 0.76705, 0.79387, 0.85" \
+            "0.033945, 0.052192, 0.08277, 0.14398, 0.26642, 0.38888", \
+            "0.044247, 0.058344, 0.085513, 0.1442, 0.26646, 0.38889", \
+            "0.066179, 0.07517, 0.096909, 0.14995, 0.26704, 0.3889", \
+            "0.11529, 0.12066, 0.13254, 0.17298, 0.27793, 0.39318", \
+            "0.22403, 0.22684, 0.23415, 0.25551, 0.32993, 0.4283", \
+            "0.43694, 0.43824, 0.44184, 0.45442, 0.49524, 0.55646", \
+            "0.86498, 0.8656, 0.86725, 0.87311, 0.89593, 0.93097" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.030846, 0.047442, 0.075472, 0.13073, 0.24004, 0.34889", \
-            "0.032257, 0.045933, 0.073082, 0.12849, 0.23795, 0.34684", \
-            "0.040551, 0.051937, 0.074123, 0.12801, 0.23699, 0.34569", \
-            "0.053642, 0.067465, 0.088729, 0.13291, 0.23848, 0.34595", \
-            "0.07873, 0.094392, 0.11889, 0.16425, 0.25315, 0.35473", \
-            "0.12447, 0.14153, 0.16854, 0.21907, 0.31235, 0.40022", \
-            "0.21371, 0.23169, 0.26077, 0.31604, 0.4187, 0.51509" \
+            "0.020106, 0.028851, 0.044108, 0.07483, 0.13585, 0.19671", \
+            "0.023554, 0.030374, 0.043876, 0.073993, 0.13493, 0.19575", \
+            "0.026621, 0.035681, 0.048793, 0.075289, 0.13524, 0.19575", \
+            "0.029027, 0.04006, 0.056606, 0.085199, 0.13917, 0.19809", \
+            "0.031973, 0.044017, 0.063322, 0.098595, 0.15926, 0.2128", \
+            "0.036995, 0.04928, 0.069569, 0.10897, 0.18137, 0.24617", \
+            "0.046724, 0.059066, 0.079589, 0.12035, 0.19984, 0.27533" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.069585, 0.11086, 0.17773, 0.30903, 0.56908, 0.82819", \
-            "0.06416, 0.1057, 0.17346, 0.30745, 0.56888, 0.82808", \
-            "0.070976, 0.109, 0.17325, 0.30399, 0.56809, 0.82785", \
-            "0.1094, 0.13411, 0.18977, 0.3103, 0.56495, 0.8257", \
-            "0.21618, 0.22902, 0.26078, 0.35812, 0.58658, 0.83207", \
-            "0.42007, 0.43347, 0.45576, 0.51159, 0.69046, 0.90397", \
-            "0.82591, 0.83961, 0.86247, 0.90819, 1.0135, 1.1687" \
+            "0.031434, 0.051105, 0.082701, 0.14428, 0.26593, 0.38715", \
+            "0.032855, 0.050045, 0.080443, 0.1424, 0.26559, 0.38709", \
+            "0.051354, 0.061004, 0.086636, 0.14358, 0.26388, 0.38669", \
+            "0.099756, 0.10464, 0.11656, 0.16168, 0.2702, 0.38677", \
+            "0.20887, 0.21144, 0.21824, 0.23788, 0.3169, 0.41702", \
+            "0.42192, 0.42313, 0.42648, 0.43822, 0.47556, 0.53918", \
+            "0.84909, 0.84966, 0.8512, 0.85674, 0.87815, 0.91072" \
           );
         }
       }
@@ -325,52 +325,52 @@ library (ipcalm_slow_1p08V_125C) {
           index_1 ("0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.026853, 0.039215, 0.059935, 0.10144, 0.18446, 0.26749", \
-            "0.026468, 0.038141, 0.058298, 0.099365, 0.18214, 0.26507", \
-            "0.024105, 0.03817, 0.05849, 0.098363, 0.18041, 0.26308", \
-            "0.016462, 0.033575, 0.057893, 0.099741, 0.17906, 0.26075", \
-            "-0.0054975, 0.014982, 0.045484, 0.096799, 0.18187, 0.26035", \
-            "-0.050851, -0.029364, 0.0058792, 0.069511, 0.17487, 0.26433", \
-            "-0.1407, -0.12013, -0.08464, -0.013133, 0.11712, 0.23006" \
+            "0.021722, 0.030712, 0.045951, 0.076535, 0.13784, 0.19918", \
+            "0.0239, 0.032037, 0.046217, 0.075946, 0.13669, 0.19784", \
+            "0.024392, 0.034519, 0.049741, 0.077463, 0.13668, 0.19724", \
+            "0.024261, 0.035637, 0.053078, 0.083949, 0.13992, 0.19843", \
+            "0.022147, 0.034313, 0.05394, 0.090196, 0.15342, 0.21012", \
+            "0.017354, 0.029732, 0.050203, 0.090109, 0.16389, 0.23032", \
+            "0.0077603, 0.020181, 0.040849, 0.081956, 0.16236, 0.23895" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.039055, 0.060877, 0.097391, 0.17048, 0.31668, 0.4629", \
-            "0.04571, 0.064257, 0.098186, 0.17052, 0.31669, 0.4629", \
-            "0.063059, 0.076257, 0.1055, 0.17273, 0.3167, 0.46289", \
-            "0.10409, 0.11223, 0.13103, 0.18685, 0.32082, 0.46345", \
-            "0.20069, 0.20169, 0.21197, 0.24609, 0.35221, 0.4809", \
-            "0.39827, 0.39161, 0.38948, 0.40568, 0.47101, 0.56457", \
-            "0.8034, 0.79166, 0.77731, 0.76705, 0.79387, 0.85" \
+            "0.033945, 0.052192, 0.08277, 0.14398, 0.26642, 0.38888", \
+            "0.044247, 0.058344, 0.085513, 0.1442, 0.26646, 0.38889", \
+            "0.066179, 0.07517, 0.096909, 0.14995, 0.26704, 0.3889", \
+            "0.11529, 0.12066, 0.13254, 0.17298, 0.27793, 0.39318", \
+            "0.22403, 0.22684, 0.23415, 0.25551, 0.32993, 0.4283", \
+            "0.43694, 0.43824, 0.44184, 0.45442, 0.49524, 0.55646", \
+            "0.86498, 0.8656, 0.86725, 0.87311, 0.89593, 0.93097" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.030846, 0.047442, 0.075472, 0.13073, 0.24004, 0.34889", \
-            "0.032257, 0.045933, 0.073082, 0.12849, 0.23795, 0.34684", \
-            "0.040551, 0.051937, 0.074123, 0.12801, 0.23699, 0.34569", \
-            "0.053642, 0.067465, 0.088729, 0.13291, 0.23848, 0.34595", \
-            "0.07873, 0.094392, 0.11889, 0.16425, 0.25315, 0.35473", \
-            "0.12447, 0.14153, 0.16854, 0.21907, 0.31235, 0.40022", \
-            "0.21371, 0.23169, 0.26077, 0.31604, 0.4187, 0.51509" \
+            "0.020106, 0.028851, 0.044108, 0.07483, 0.13585, 0.19671", \
+            "0.023554, 0.030374, 0.043876, 0.073993, 0.13493, 0.19575", \
+            "0.026621, 0.035681, 0.048793, 0.075289, 0.13524, 0.19575", \
+            "0.029027, 0.04006, 0.056606, 0.085199, 0.13917, 0.19809", \
+            "0.031973, 0.044017, 0.063322, 0.098595, 0.15926, 0.2128", \
+            "0.036995, 0.04928, 0.069569, 0.10897, 0.18137, 0.24617", \
+            "0.046724, 0.059066, 0.079589, 0.12035, 0.19984, 0.27533" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.069585, 0.11086, 0.17773, 0.30903, 0.56908, 0.82819", \
-            "0.06416, 0.1057, 0.17346, 0.30745, 0.56888, 0.82808", \
-            "0.070976, 0.109, 0.17325, 0.30399, 0.56809, 0.82785", \
-            "0.1094, 0.13411, 0.18977, 0.3103, 0.56495, 0.8257", \
-            "0.21618, 0.22902, 0.26078, 0.35812, 0.58658, 0.83207", \
-            "0.42007, 0.43347, 0.45576, 0.51159, 0.69046, 0.90397", \
-            "0.82591, 0.83961, 0.86247, 0.90819, 1.0135, 1.1687" \
+            "0.031434, 0.051105, 0.082701, 0.14428, 0.26593, 0.38715", \
+            "0.032855, 0.050045, 0.080443, 0.1424, 0.26559, 0.38709", \
+            "0.051354, 0.061004, 0.086636, 0.14358, 0.26388, 0.38669", \
+            "0.099756, 0.10464, 0.11656, 0.16168, 0.2702, 0.38677", \
+            "0.20887, 0.21144, 0.21824, 0.23788, 0.3169, 0.41702", \
+            "0.42192, 0.42313, 0.42648, 0.43822, 0.47556, 0.53918", \
+            "0.84909, 0.84966, 0.8512, 0.85674, 0.87815, 0.91072" \
           );
         }
       }

@@ -51,30 +51,30 @@ library (ipcalm_typ_1p20V_25C) {
     index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
   }
   cell (ipcalm_buf_1) {
-    area : 32.6592;
-    cell_leakage_power : 1.085e+05;
+    area : 39.9168;
+    cell_leakage_power : 1.1816e+05;
     leakage_power () {
       when : "!A&A_N";
-      value : 1.085e+05;
+      value : 1.1817e+05;
     }
     leakage_power () {
       when : "A&!A_N";
-      value : 1.085e+05;
+      value : 1.1816e+05;
     }
     pin (A) {
       direction : input;
       input_voltage : cml_input;
-      capacitance : 0.0043136;
-      rise_capacitance : 0.0043165;
-      fall_capacitance : 0.0043107;
+      capacitance : 0.0047044;
+      rise_capacitance : 0.0047072;
+      fall_capacitance : 0.0047016;
       max_transition : 1;
     }
     pin (A_N) {
       direction : input;
       input_voltage : cml_input;
-      capacitance : 0.0043288;
-      rise_capacitance : 0.0043319;
-      fall_capacitance : 0.0043257;
+      capacitance : 0.0042737;
+      rise_capacitance : 0.0042772;
+      fall_capacitance : 0.0042703;
       max_transition : 1;
     }
     pin (Y) {
@@ -90,52 +90,52 @@ library (ipcalm_typ_1p20V_25C) {
           index_1 ("0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.018494, 0.026601, 0.04013, 0.067367, 0.12192, 0.17651", \
-            "0.018615, 0.027, 0.03987, 0.066497, 0.12069, 0.17515", \
-            "0.015995, 0.026232, 0.040982, 0.066986, 0.12011, 0.17418", \
-            "0.0076312, 0.020086, 0.038225, 0.068802, 0.12132, 0.1739", \
-            "-0.013815, 0.00011241, 0.022142, 0.06075, 0.12429, 0.17914", \
-            "-0.05541, -0.041743, -0.018438, 0.026876, 0.10634, 0.17438", \
-            "-0.13739, -0.12425, -0.10182, -0.055449, 0.036292, 0.12067" \
+            "0.019322, 0.027251, 0.040811, 0.068103, 0.12289, 0.17774", \
+            "0.021397, 0.028952, 0.041483, 0.067866, 0.1221, 0.17673", \
+            "0.022399, 0.03136, 0.04491, 0.069783, 0.12241, 0.17645", \
+            "0.022672, 0.032805, 0.048437, 0.076288, 0.12638, 0.17825", \
+            "0.021478, 0.032327, 0.049857, 0.082486, 0.13987, 0.19133", \
+            "0.018622, 0.029661, 0.047911, 0.083564, 0.15005, 0.21039", \
+            "0.013119, 0.0242, 0.042631, 0.079281, 0.15111, 0.21994" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.027832, 0.042104, 0.066374, 0.11491, 0.2121, 0.3093", \
-            "0.037119, 0.047891, 0.068933, 0.11515, 0.21212, 0.3093", \
-            "0.057194, 0.063494, 0.079437, 0.12048, 0.21282, 0.30931", \
-            "0.10101, 0.10437, 0.11401, 0.14243, 0.22312, 0.31359", \
-            "0.20431, 0.20238, 0.20501, 0.22132, 0.27341, 0.34736", \
-            "0.41123, 0.40513, 0.39926, 0.40043, 0.42989, 0.47398", \
-            "0.82986, 0.82192, 0.81025, 0.79493, 0.79232, 0.81361" \
+            "0.03227, 0.048257, 0.075532, 0.13022, 0.23968, 0.3491", \
+            "0.042335, 0.054652, 0.078562, 0.13063, 0.23969, 0.34911", \
+            "0.063431, 0.071093, 0.089936, 0.13665, 0.24068, 0.34914", \
+            "0.11099, 0.11575, 0.12612, 0.16054, 0.25246, 0.35444", \
+            "0.21786, 0.22038, 0.22676, 0.24547, 0.30724, 0.39232", \
+            "0.42705, 0.42825, 0.43144, 0.44223, 0.47722, 0.5269", \
+            "0.84746, 0.84805, 0.84956, 0.85472, 0.8741, 0.90391" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.021332, 0.031632, 0.049507, 0.084914, 0.15508, 0.2251", \
-            "0.025228, 0.032978, 0.049208, 0.084186, 0.15417, 0.22411", \
-            "0.032199, 0.04082, 0.053973, 0.085845, 0.15463, 0.22409", \
-            "0.043477, 0.05346, 0.068935, 0.097275, 0.15952, 0.22692", \
-            "0.065791, 0.076853, 0.09431, 0.12682, 0.18613, 0.24436", \
-            "0.10717, 0.11895, 0.13788, 0.17366, 0.23999, 0.30188", \
-            "0.18857, 0.20076, 0.22068, 0.25911, 0.33155, 0.39995" \
+            "0.017671, 0.025521, 0.039243, 0.06679, 0.12143, 0.17598", \
+            "0.021019, 0.027358, 0.039289, 0.066209, 0.12069, 0.17516", \
+            "0.023621, 0.031944, 0.044148, 0.067675, 0.12107, 0.17516", \
+            "0.025476, 0.035444, 0.050572, 0.077027, 0.12521, 0.17751", \
+            "0.027406, 0.038189, 0.055585, 0.087701, 0.14359, 0.19316", \
+            "0.03043, 0.041426, 0.059601, 0.095043, 0.16084, 0.22028", \
+            "0.035947, 0.047003, 0.065395, 0.10194, 0.17339, 0.24169" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.045359, 0.071531, 0.11384, 0.19698, 0.3616, 0.526", \
-            "0.046304, 0.070841, 0.11184, 0.19537, 0.36139, 0.52586", \
-            "0.06111, 0.080854, 0.11776, 0.19615, 0.35983, 0.52552", \
-            "0.10868, 0.11793, 0.14558, 0.21307, 0.36482, 0.52485", \
-            "0.21753, 0.22564, 0.23922, 0.28367, 0.40837, 0.55176", \
-            "0.42619, 0.43444, 0.44821, 0.47571, 0.55462, 0.66613", \
-            "0.84284, 0.85114, 0.86504, 0.89286, 0.94836, 1.0111" \
+            "0.029873, 0.047428, 0.075638, 0.1308, 0.23973, 0.34835", \
+            "0.032904, 0.047947, 0.074546, 0.12909, 0.23948, 0.34831", \
+            "0.051971, 0.059984, 0.082001, 0.13175, 0.23819, 0.34786", \
+            "0.099485, 0.10397, 0.11393, 0.1518, 0.24658, 0.34959", \
+            "0.20669, 0.20906, 0.21515, 0.23267, 0.29722, 0.38372", \
+            "0.4156, 0.41675, 0.41981, 0.43021, 0.46342, 0.5134", \
+            "0.83407, 0.83465, 0.83616, 0.84127, 0.86012, 0.88878" \
           );
         }
       }
@@ -145,26 +145,26 @@ library (ipcalm_typ_1p20V_25C) {
           index_1 ("0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "-0.0027025, -0.007006, -0.014184, -0.028541, -0.057256, -0.085969", \
-            "-0.0027427, -0.0070503, -0.014229, -0.028587, -0.0573, -0.086013", \
-            "-0.0027904, -0.0071009, -0.014284, -0.028646, -0.057362, -0.086075", \
-            "-0.0028881, -0.0072013, -0.014389, -0.028758, -0.05748, -0.086196", \
-            "-0.0030958, -0.007413, -0.014608, -0.028988, -0.057723, -0.086446", \
-            "-0.0034965, -0.0078185, -0.01502, -0.02941, -0.058161, -0.0869", \
-            "-0.0043099, -0.0086347, -0.015839, -0.030234, -0.059, -0.087757" \
+            "-0.0029962, -0.0073062, -0.014493, -0.028866, -0.057611, -0.086357", \
+            "-0.0030436, -0.0073527, -0.014538, -0.02891, -0.057656, -0.086401", \
+            "-0.0031004, -0.0074118, -0.014599, -0.028973, -0.057721, -0.086467", \
+            "-0.0032132, -0.0075261, -0.014715, -0.029094, -0.057847, -0.086595", \
+            "-0.0034535, -0.0077668, -0.014959, -0.029345, -0.058108, -0.086862", \
+            "-0.0039099, -0.0082238, -0.015419, -0.029813, -0.05859, -0.087355", \
+            "-0.0048217, -0.0091383, -0.016337, -0.030738, -0.059527, -0.088304" \
           );
         }
         fall_power (energy_template) {
           index_1 ("0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "-0.0030557, -0.0073593, -0.014537, -0.028894, -0.057609, -0.086321", \
-            "-0.0030951, -0.007403, -0.014582, -0.02894, -0.057653, -0.086365", \
-            "-0.0031432, -0.0074537, -0.014637, -0.028999, -0.057715, -0.086428", \
-            "-0.003241, -0.0075541, -0.014742, -0.029111, -0.057833, -0.086549", \
-            "-0.0034487, -0.0077658, -0.014961, -0.029341, -0.058075, -0.086799", \
-            "-0.0038493, -0.0081712, -0.015373, -0.029763, -0.058514, -0.087252", \
-            "-0.0046626, -0.0089875, -0.016192, -0.030586, -0.059353, -0.08811" \
+            "-0.0027782, -0.0070872, -0.014272, -0.028645, -0.057389, -0.086135", \
+            "-0.0028217, -0.0071312, -0.014316, -0.028689, -0.057434, -0.08618", \
+            "-0.0028785, -0.0071901, -0.014377, -0.028752, -0.057499, -0.086245", \
+            "-0.0029914, -0.0073044, -0.014494, -0.028872, -0.057625, -0.086373", \
+            "-0.0032319, -0.0075452, -0.014737, -0.029123, -0.057887, -0.086641", \
+            "-0.0036882, -0.0080022, -0.015197, -0.029591, -0.058369, -0.087133", \
+            "-0.0046, -0.0089167, -0.016116, -0.030517, -0.059305, -0.088082" \
           );
         }
       }
@@ -176,52 +176,52 @@ library (ipcalm_typ_1p20V_25C) {
           index_1 ("0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.018494, 0.026601, 0.04013, 0.067367, 0.12192, 0.17651", \
-            "0.018615, 0.027, 0.03987, 0.066497, 0.12069, 0.17515", \
-            "0.015995, 0.026232, 0.040982, 0.066986, 0.12011, 0.17418", \
-            "0.0076312, 0.020086, 0.038225, 0.068802, 0.12132, 0.1739", \
-            "-0.013815, 0.00011241, 0.022142, 0.06075, 0.12429, 0.17914", \
-            "-0.05541, -0.041743, -0.018438, 0.026876, 0.10634, 0.17438", \
-            "-0.13739, -0.12425, -0.10182, -0.055449, 0.036292, 0.12067" \
+            "0.019322, 0.027251, 0.040811, 0.068103, 0.12289, 0.17774", \
+            "0.021397, 0.028952, 0.041483, 0.067866, 0.1221, 0.17673", \
+            "0.022399, 0.03136, 0.04491, 0.069783, 0.12241, 0.17645", \
+            "0.022672, 0.032805, 0.048437, 0.076288, 0.12638, 0.17825", \
+            "0.021478, 0.032327, 0.049857, 0.082486, 0.13987, 0.19133", \
+            "0.018622, 0.029661, 0.047911, 0.083564, 0.15005, 0.21039", \
+            "0.013119, 0.0242, 0.042631, 0.079281, 0.15111, 0.21994" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.027832, 0.042104, 0.066374, 0.11491, 0.2121, 0.3093", \
-            "0.037119, 0.047891, 0.068933, 0.11515, 0.21212, 0.3093", \
-            "0.057194, 0.063494, 0.079437, 0.12048, 0.21282, 0.30931", \
-            "0.10101, 0.10437, 0.11401, 0.14243, 0.22312, 0.31359", \
-            "0.20431, 0.20238, 0.20501, 0.22132, 0.27341, 0.34736", \
-            "0.41123, 0.40513, 0.39926, 0.40043, 0.42989, 0.47398", \
-            "0.82986, 0.82192, 0.81025, 0.79493, 0.79232, 0.81361" \
+            "0.03227, 0.048257, 0.075532, 0.13022, 0.23968, 0.3491", \
+            "0.042335, 0.054652, 0.078562, 0.13063, 0.23969, 0.34911", \
+            "0.063431, 0.071093, 0.089936, 0.13665, 0.24068, 0.34914", \
+            "0.11099, 0.11575, 0.12612, 0.16054, 0.25246, 0.35444", \
+            "0.21786, 0.22038, 0.22676, 0.24547, 0.30724, 0.39232", \
+            "0.42705, 0.42825, 0.43144, 0.44223, 0.47722, 0.5269", \
+            "0.84746, 0.84805, 0.84956, 0.85472, 0.8741, 0.90391" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.021332, 0.031632, 0.049507, 0.084914, 0.15508, 0.2251", \
-            "0.025228, 0.032978, 0.049208, 0.084186, 0.15417, 0.22411", \
-            "0.032199, 0.04082, 0.053973, 0.085845, 0.15463, 0.22409", \
-            "0.043477, 0.05346, 0.068935, 0.097275, 0.15952, 0.22692", \
-            "0.065791, 0.076853, 0.09431, 0.12682, 0.18613, 0.24436", \
-            "0.10717, 0.11895, 0.13788, 0.17366, 0.23999, 0.30188", \
-            "0.18857, 0.20076, 0.22068, 0.25911, 0.33155, 0.39995" \
+            "0.017671, 0.025521, 0.039243, 0.06679, 0.12143, 0.17598", \
+            "0.021019, 0.027358, 0.039289, 0.066209, 0.12069, 0.17516", \
+            "0.023621, 0.031944, 0.044148, 0.067675, 0.12107, 0.17516", \
+            "0.025476, 0.035444, 0.050572, 0.077027, 0.12521, 0.17751", \
+            "0.027406, 0.038189, 0.055585, 0.087701, 0.14359, 0.19316", \
+            "0.03043, 0.041426, 0.059601, 0.095043, 0.16084, 0.22028", \
+            "0.035947, 0.047003, 0.065395, 0.10194, 0.17339, 0.24169" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.045359, 0.071531, 0.11384, 0.19698, 0.3616, 0.526", \
-            "0.046304, 0.070841, 0.11184, 0.19537, 0.36139, 0.52586", \
-            "0.06111, 0.080854, 0.11776, 0.19615, 0.35983, 0.52552", \
-            "0.10868, 0.11793, 0.14558, 0.21307, 0.36482, 0.52485", \
-            "0.21753, 0.22564, 0.23922, 0.28367, 0.40837, 0.55176", \
-            "0.42619, 0.43444, 0.44821, 0.47571, 0.55462, 0.66613", \
-            "0.84284, 0.85114, 0.86504, 0.89286, 0.94836, 1.0111" \
+            "0.029873, 0.047428, 0.075638, 0.1308, 0.23973, 0.34835", \
+            "0.032904, 0.047947, 0.074546, 0.12909, 0.23948, 0.34831", \
+            "0.051971, 0.059984, 0.082001, 0.13175, 0.23819, 0.34786", \
+            "0.099485, 0.10397, 0.11393, 0.1518, 0.24658, 0.34959", \
+            "0.20669, 0.20906, 0.21515, 0.23267, 0.29722, 0.38372", \
+            "0.4156, 0.41675, 0.41981, 0.43021, 0.46342, 0.5134", \
+            "0.83407, 0.83465, 0.83616, 0.84127, 0.86012, 0.88878" \
           );
         }
       }
@@ -231,26 +231,26 @@ library (ipcalm_typ_1p20V_25C) {
           index_1 ("0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "-0.0027025, -0.007006, -0.014184, -0.028541, -0.057256, -0.085969", \
-            "-0.0027427, -0.0070503, -0.014229, -0.028587, -0.0573, -0.086013", \
-            "-0.0027904, -0.0071009, -0.014284, -0.028646, -0.057362, -0.086075", \
-            "-0.0028881, -0.0072013, -0.014389, -0.028758, -0.05748, -0.086196", \
-            "-0.0030958, -0.007413, -0.014608, -0.028988, -0.057723, -0.086446", \
-            "-0.0034965, -0.0078185, -0.01502, -0.02941, -0.058161, -0.0869", \
-            "-0.0043099, -0.0086347, -0.015839, -0.030234, -0.059, -0.087757" \
+            "-0.0029962, -0.0073062, -0.014493, -0.028866, -0.057611, -0.086357", \
+            "-0.0030436, -0.0073527, -0.014538, -0.02891, -0.057656, -0.086401", \
+            "-0.0031004, -0.0074118, -0.014599, -0.028973, -0.057721, -0.086467", \
+            "-0.0032132, -0.0075261, -0.014715, -0.029094, -0.057847, -0.086595", \
+            "-0.0034535, -0.0077668, -0.014959, -0.029345, -0.058108, -0.086862", \
+            "-0.0039099, -0.0082238, -0.015419, -0.029813, -0.05859, -0.087355", \
+            "-0.0048217, -0.0091383, -0.016337, -0.030738, -0.059527, -0.088304" \
           );
         }
         fall_power (energy_template) {
           index_1 ("0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "-0.0030557, -0.0073593, -0.014537, -0.028894, -0.057609, -0.086321", \
-            "-0.0030951, -0.007403, -0.014582, -0.02894, -0.057653, -0.086365", \
-            "-0.0031432, -0.0074537, -0.014637, -0.028999, -0.057715, -0.086428", \
-            "-0.003241, -0.0075541, -0.014742, -0.029111, -0.057833, -0.086549", \
-            "-0.0034487, -0.0077658, -0.014961, -0.029341, -0.058075, -0.086799", \
-            "-0.0038493, -0.0081712, -0.015373, -0.029763, -0.058514, -0.087252", \
-            "-0.0046626, -0.0089875, -0.016192, -0.030586, -0.059353, -0.08811" \
+            "-0.0027782, -0.0070872, -0.014272, -0.028645, -0.057389, -0.086135", \
+            "-0.0028217, -0.0071312, -0.014316, -0.028689, -0.057434, -0.08618", \
+            "-0.0028785, -0.0071901, -0.014377, -0.028752, -0.057499, -0.086245", \
+            "-0.0029914, -0.0073044, -0.014494, -0.028872, -0.057625, -0.086373", \
+            "-0.0032319, -0.0075452, -0.014737, -0.029123, -0.057887, -0.086641", \
+            "-0.0036882, -0.0080022, -0.015197, -0.029591, -0.058369, -0.087133", \
+            "-0.0046, -0.0089167, -0.016116, -0.030517, -0.059305, -0.088082" \
           );
         }
       }
@@ -268,52 +268,52 @@ library (ipcalm_typ_1p20V_25C) {
           index_1 ("0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.017427, 0.025514, 0.039035, 0.06627, 0.12081, 0.17541", \
-            "0.017319, 0.025964, 0.038784, 0.065397, 0.11958, 0.17403", \
-            "0.014424, 0.024884, 0.039817, 0.06593, 0.119, 0.17307", \
-            "0.0057703, 0.01843, 0.036808, 0.067627, 0.12027, 0.17281", \
-            "-0.015787, -0.0018195, 0.020371, 0.059261, 0.12309, 0.17805", \
-            "-0.057312, -0.043695, -0.020401, 0.025052, 0.10482, 0.17305", \
-            "-0.13924, -0.12613, -0.10374, -0.057419, 0.034439, 0.11899" \
+            "0.018886, 0.026867, 0.040433, 0.06775, 0.12256, 0.1774", \
+            "0.021027, 0.028678, 0.041173, 0.06754, 0.12177, 0.1764", \
+            "0.021793, 0.030904, 0.044621, 0.069504, 0.1221, 0.17613", \
+            "0.021906, 0.032134, 0.047909, 0.075952, 0.12612, 0.17796", \
+            "0.02064, 0.031521, 0.049122, 0.081901, 0.13949, 0.19108", \
+            "0.017761, 0.028808, 0.04708, 0.082799, 0.14944, 0.20991", \
+            "0.012246, 0.023329, 0.041766, 0.078435, 0.15032, 0.21924" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.025938, 0.040181, 0.064351, 0.11292, 0.21014, 0.30734", \
-            "0.035715, 0.046208, 0.067175, 0.11323, 0.21014, 0.30732", \
-            "0.056416, 0.06247, 0.077887, 0.11869, 0.21089, 0.30734", \
-            "0.10074, 0.10367, 0.11307, 0.14099, 0.22134, 0.3117", \
-            "0.20471, 0.20235, 0.20453, 0.22046, 0.27205, 0.34574", \
-            "0.41204, 0.4057, 0.39942, 0.40004, 0.42905, 0.47299", \
-            "0.8308, 0.82281, 0.81095, 0.79522, 0.79199, 0.81296" \
+            "0.030157, 0.046304, 0.073596, 0.12837, 0.23784, 0.34726", \
+            "0.040846, 0.053064, 0.076821, 0.12877, 0.23783, 0.34728", \
+            "0.062774, 0.069994, 0.088518, 0.135, 0.23887, 0.34731", \
+            "0.11057, 0.11522, 0.12527, 0.15922, 0.25086, 0.35273", \
+            "0.21764, 0.22005, 0.22628, 0.24485, 0.30601, 0.39086", \
+            "0.42694, 0.42808, 0.43116, 0.44178, 0.4766, 0.52598", \
+            "0.8474, 0.84796, 0.84942, 0.85448, 0.87367, 0.90336" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.019905, 0.030173, 0.048042, 0.083433, 0.15363, 0.22365", \
-            "0.02416, 0.031643, 0.047702, 0.082721, 0.15272, 0.22267", \
-            "0.030826, 0.039581, 0.052816, 0.084412, 0.15319, 0.22266", \
-            "0.041917, 0.051989, 0.067595, 0.096089, 0.15813, 0.22552", \
-            "0.064124, 0.075231, 0.092759, 0.12541, 0.1849, 0.24305", \
-            "0.10544, 0.11725, 0.13622, 0.17208, 0.23855, 0.30055", \
-            "0.18681, 0.19902, 0.21896, 0.25744, 0.32995, 0.39842" \
+            "0.01732, 0.025183, 0.038867, 0.066419, 0.1211, 0.17566", \
+            "0.020654, 0.027109, 0.038958, 0.065876, 0.12036, 0.17484", \
+            "0.023, 0.031485, 0.043857, 0.067395, 0.12076, 0.17484", \
+            "0.024683, 0.034756, 0.050037, 0.076688, 0.12494, 0.17721", \
+            "0.026551, 0.037364, 0.054836, 0.08711, 0.14321, 0.19291", \
+            "0.02956, 0.040564, 0.05876, 0.094268, 0.16022, 0.21979", \
+            "0.035069, 0.046127, 0.064525, 0.10109, 0.1726, 0.24099" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.041648, 0.06804, 0.11044, 0.19359, 0.3582, 0.5226", \
-            "0.042924, 0.067518, 0.10845, 0.19189, 0.35798, 0.52246", \
-            "0.058905, 0.07789, 0.11463, 0.19286, 0.3564, 0.52211", \
-            "0.10775, 0.11631, 0.14302, 0.21011, 0.36157, 0.52149", \
-            "0.21663, 0.22469, 0.2382, 0.28147, 0.40552, 0.54867", \
-            "0.42526, 0.43353, 0.44727, 0.47467, 0.55255, 0.66359", \
-            "0.8419, 0.8502, 0.86411, 0.89192, 0.9473, 1.0096" \
+            "0.027854, 0.045501, 0.073784, 0.12897, 0.23791, 0.34653", \
+            "0.03129, 0.046215, 0.072768, 0.12731, 0.23767, 0.34648", \
+            "0.051383, 0.05883, 0.080468, 0.13008, 0.23644, 0.34605", \
+            "0.099079, 0.1034, 0.11305, 0.15043, 0.24497, 0.34791", \
+            "0.20649, 0.20874, 0.21467, 0.23205, 0.29598, 0.38225", \
+            "0.41549, 0.41658, 0.41954, 0.42975, 0.4628, 0.51243", \
+            "0.834, 0.83456, 0.83601, 0.84101, 0.85968, 0.88822" \
           );
         }
       }
@@ -325,52 +325,52 @@ library (ipcalm_typ_1p20V_25C) {
           index_1 ("0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.017427, 0.025514, 0.039035, 0.06627, 0.12081, 0.17541", \
-            "0.017319, 0.025964, 0.038784, 0.065397, 0.11958, 0.17403", \
-            "0.014424, 0.024884, 0.039817, 0.06593, 0.119, 0.17307", \
-            "0.0057703, 0.01843, 0.036808, 0.067627, 0.12027, 0.17281", \
-            "-0.015787, -0.0018195, 0.020371, 0.059261, 0.12309, 0.17805", \
-            "-0.057312, -0.043695, -0.020401, 0.025052, 0.10482, 0.17305", \
-            "-0.13924, -0.12613, -0.10374, -0.057419, 0.034439, 0.11899" \
+            "0.018886, 0.026867, 0.040433, 0.06775, 0.12256, 0.1774", \
+            "0.021027, 0.028678, 0.041173, 0.06754, 0.12177, 0.1764", \
+            "0.021793, 0.030904, 0.044621, 0.069504, 0.1221, 0.17613", \
+            "0.021906, 0.032134, 0.047909, 0.075952, 0.12612, 0.17796", \
+            "0.02064, 0.031521, 0.049122, 0.081901, 0.13949, 0.19108", \
+            "0.017761, 0.028808, 0.04708, 0.082799, 0.14944, 0.20991", \
+            "0.012246, 0.023329, 0.041766, 0.078435, 0.15032, 0.21924" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.025938, 0.040181, 0.064351, 0.11292, 0.21014, 0.30734", \
-            "0.035715, 0.046208, 0.067175, 0.11323, 0.21014, 0.30732", \
-            "0.056416, 0.06247, 0.077887, 0.11869, 0.21089, 0.30734", \
-            "0.10074, 0.10367, 0.11307, 0.14099, 0.22134, 0.3117", \
-            "0.20471, 0.20235, 0.20453, 0.22046, 0.27205, 0.34574", \
-            "0.41204, 0.4057, 0.39942, 0.40004, 0.42905, 0.47299", \
-            "0.8308, 0.82281, 0.81095, 0.79522, 0.79199, 0.81296" \
+            "0.030157, 0.046304, 0.073596, 0.12837, 0.23784, 0.34726", \
+            "0.040846, 0.053064, 0.076821, 0.12877, 0.23783, 0.34728", \
+            "0.062774, 0.069994, 0.088518, 0.135, 0.23887, 0.34731", \
+            "0.11057, 0.11522, 0.12527, 0.15922, 0.25086, 0.35273", \
+            "0.21764, 0.22005, 0.22628, 0.24485, 0.30601, 0.39086", \
+            "0.42694, 0.42808, 0.43116, 0.44178, 0.4766, 0.52598", \
+            "0.8474, 0.84796, 0.84942, 0.85448, 0.87367, 0.90336" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.019905, 0.030173, 0.048042, 0.083433, 0.15363, 0.22365", \
-            "0.02416, 0.031643, 0.047702, 0.082721, 0.15272, 0.22267", \
-            "0.030826, 0.039581, 0.052816, 0.084412, 0.15319, 0.22266", \
-            "0.041917, 0.051989, 0.067595, 0.096089, 0.15813, 0.22552", \
-            "0.064124, 0.075231, 0.092759, 0.12541, 0.1849, 0.24305", \
-            "0.10544, 0.11725, 0.13622, 0.17208, 0.23855, 0.30055", \
-            "0.18681, 0.19902, 0.21896, 0.25744, 0.32995, 0.39842" \
+            "0.01732, 0.025183, 0.038867, 0.066419, 0.1211, 0.17566", \
+            "0.020654, 0.027109, 0.038958, 0.065876, 0.12036, 0.17484", \
+            "0.023, 0.031485, 0.043857, 0.067395, 0.12076, 0.17484", \
+            "0.024683, 0.034756, 0.050037, 0.076688, 0.12494, 0.17721", \
+            "0.026551, 0.037364, 0.054836, 0.08711, 0.14321, 0.19291", \
+            "0.02956, 0.040564, 0.05876, 0.094268, 0.16022, 0.21979", \
+            "0.035069, 0.046127, 0.064525, 0.10109, 0.1726, 0.24099" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("0.01, 0.03, 0.06, 0.12, 0.25, 0.5, 1");
           index_2 ("0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.041648, 0.06804, 0.11044, 0.19359, 0.3582, 0.5226", \
-            "0.042924, 0.067518, 0.10845, 0.19189, 0.35798, 0.52246", \
-            "0.058905, 0.07789, 0.11463, 0.19286, 0.3564, 0.52211", \
-            "0.10775, 0.11631, 0.14302, 0.21011, 0.36157, 0.52149", \
-            "0.21663, 0.22469, 0.2382, 0.28147, 0.40552, 0.54867", \
-            "0.42526, 0.43353, 0.44727, 0.47467, 0.55255, 0.66359", \
-            "0.8419, 0.8502, 0.86411, 0.89192, 0.9473, 1.0096" \
+            "0.027854, 0.045501, 0.073784, 0.12897, 0.23791, 0.34653", \
+            "0.03129, 0.046215, 0.072768, 0.12731, 0.23767, 0.34648", \
+            "0.051383, 0.05883, 0.080468, 0.13008, 0.23644, 0.34605", \
+            "0.099079, 0.1034, 0.11305, 0.15043, 0.24497, 0.34791", \
+            "0.20649, 0.20874, 0.21467, 0.23205, 0.29598, 0.38225", \
+            "0.41549, 0.41658, 0.41954, 0.42975, 0.4628, 0.51243", \
+            "0.834, 0.83456, 0.83601, 0.84101, 0.85968, 0.88822" \
           );
         }
       }

@@ -52,12 +52,12 @@ y    = 4.19
 [[row]]
 name = "load_lower"
 kind = "r"
-y    = 4.82
+y    = 4.61
 
 [[row]]
 name = "load_upper"
 kind = "r"
-y    = 6.18
+y    = 5.97
 
 # replica at half current, loads and tails in series
 [[device]]
@@ -241,6 +241,6 @@ type    = "moscap"
 row     = "cap"
 column  = 23
 w       = 8.2
-l       = 2.52
+l       = 2.42
 gate    = "VBN"
 source  = "VSS"

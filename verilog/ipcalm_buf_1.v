@@ -20,10 +20,10 @@ module ipcalm_buf_1 (A, A_N, Y, Y_N, VBN);
    // path delays, written by char/specify.py from ipcalm_typ_1p20V_25C.lib
    // at an input transition of 0.06 ns and a load of 0.005 pF
    specify
-      (A => Y) = (0.026, 0.041);
-      (A_N => Y) = (0.026, 0.041);
-      (A => Y_N) = (0.025, 0.040);
-      (A_N => Y_N) = (0.025, 0.040);
+      (A => Y) = (0.031, 0.032);
+      (A_N => Y) = (0.031, 0.032);
+      (A => Y_N) = (0.031, 0.031);
+      (A_N => Y_N) = (0.031, 0.031);
    endspecify
 
 endmodule
