@@ -34,9 +34,12 @@ Resistance of the extracted netlist    4.11 kOhm in ngspice, typical, 25 C,
                                        2 x 6 nm
 =====================================  ======================================
 
-The figures of sections 2 and 3 were measured with the earlier triode PMOS
-loads (0.6/0.13 um, gates on VSS) and are measured again when the cell is
-characterised with its rppd loads.
+The NWell under the loads has no tie inside the cell, so the extracted
+netlist gives the loads' bulk a well net of its own, which a block ties to
+VDD through its taps. Tying that net to VDD in a copy of the netlist moved
+the chain delay of section 2 from 27.41 to 27.45 ps (typical corner, run
+during this change), so the cell is characterised on the netlist as
+extracted.
 
 2 Specification bench
 =====================
@@ -54,22 +57,25 @@ stage's differential swing on a 1010 pattern stays at least half of its static
 value, found by a geometric bisection from 1 to 32 Gb/s in 6 steps after the
 bottom is checked to pass and the top to fail.
 
-The results of the signoff run of this change are given in the following
-table.
+The results of the signoff run of this change (``make test`` on the merged
+tree, 8 cores) are given in the following table.
 
 ==================  ===============  ===============  =================
 Figure              typ_1p20V_25C    slow_1p08V_125C  Limit
 ==================  ===============  ===============  =================
-swing_v             0.3727 V         0.3338 V         0.30 to 0.48 V
-itail_ua            90.41 uA         51.77 uA         50 to 200 uA
-itail_ratio         0.9955           0.9899           0.95 to 1.05
-delay_ps            28.02 ps         42.47 ps         at most 55 ps
-rate_gbps           12.07 Gb/s       7.42 Gb/s        at least 3 Gb/s
+swing_v             0.3579 V         0.3039 V         0.30 to 0.48 V
+itail_ua            98.86 uA         75.34 uA         50 to 200 uA
+itail_ratio         0.9919           0.9636           0.95 to 1.05
+delay_ps            27.41 ps         32.58 ps         at most 55 ps
+rate_gbps           12.75 Gb/s       9.72 Gb/s        at least 3 Gb/s
 ==================  ===============  ===============  =================
 
-The slow corner's tail current lies 1.8 uA over its floor. It follows the
-replica, which needs less current at the slow corner, because the swing it
-holds is one third of 1.08 V and the loads' resistance is higher there.
+The swing is the lowest single-ended swing with the inputs at the weakest
+guaranteed levels, 0.27 V apart, so the off side of the pair still carries
+about 5% of the tail current at the typical corner and more at 125 C. At the
+slow corner it lies 3.9 mV over its floor, against 36 mV for the replica's own
+VDD/3. The rppd loads raised the slow corner's tail current from 51.8 to
+75.3 uA, because their resistance does not rise as the triode loads' did.
 
 3 Second methods
 ================
@@ -80,16 +86,22 @@ second method. The results of its run are given in the following table.
 =============  ==========================================  =================  ========
 Figure         Second method                               Values             Band
 =============  ==========================================  =================  ========
-swing_v        drop of one load device (DC run) at the     0.37263 against    2%
-               on side's current less its drop at the      0.37265 V
+swing_v        drop of one extracted load (DC run) at the  0.35794 against    2%
+               on side's current less its drop at the      0.35935 V
                off side's
-itail_ua       current through a sense source between the  90.4127 against    1%
-               tail devices and net tail                   90.4127 uA
-delay_ps       ngspice's own .meas of the same crossings   28.02 against      0.2 ps
-                                                           28.02 ps
-rate_gbps      half the rate over the stage's unity-gain   0.86               0.7 to
+itail_ua       current through a sense source between the  98.1490 against    1%
+               tail devices and net tail                   98.8552 uA
+delay_ps       ngspice's own .meas of the same crossings   27.41 against      0.2 ps
+                                                           27.41 ps
+rate_gbps      half the rate over the stage's unity-gain   0.87               0.7 to
                frequency from an AC run of the chain                          1.2
+load           hand calculation from the drawn squares:    4114 against       3%
+resistance     two legs of 7.1 squares, a bend of two      4217 Ohm
+               corner squares of 0.56 and the 0.18 um
+               gap, 260 Ohm/sq and two heads of 70 Ohm
 =============  ==========================================  =================  ========
 
+The load's model widens each leg by 12 nm, which puts the simulated
+resistance 2.4% under the drawn squares.
 The rate's band was set from the ratios of the typical (0.86) and the slow
 corner (0.93), and still fails a rate off by a factor of 2.

@@ -500,3 +500,66 @@ The review also proposed to bench the loop with the two taps that every
 replica bias cell's rows hold, which would free capacitor area. It was not
 taken, because the specification's rows hold the phase margin and the
 start-up with 20 fF on VBN.
+
+7 Findings of the resistor load change review
+=============================================
+
+The loads of every logic cell and of the replica were changed from triode
+PMOS devices to rppd poly resistors, and the change was reviewed before it
+was built, with schematic decks at the three corners on the extracted
+replica. Its findings F3 to F5 are given in the following table. F1 (the
+asymmetry of two-level cells) and F2 (the steering of a two-level cell at the
+slow corner) are taken with the whole-path check and the headroom study,
+which are not built yet (plan:char:whole_path and plan:study:headroom on the
+pending list).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F3
+     - With rppd loads the replica settles to a higher VBN at the slow corner,
+       and the amplifier of the PMOS-load replica took 1174 ns to settle
+       within 1% with 30 pF on VBN, past the 1000 ns of rbias_startup.
+     - high
+     - The amplifier was resized: pair 1.3/0.5 (one finger on REP, two on
+       VREF), mirror 1.2/0.2 with a ratio of 2, tail 1.0/0.55 at about 20 uA
+       from its resistor-fed diode, capacitor 8.2/2.42.
+     - Rows rbias_startup and rbias_phase_margin, run by signoff on the
+       extracted ipcalm_rbias_1 at both corners with 20 fF and 30 pF
+       (doc/rbias.rst, section 3), and at the fast corner by
+       ``bench/tests/test_rbias_fast.py``.
+   * - F4
+     - The three-sigma window of a drive 1 half-cell on the replica held at
+       the typical corner only, and a drive 1 cell drew 3.4% less than twice
+       the replica's current at the slow corner, not the 2% the plan
+       claimed.
+     - high
+     - rppd loads in the cell and the replica, the amplifier pair and its
+       mirror at about three and four times their finger area. The divider
+       keeps its area, because four times its area does not fit in the NWell
+       band beside the rppd loads and the mirror (plan:rbias:divider_area).
+       The fast-corner window stands on the pending list with its figures.
+     - Row rbias_cell_swing, 100 samples at the typical and the slow corner
+       on the extracted cell, and ``bench/replica_mismatch.py``, which splits
+       the spread by device at both corners and checks the root-sum-square of
+       the parts against the whole (doc/rbias.rst, section 4). Tracking is
+       printed at three corners by ``bench/tests/test_rbias_fast.py``, where
+       the slow corner's -3.6% is a listed miss (plan:rbias:slow_tracking).
+   * - F5
+     - Two 0.5 x 8 um loads with their heads do not fit in a 9-site cell, and
+       a bent resistor may extract up to 2 w longer for each bend.
+     - medium
+     - Each load is one U of two 3.55 um legs and one bend (b = 1, ps =
+       0.18 um), the same in the buffer and in both replica loads, and the
+       buffer is 11 sites wide. Magic measures each load at 8.28 um, and
+       signoff extracts it with the schematic's l, b and ps.
+     - signoff drc, lvs, pex and abutment on ipcalm_buf_1 and
+       ipcalm_rbias_1, and the test of ``bench/tests/test_buf.py`` that holds
+       the extracted load's resistance (4.11 kOhm) within 3% of its drawn
+       squares (4.22 kOhm).

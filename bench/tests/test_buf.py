@@ -225,7 +225,9 @@ def test_unusable_load_netlist_fails(text, message):
 # Tail devices and .meas delays
 # ----------------------------------------------------------------------------
 
-def tail_device(nets):
+def tail_device(kind, nets, _index=None):
+    if kind != "mos":
+        return []
     drain, gate, source, _ = nets
     if gate == "VBN" and "TAIL" in (drain, source):
         return [0 if drain == "TAIL" else 2]

@@ -51,10 +51,25 @@ def test_each_delay_is_its_table_entry(model):
         assert fall == pytest.approx(round(fall_rows[i][j], 3), abs=5e-4), key
 
 
+# With rppd loads the stated point's rise and fall lie within 1 ps of each
+# other, so the committed models no longer show a swap by themselves. The
+# synthetic case below holds the order instead.
+@pytest.mark.xfail(strict=True, reason="rise and fall of the rppd buffer differ by at most 1 ps at the stated point")
 def test_rise_and_fall_are_not_swapped():
     # the stated point's rise and fall differ by far more than the rounding
     for key, (rise, fall) in model_paths(MODELS[0].read_text()).items():
         assert abs(rise - fall) > 0.002, key
+
+
+def test_rise_and_fall_keep_their_places_when_they_differ():
+    text = TYP_LIB.read_text()
+    arcs = {(arc[0], arc[1]): arc[2:] for arc in specify.delays(text, "ipcalm_buf_1")}
+    doubled = re.sub(r"(cell_fall\s*\([^)]*\)\s*\{.*?values\s*\()(.*?)(\);)",
+                     lambda m: m[1] + re.sub(r"-?\d+\.\d+(?:e-?\d+)?", lambda v: repr(2 * float(v[0])), m[2]) + m[3],
+                     text, flags=re.S)
+    changed = {(arc[0], arc[1]): arc[2:] for arc in specify.delays(doubled, "ipcalm_buf_1")}
+    for key, (rise, fall) in arcs.items():
+        assert changed[key][0] == pytest.approx(rise) and changed[key][1] == pytest.approx(2 * fall), key
 
 
 def test_off_grid_point_fails():
