@@ -17,7 +17,7 @@ with the ones just built.
 
 Every cell is characterised with its VBN supplied by the extracted
 ipcalm_rbias_1, as in a block. The replica takes its supply from an ideal copy
-of VDD, so that its own 94 uA stays out of the cell's leakage and energy.
+of VDD, so that its own 109 uA stays out of the cell's leakage and energy.
 One replica serves a whole bias region and has its own Liberty entry.
 
 Each switching event of an input pair (A rising with A_N falling, and the
@@ -51,8 +51,10 @@ The loads cover one to eight drive 1 inputs (4.3 fF each at the typical
 corner) with added wire. Both outputs of a pair carry the table's load.
 Every single-ended pin has its own arcs: A and A_N each reach Y and Y_N, and
 the arcs of A_N are taken at A_N's own crossing. The pair crossing is not
-used for Liberty, because the rising output is the triode load charging its
-node and the falling output is the tail current less the load's.
+used for Liberty. With rppd loads both edges of an output have nearly the
+same RC shape at fast input transitions, so the pair crosses near half its
+swing, but at input transitions of 0.25 ns and more the single-ended edges
+part by 10% and more, because each input pin crosses the other's level late.
 
 Leakage is the static power of each legal input state, drawn from VDD and
 the input sources. For a CML cell this is the tail current at VDD.
@@ -70,9 +72,10 @@ of every output pin, so each event's energy is given once, in the groups of
 the first output (Y). A power tool that adds half C VDD squared for each
 switching net then gets the static power back, as the circuit draws it.
 ``char/tests/test_power_sta.py`` holds this with OpenSTA on a chain of two
-buffers at a transition of 0.06 ns: internal power of -3.15 and -3.65 uW
-against switching power of 3.11 and 3.60 uW, and a total of 108 uW per cell,
-the Liberty's leakage.
+buffers at a transition of 0.06 ns: internal power of -3.44 and -3.65 uW
+against switching power of 3.23 and 3.60 uW, and a total of 118 uW per cell,
+the Liberty's leakage. The first buffer's pair misses the test's 5% by 6.5%
+and is a listed miss of that test; the totals agree within 1%.
 
 3 Results
 =========
@@ -83,36 +86,40 @@ committed Liberty files at a transition of 0.06 ns.
 ====================================  ===============  ===============
 Figure                                typ_1p20V_25C    slow_1p08V_125C
 ====================================  ===============  ===============
-Pin capacitance, A                    4.31 fF          3.95 fF
-Leakage (static power)                108.5 uW         55.9 uW
-A to Y rise, 5 fF                     26.2 ps          40.0 ps
-A to Y fall, 5 fF                     40.8 ps          53.5 ps
-A to Y rise, 20 fF                    67.0 ps          100.0 ps
-A to Y fall, 20 fF                    85.8 ps          130.3 ps
-Y rise transition, 20 fF              120.5 ps         175.5 ps
-Y fall transition, 20 fF              196.2 ps         309.4 ps
+Pin capacitance, A                    4.70 fF          4.29 fF
+Leakage (static power)                118.2 uW         81.3 uW
+A to Y rise, 5 fF                     31.4 ps          34.9 ps
+A to Y fall, 5 fF                     31.9 ps          36.0 ps
+A to Y rise, 20 fF                    69.8 ps          77.7 ps
+A to Y fall, 20 fF                    67.7 ps          75.5 ps
+Y rise transition, 20 fF              136.7 ps         151.8 ps
+Y fall transition, 20 fF              131.8 ps         145.5 ps
 ====================================  ===============  ===============
 
 The characterisation of both corners takes 6 ngspice runs (2 tables of 42
-transients and one set of operating points for each corner). In the CI run of
-this change on the 8-core machine they took 43.8 and 38.4 s of run time at
-the typical and the slow corner, 1.4 core-minutes in all, and 22.3 s of wall
-time, because the four tables run side by side.
+transients and one set of operating points for each corner). In the run of
+``make`` on the merged tree of this change with 5 workers they took 37.4 and
+27.1 s of run time at the typical and the slow corner, 1.07 core-minutes in
+all, and 19.1 s of wall time.
 
 signoff's arcs check re-simulated a sample of table points, every bend of the
 tables, the pin capacitances, leakage states and energies, and found every
 one within its limit. In the signoff run of this change the largest
-difference of 44 delays and slews was 3.7 ps on a 521.5 ps fall transition at
-the typical corner (0.7%), and the largest share 0.66 ps on a delay of
--2.5 ps at a transition of 250 ps and 2 fF, within its 2 ps. The energies
-agreed within 0.1%, and the capacitances within 0.1%.
+difference of 80 delays and slews was 1.8 ps on a 465.2 ps fall transition at
+the typical corner (0.4%), and the largest share 0.22 ps on a delay of
+23.2 ps (0.9%). The energies agreed within 0.1%, and the capacitances within
+0.1%.
 
-A second method checks one delay. ``tests/cases/char/buf_delay_check.sp`` is
-a deck written apart from the characteriser that drives the pair by its own
-ramp and measures with ngspice's own ``.meas``. At a transition of 0.06 ns and
-10 fF at the typical corner it gives 40.88 ps for A to Y rising and 53.86 ps
-for A to Y falling, against 40.98 and 53.97 ps in the Liberty table, and the
-test ``char/tests/test_liberty_transient.py`` holds the two within 2%.
+Second methods check one delay at two points. ``tests/cases/char/buf_delay_check.sp``
+and ``tests/cases/char/buf_delay_check_0p25.sp`` are decks written apart from
+the characteriser that drive the pair by their own ramps and measure with
+ngspice's own ``.meas``. At 10 fF at the typical corner they give, for A to Y
+rising and falling, 44.81 and 44.05 ps at a transition of 0.06 ns and 49.79 and
+55.58 ps at 0.25 ns, against 44.9 and 44.1 ps and 49.86 and 55.59 ps in the
+Liberty table. The test ``char/tests/test_liberty_transient.py`` holds each
+pair within 2%. At 0.06 ns the two edges lie within 2% of each other, so only
+the 0.25 ns point shows a swapped edge; the 0.06 ns point's test of that is a
+listed miss.
 
 4 Verilog
 =========

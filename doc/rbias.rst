@@ -100,8 +100,8 @@ Capacitor                   8.2 x 2.42, Activ                12.58 to 20.78
 
 The rhigh stack's lower heads and implants reach below the NWell edge to
 y = 4.01 um, so the devices under it stay below y = 3.83 um (pSD.d). The
-capacitor stands under the mirror and the loads, whose shapes stay inside
-the band, so its Activ rises to y = 4.31 um (NW.d). The bias resistor's
+capacitor stands under the mirror and the loads, so its Activ rises to
+y = 4.21 um, 0.20 um below the lower load's SalBlock (Sal.d). The bias resistor's
 segments are 0.56 um wide, which makes the stack's opening 11.36 um wide, so
 that the opening overlaps its own image in a mirrored row 23 sites away by
 more than pSD.b.
@@ -122,9 +122,9 @@ Figure                     Limit      typ 1.20 V    slow 1.08 V   fast 1.32 V
 =========================  =========  ============  ============  =============
 VBN                                   0.5681 V      0.5886 V      0.5433 V
 Replica swing error        5 %        1.81 %        0.82 %        4.52 %
-Phase margin, 20 fF        60 deg     69.4 deg      78.8 deg      61.7 deg
+Phase margin, 20 fF        60 deg     68.8 deg      78.4 deg      61.7 deg
 Phase margin, 30 pF        60 deg     91.6 deg      92.6 deg      92.3 deg
-Start-up, 20 fF            1000 ns    10.7 ns       14.0 ns       9.8 ns
+Start-up, 20 fF            1000 ns    10.6 ns       13.7 ns       9.8 ns
 Start-up, 30 pF            1000 ns    376 ns        797 ns        179 ns
 Supply current             150 uA     108.8 uA      88.5 uA       141.4 uA
 Tracking of a drive 1      2 %        -1.09 %       -3.62 %       +0.27 %
@@ -156,23 +156,25 @@ mV).
 =============================  =============  =============  =============
 Figure                         typ            slow           fast
 =============================  =============  =============  =============
-Window (3 sigma)               0.359 to       0.307 to       0.415 to
-                               0.444 V        0.380 V        0.506 V
-Half-cell swing, mean          0.4019 V       0.3434 V       0.4606 V
-Half-cell swing, sigma         14.2           12.1           15.1
-Replica swing, sigma           12.4           12.0           11.9
-VREF, sigma                    9.6            8.8            10.4
+Window (3 sigma)               0.356 to       0.305 to       0.410 to
+                               0.450 V        0.383 V        0.513 V
+Half-cell swing, mean          0.4027 V       0.3440 V       0.4614 V
+Half-cell swing, sigma         15.7           12.9           17.2
+Replica swing, sigma           11.7           11.2           11.3
+VREF, sigma                    9.7            8.8            10.5
 Half-cell load only            4.2            3.6
 Half-cell tail only            7.5            5.2
-Replica bias cell only         12.0           10.3
-Root-sum-square of the three   14.8 (1.04)    12.1 (1.00)
+Replica bias cell only         11.9           10.1
+Root-sum-square of the three   14.7 (0.94)    11.9 (0.92)
 =============================  =============  =============  =============
 
-signoff's own samples of rbias_cell_swing on the extracted cell give 0.356 to
-0.449 V at the typical corner and 0.305 to 0.383 V at the slow corner
-(sigma 15.6 and 13.0 mV). The fast corner's window passes the row's 0.48 V
-ceiling and stands on the pending list (plan:corner:rbias_fast_window) until
-the fast corner is signed off.
+signoff's own samples of rbias_cell_swing on the extracted cell give 0.352 to
+0.452 V at the typical corner and 0.303 to 0.384 V at the slow corner. The
+table above and signoff's figures come from the ``make test`` run of this
+change on the merged tree, and the mismatch bench from one run of
+``bench/replica_mismatch.py`` on the same netlists. The fast corner's window
+passes the row's 0.48 V ceiling and stands on the pending list
+(plan:corner:rbias_fast_window) until the fast corner is signed off.
 
 5 Checks of the measurements
 ============================

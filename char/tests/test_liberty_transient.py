@@ -78,7 +78,7 @@ def test_liberty_delays_match_an_independent_transient(measured):
 
 
 # With rppd loads the two edges of A to Y lie within 2% of each other at this
-# point (44.8 and 45.6 ps), so the comparison above no longer tells a swapped
+# point (44.81 and 44.05 ps), so the comparison above no longer tells a swapped
 # edge from a correct one.
 @pytest.mark.xfail(strict=True, reason="rise and fall of the rppd buffer lie within 2% at the compared point")
 def test_edges_differ_by_more_than_the_agreement(measured):
