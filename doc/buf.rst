@@ -77,6 +77,12 @@ slow corner it lies 3.9 mV over its floor, against 36 mV for the replica's own
 VDD/3. The rppd loads raised the slow corner's tail current from 51.8 to
 75.3 uA, because their resistance does not rise as the triode loads' did.
 
+The fast corner (mos_ff, 1.32 V, -40 C) is no signoff corner yet.
+``bench/tests/test_buf_fast.py`` runs ``bench/buf_fast.sp`` there on the
+extracted cell with the signoff fixture and holds the tail current per site
+to the rail's 20 uA: in the run of this change the tail drew 125.3 uA, which
+over 11 sites is 11.39 uA a site.
+
 3 Second methods
 ================
 

@@ -135,7 +135,9 @@ Tracking is the tail current of a drive 1 half-cell on the replica's VBN
 (switch at the input high level) against twice the replica's current. At the
 slow corner the cell's tail sits lowest and draws 3.6% less, inside
 itail_ratio's 5% but outside the 2% that the architecture aims at
-(signoff/pending, plan:rbias:slow_tracking). The loop is broken for the AC run
+(signoff/pending, plan:rbias:slow_tracking). The review of the resistor loads
+found 3.4% at the slow corner on schematic devices, so the extracted cells
+lose 0.2% more. The loop is broken for the AC run
 at the replica tails' gates, and a copy of the tails on the amplifier's side
 keeps their gate capacitance on VBN.
 

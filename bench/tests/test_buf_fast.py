@@ -62,6 +62,8 @@ def figures(tmp_path_factory):
 # ----------------------------------------------------------------------------
 
 def test_tail_current_per_site_within_rail_limit(figures):
+    print(f"fast_1p32V_m40C: tail {figures['itail_ua']:.1f} uA over {SITES} sites, "
+          f"{figures['itail_per_site_ua']:.2f} uA a site")
     assert agree(figures["itail_per_site_ua"], figures["itail_ua"] / SITES, 0.1), figures
     assert per_site_ok(figures["itail_per_site_ua"]), figures
 
