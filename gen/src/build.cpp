@@ -188,6 +188,26 @@ void join_stacks(Cell &cell, const std::vector<Resistor> &resistors,
         }
 }
 
+[[noreturn]] void refuse_close(const Symbolic &source, const SymDevice &device, const std::string &what,
+                               const Rect &rect, const std::string &other) {
+    refuse(source, device, "too close to " + other + " for its " + what + " at (" + um(rect.x0) + ", " +
+                               um(rect.y0) + ")-(" + um(rect.x1) + ", " + um(rect.y1) + ") um");
+}
+
+// M1.b between the device's own Metal1 and another net's shape, rails aside
+void check_metal1_space(const Symbolic &source, const Cell &cell, const SymDevice &device,
+                        const std::vector<const SymDevice *> &owner, const Shape &shape) {
+    const Rect &rect = shape.rect;
+    if (!(shape.layer == layer::Metal1) || (rect.x0 == 0 && rect.x1 == cell.width)) return;
+    for (std::size_t m = 0; m < cell.shapes.size(); ++m) {
+        const Shape &own = cell.shapes[m];
+        if (owner[m] == &device && own.layer == layer::Metal1 && own.net != shape.net &&
+            closer_than(own.rect, rect, rule::m1_space))
+            refuse_close(source, device, "Metal1 on net '" + own.net + "'", rect,
+                         "Metal1 of net '" + shape.net + "' (M1.b)");
+    }
+}
+
 // The resistor's stack against every shape of the other devices and pins:
 // pSD.b, pSD.c, pSD.d, pSD.i, pSD.j, EXTB.c, Sal.b, Sal.d, Sal.e, Gat.b and
 // M1.b. P+ Activ and PFET gates are measured from a band stack's implants
@@ -197,8 +217,7 @@ void check_resistor(const Symbolic &source, const Cell &cell, const Resistor &re
                     const std::set<std::pair<const SymDevice *, const SymDevice *>> &joined) {
     const SymDevice &device = *resistor.device;
     auto too_close = [&](const std::string &what, const Rect &rect, const std::string &other) {
-        refuse(source, device, "too close to " + other + " for its " + what + " at (" + um(rect.x0) + ", " +
-                                   um(rect.y0) + ")-(" + um(rect.x1) + ", " + um(rect.y1) + ") um");
+        refuse_close(source, device, what, rect, other);
     };
     const Rect column{resistor.implant.x0, resistor.implant.y0, resistor.implant.x1, cell.height};
     auto pmos = [&](std::size_t k) { return resistor.band && owner[k] && owner[k]->type == "pmos"; };
@@ -222,13 +241,7 @@ void check_resistor(const Symbolic &source, const Cell &cell, const Resistor &re
         const bool partner = other && joined.count({&device, other});
         const Rect &rect = shape.rect;
 
-        if (shape.layer == layer::Metal1 && !(rect.x0 == 0 && rect.x1 == cell.width))
-            for (std::size_t m = 0; m < cell.shapes.size(); ++m) {
-                const Shape &own = cell.shapes[m];
-                if (owner[m] == &device && own.layer == layer::Metal1 && own.net != shape.net &&
-                    closer_than(own.rect, rect, rule::m1_space))
-                    too_close("Metal1 on net '" + own.net + "'", rect, "Metal1 of net '" + shape.net + "' (M1.b)");
-            }
+        check_metal1_space(source, cell, device, owner, shape);
         if (!other || partner) continue;
 
         if (shape.layer == layer::pSD || shape.layer == layer::nSD || shape.layer == layer::EXTBlock) {
@@ -269,8 +282,7 @@ void check_rppd(const Symbolic &source, const Cell &cell, const Rppd &rppd, cons
                 const std::vector<Rect> &openings) {
     const SymDevice &device = *rppd.device;
     auto too_close = [&](const std::string &what, const Rect &rect, const std::string &other) {
-        refuse(source, device, "too close to " + other + " for its " + what + " at (" + um(rect.x0) + ", " +
-                                   um(rect.y0) + ")-(" + um(rect.x1) + ", " + um(rect.y1) + ") um");
+        refuse_close(source, device, what, rect, other);
     };
     std::vector<Rect> poly, bodies;
     for (std::size_t m = 0; m < cell.shapes.size(); ++m) {
@@ -292,13 +304,7 @@ void check_rppd(const Symbolic &source, const Cell &cell, const Rppd &rppd, cons
         if (other == &device) continue;
         const Rect &rect = shape.rect;
 
-        if (shape.layer == layer::Metal1 && !(rect.x0 == 0 && rect.x1 == cell.width))
-            for (std::size_t m = 0; m < cell.shapes.size(); ++m) {
-                const Shape &own = cell.shapes[m];
-                if (owner[m] == &device && own.layer == layer::Metal1 && own.net != shape.net &&
-                    closer_than(own.rect, rect, rule::m1_space))
-                    too_close("Metal1 on net '" + own.net + "'", rect, "Metal1 of net '" + shape.net + "' (M1.b)");
-            }
+        check_metal1_space(source, cell, device, owner, shape);
         if (!other) continue;
         const bool sibling = other->type == "rppd";
 

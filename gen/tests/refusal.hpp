@@ -1,5 +1,5 @@
 // ============================================================================
-// refusal.hpp         message of a source that the generator refuses
+// refusal.hpp         refusals and edits of inline test sources
 // ============================================================================
 #pragma once
 
@@ -22,5 +22,17 @@ inline std::string build_refusal(const std::string &text) {
     ADD_FAILURE() << "the source was built";
     return "";
 }
+
+// text with its first from replaced by to, and a test failure where from is missing
+inline std::string with(std::string text, const std::string &from, const std::string &to) {
+    const std::size_t at = text.find(from);
+    if (at == std::string::npos) {
+        ADD_FAILURE() << "no '" << from << "' in the source";
+        return text;
+    }
+    return text.replace(at, from.size(), to);
+}
+
+inline Cell placed_text(const std::string &text) { return place_cell(parse_symbolic(text, "inline.sym")); }
 
 }  // namespace ipcalm

@@ -32,16 +32,7 @@ std::string single() {
     return text.substr(0, text.find("[[device]]\nname   = \"load_b\""));
 }
 
-std::string with(std::string text, const std::string &from, const std::string &to) {
-    const std::size_t at = text.find(from);
-    if (at == std::string::npos) {
-        ADD_FAILURE() << "no '" << from << "' in the source";
-        return text;
-    }
-    return text.replace(at, from.size(), to);
-}
-
-Cell placed(const std::string &text) { return place_cell(parse_symbolic(text, "inline.sym")); }
+Cell placed(const std::string &text) { return placed_text(text); }
 
 std::string refusal(const std::string &text) { return build_refusal(text); }
 
