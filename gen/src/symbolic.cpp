@@ -236,29 +236,20 @@ SymDevice read_device(const Scope &scope, int &gate_line) {
             refuse(scope.file, line_of(*scope.table.get("fingers")), "'fingers' " + scope.where + " must be at least 1");
     }
 
-    if (device.type == "rhigh") {
-        if (device.w < rule::rhigh_width)
+    // resistors, each kind with its own least width and length; an rppd is
+    // always folded once, so it takes no finger count
+    if (device.type == "rhigh" || device.type == "rppd") {
+        const bool rppd = device.type == "rppd";
+        const Coord width = rppd ? rule::rppd_width : rule::rhigh_width;
+        const Coord length = rppd ? rule::rppd_length : rule::rhigh_length;
+        if (device.w < width)
             refuse(scope.file, line_of(*scope.table.get("w")),
-                   "'w' = " + um(device.w) + " um " + scope.where + " is below the " + um(rule::rhigh_width) +
-                       " um of Rhi.a");
-        if (device.l < rule::rhigh_length)
+                   "'w' = " + um(device.w) + " um " + scope.where + " is below the " + um(width) + " um of " +
+                       (rppd ? "Rppd.a" : "Rhi.a"));
+        if (device.l < length)
             refuse(scope.file, line_of(*scope.table.get("l")),
-                   "'l' = " + um(device.l) + " um " + scope.where + " is below the kit's least rhigh length of " +
-                       um(rule::rhigh_length) + " um");
-        device.ends = read_ends(scope);
-        return device;
-    }
-
-    // an rppd is always folded once, so it takes no finger count
-    if (device.type == "rppd") {
-        if (device.w < rule::rppd_width)
-            refuse(scope.file, line_of(*scope.table.get("w")),
-                   "'w' = " + um(device.w) + " um " + scope.where + " is below the " + um(rule::rppd_width) +
-                       " um of Rppd.a");
-        if (device.l < rule::rppd_length)
-            refuse(scope.file, line_of(*scope.table.get("l")),
-                   "'l' = " + um(device.l) + " um " + scope.where + " is below the kit's least rppd length of " +
-                       um(rule::rppd_length) + " um");
+                   "'l' = " + um(device.l) + " um " + scope.where + " is below the kit's least " + device.type +
+                       " length of " + um(length) + " um");
         device.ends = read_ends(scope);
         return device;
     }
