@@ -47,7 +47,7 @@ define timed
 @start=$$(date +%s); $(2) && echo "stage $(1): $$(( $$(date +%s) - start )) s"
 endef
 
-.PHONY: all setup gen cells checks extract access lib later views test unit benchtest blocktest signoff bench clean
+.PHONY: all setup gen cells checks extract access lib later views test unit benchtest paths blocktest signoff bench clean
 .SECONDARY:
 
 # The build runs in the order of the CI stages: the central cells are
@@ -151,7 +151,8 @@ include block/block.mk
 test:
 	$(call timed,6a unit tests,$(MAKE) --no-print-directory unit)
 	$(call timed,6b bench tests on extracted netlists and Liberty,$(MAKE) --no-print-directory benchtest)
-	$(call timed,6c signoff run,$(MAKE) --no-print-directory signoff)
+	$(call timed,6c whole paths against ngspice,$(MAKE) --no-print-directory paths)
+	$(call timed,6d signoff run,$(MAKE) --no-print-directory signoff)
 
 unit: $(GEN) | $(PYTHON_READY)
 	ctest --test-dir $(GEN_DIR) --output-on-failure
@@ -160,6 +161,11 @@ unit: $(GEN) | $(PYTHON_READY)
 benchtest: $(EXTRACTED) $(LIBS) | $(PYTHON_READY)
 	$(PYTHON) -m pytest -q bench/tests/test_tap.py bench/tests/test_fill.py bench/tests/test_buf_fast.py bench/tests/test_buf.py bench/tests/test_rbias.py bench/tests/test_rbias_fast.py bench/tests/test_replica_mismatch.py \
 		char/tests/test_liberty_transient.py
+
+# OpenSTA with the committed Liberty against ngspice on chains of extracted
+# cells; a path past its limit fails unless signoff/pending lists it
+paths: $(EXTRACTED) | $(PYTHON_READY)
+	$(PYTHON) -m char.paths --jobs $(JOBS)
 
 signoff: all
 	signoff run $(CONFIG)
