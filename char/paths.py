@@ -365,8 +365,8 @@ def _settled(time_s, value, name):
 
 def measure(data, route, levels, edge):
     """Delay in s from the true input's crossing of half its driven swing to
-    the true output's crossing of half its settled swing, and the output's
-    edge."""
+    the true output's crossing of half its settled swing, the output's edge
+    and its settled swing in V."""
     time_s = data["time"]
     start, end = route.start[0].lower(), route.end[0].lower()
     try:
@@ -382,11 +382,12 @@ def measure(data, route, levels, edge):
                                    tables.RAMP_START_NS * 1e-9)
     except waves.WaveError as error:
         raise PathError(f"{route.name} {edge}: {error}") from None
-    return at_output - at_input, out_edge
+    return at_output - at_input, out_edge, high - low
 
 
 def measure_run(folder, route, levels, saved):
-    """{edge: (delay in s, output edge)} from the data files of a run."""
+    """{edge: (delay in s, output edge, output swing in V)} from the data
+    files of a run."""
     found = {}
     for edge in waves.EDGES:
         try:
@@ -409,6 +410,7 @@ class Result:
     ngspice_ps: float
     sta_max_ps: float
     sta_min_ps: float
+    swing_v: float = 0.0
 
     @property
     def name(self):
@@ -455,8 +457,8 @@ def judge(results, listed, names):
     """Table lines and failures. A miss must be listed, a listed path must
     miss, and every listed name must be a path of the check (names)."""
     lines = [f"{'path':<11} {'corner':<16} {'edge':<5} {'STA min':>9} {'STA max':>9} {'ngspice':>9} "
-             f"{'err min':>8} {'err max':>8}  verdict",
-             "-" * 92]
+             f"{'err min':>8} {'err max':>8} {'swing':>7}  verdict",
+             "-" * 100]
     failures = []
     for result in results:
         listed_miss = result.name in listed
@@ -473,7 +475,7 @@ def judge(results, listed, names):
             verdict = "pass"
         lines.append(f"{result.route:<11} {result.corner:<16} {result.edge:<5} {result.sta_min_ps:9.2f} "
                      f"{result.sta_max_ps:9.2f} {result.ngspice_ps:9.2f} {result.error_min_pct:+7.2f}% "
-                     f"{result.error_max_pct:+7.2f}%  {verdict}")
+                     f"{result.error_max_pct:+7.2f}% {result.swing_v:6.3f}V  {verdict}")
     for name in sorted(set(listed) - set(names)):
         failures.append(f"pending lists {MISS_KEY}{name}, which is no path of the check")
     return lines, failures
@@ -533,13 +535,13 @@ def run_path(route, corner, library, lib_path, work, transition_ns=TRANSITION_NS
     seconds = time.monotonic() - begun
 
     results = []
-    for edge, (delay, out_edge) in measure_run(folder, route, setup.levels, saved).items():
+    for edge, (delay, out_edge, swing) in measure_run(folder, route, setup.levels, saved).items():
         for kind in ("max", "min"):
             if reports[(edge, kind)][1] != out_edge:
                 raise PathError(f"{route.name} {edge} {kind}: STA ends on a {reports[(edge, kind)][1]} at "
                                 f"{route.end[0]}, ngspice on a {out_edge}")
         results.append(Result(route.name, corner.name, edge, delay * 1e12,
-                              reports[(edge, "max")][0] * 1e3, reports[(edge, "min")][0] * 1e3))
+                              reports[(edge, "max")][0] * 1e3, reports[(edge, "min")][0] * 1e3, swing))
     return results, seconds
 
 

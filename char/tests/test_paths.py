@@ -138,8 +138,8 @@ def run_folder(tmp_path, rise, fall=None):
 
 def test_delay_is_taken_at_half_of_each_pins_swing():
     data = paths.waves.read_wrdata(CASES / "paths_rise.txt", SAVED)
-    delay, edge = paths.measure(data, FO1, LEVELS, "rise")
-    assert edge == "rise"
+    delay, edge, swing = paths.measure(data, FO1, LEVELS, "rise")
+    assert edge == "rise" and swing == pytest.approx(0.404)
     assert delay == pytest.approx(100e-12, abs=1e-15)
 
 
