@@ -131,3 +131,94 @@ both outputs unknown for an illegal pair. Its specify block is written by
 the third transition and the second load of the tables. The test
 ``char/tests/test_specify.py`` checks that each delay is that table entry,
 with rise and fall in their places.
+
+5 Whole paths
+=============
+
+signoff re-simulates single table points, so whole paths are held by the
+project's own check, ``char/paths.py``, which ``make paths`` runs and which
+``make test`` runs as its stage 6c. OpenSTA reads the committed Liberty file
+of a corner and a structural Verilog chain, with the transition of the
+chain's input pair set to 0.06 ns (the third index of the tables) and no
+wire load. It reports the largest and the least arrival (``report_checks
+-path_delay max`` and ``min``) of the path through the true pins, A to Y of
+every stage, for a rising and a falling input. ngspice runs the same netlist
+of extracted cells, with VBN from one extracted ipcalm_rbias_1 fed from a
+copy of VDD, as in the signoff fixture. The input pair is driven by the
+straight ramp of section 2 between the input levels, and every net is loaded
+by the pins that the Verilog connects to it and by nothing else. The ngspice
+delay runs from the input's crossing of half its driven swing to the last
+output's crossing of half its settled swing.
+
+Each chain and corner is one ngspice run of both edges, on one thread in its
+own folder under ``build/paths``, and the runs share one pool of ``JOBS``
+workers. A path fails where the largest or the least arrival differs from
+the ngspice delay by more than 5% of that delay. A failing path that stands
+on the pending list as ``plan:char:whole_path_CHAIN_EDGE_CORNER`` is printed
+as a listed miss, and a listed path that passes fails, so that the list
+follows the results.
+
+The chains are given in the following table. Every buffer off the path
+drives one further buffer, whose outputs are open, so that its own input
+carries the Miller charge of a loaded cell.
+
+==========  ======  ======  =====  ==============================================
+Chain       Stages  Fanout  Cells  Load of each stage
+==========  ======  ======  =====  ==============================================
+buf6_fo1    6       1       8      the next buffer (after the last, one more)
+buf6_fo3    6       3       32     the next buffer and two side buffers
+==========  ======  ======  =====  ==============================================
+
+The results of this tree are given in the following table. They were made
+by ``make paths JOBS=3`` on commit 9312356, on a machine with 8 cores (AMD
+EPYC, shared with other work), in 4 ngspice runs that took 11.2 s of run time
+and 6.0 s of wall time. Errors are those of OpenSTA against ngspice.
+
+========  ===============  ====  =========  =========  =========  =========  =========
+Path      Corner           Edge  STA min    STA max    ngspice    Error min  Error max
+========  ===============  ====  =========  =========  =========  =========  =========
+buf6_fo1  typ_1p20V_25C    rise  183.84 ps  185.40 ps  162.09 ps  +13.4%     +14.4%
+buf6_fo1  typ_1p20V_25C    fall  185.81 ps  189.08 ps  163.07 ps  +13.9%     +16.0%
+buf6_fo3  typ_1p20V_25C    rise  355.59 ps  357.53 ps  317.38 ps  +12.0%     +12.6%
+buf6_fo3  typ_1p20V_25C    fall  361.55 ps  362.54 ps  315.12 ps  +14.7%     +15.1%
+buf6_fo1  slow_1p08V_125C  rise  196.08 ps  197.77 ps  188.30 ps  +4.1%      +5.0%
+buf6_fo1  slow_1p08V_125C  fall  203.53 ps  208.40 ps  191.09 ps  +6.5%      +9.1%
+buf6_fo3  slow_1p08V_125C  rise  370.63 ps  372.61 ps  361.99 ps  +2.4%      +2.9%
+buf6_fo3  slow_1p08V_125C  fall  384.40 ps  386.51 ps  365.52 ps  +5.2%      +5.7%
+========  ===============  ====  =========  =========  =========  =========  =========
+
+Only buf6_fo3 rising at the slow corner passes. The rising path of buf6_fo1
+at the slow corner misses by 5.03% in its largest arrival. The other six
+miss by 5.2 to 16.0%, and all seven stand on the pending list with their
+figures. OpenSTA overstates every path, because a stage in a chain is faster
+than its table entry for two reasons. Both were measured on one-stage
+variants of the check's deck at the typical corner, against the table's
+30.49 and 31.12 ps (rise and fall of A to Y at 0.06 ns and 4.71 fF).
+
+- A buffer driven by the Liberty's ramp and loaded by 4.71 fF capacitors
+  gives 30.52 and 31.17 ps, the table within 0.2%. Loaded by the next buffer
+  in place of the capacitors it gives 29.77 and 27.72 ps, so a buffer input
+  loads a net less than its Liberty capacitance, by far the most on a
+  falling edge.
+- Driven from a chain output, which swings 0.40 V against the Liberty's
+  0.27 V, and loaded by the capacitors, it gives 27.85 and 30.96 ps against
+  30.82 and 31.21 ps in the table at the same input slews (75 and 62 ps).
+
+A chain swings 0.34 V at the slow corner, closer to the Liberty's input
+levels, so its paths miss by less. OpenSTA's largest and least arrivals
+differ by up to 4.87 ps (2.4%, buf6_fo1 falling at the slow corner), because
+at each output it keeps the slews of both arcs (from A and from A_N), and
+the arcs of A_N give other transitions. A
+largest step of 1 ps in place of 5 ps moves the ngspice delays of buf6_fo1
+at the typical corner by 0.3%.
+
+A second method holds the OpenSTA side. ``char/tests/test_paths.py`` sums
+the A to Y table values of buf6_fo1 at the typical corner stage by stage,
+with its own bilinear interpolation, the A pin's capacitance of the edge as
+each stage's load and each stage's transition passed to the next. It holds
+both of OpenSTA's arrivals within 1% of the sum. For a rising input the sum
+is 185.40 ps at 0.06 ns (OpenSTA 185.40 and 183.84 ps) and 189.08 ps at
+0.25 ns (OpenSTA 189.08 and 189.38 ps). At 0.06 ns the falling sum lies
+within 0.3% of the rising one, so that point cannot show a swapped edge and
+its test of that is a listed miss. At 0.25 ns the falling sum is 212.43 ps,
+12% above the rising one.

@@ -72,7 +72,12 @@ removes build/ with the virtual environment.
 ## Use
 
     make          # install packages, build the generator and cells, check, extract, characterise, route the block
-    make test     # unit and bench tests, then signoff run signoff/ipcalm.toml
+    make test     # unit and bench tests, whole paths, then signoff run signoff/ipcalm.toml
+
+The whole-path stage (`make paths`) times buffer chains with OpenSTA and the
+committed Liberty files and compares them with ngspice on the extracted
+cells (doc/liberty.rst, section 5). A path that misses by more than 5% fails
+the stage unless signoff/pending lists it.
 
 `make test` ends with the verdict of `signoff run`. Only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
