@@ -119,6 +119,18 @@ def test_report_of_another_path_fails():
         paths.parse_report((CASES / "paths_sta_good.txt").read_text(), other)
 
 
+def test_missing_liberty_file_fails(tmp_path):
+    corners, library = config.load()
+    with pytest.raises(PathError, match="missing Liberty files"):
+        paths.check([FO1], corners, library, tmp_path, 1, lib_folder=tmp_path)
+
+
+def test_missing_pending_list_fails(tmp_path):
+    corners, library = config.load()
+    with pytest.raises(PathError, match="is missing"):
+        paths.check([FO1], corners, library, tmp_path, 1, pending=tmp_path / "pending")
+
+
 def test_missing_sta_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(PathError, match="sta.*not on PATH"):
