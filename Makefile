@@ -47,7 +47,7 @@ define timed
 @start=$$(date +%s); $(2) && echo "stage $(1): $$(( $$(date +%s) - start )) s"
 endef
 
-.PHONY: all setup gen cells checks extract access lib later views test unit benchtest blocktest signoff bench clean
+.PHONY: all setup gen cells checks extract access lib later views test unit benchtest blocktest signoff bench headroom clean
 .SECONDARY:
 
 # The build runs in the order of the CI stages: the central cells are
@@ -159,13 +159,20 @@ unit: $(GEN) | $(PYTHON_READY)
 
 benchtest: $(EXTRACTED) $(LIBS) | $(PYTHON_READY)
 	$(PYTHON) -m pytest -q bench/tests/test_tap.py bench/tests/test_fill.py bench/tests/test_buf_fast.py bench/tests/test_buf.py bench/tests/test_rbias.py bench/tests/test_rbias_fast.py bench/tests/test_replica_mismatch.py \
-		char/tests/test_liberty_transient.py
+		bench/tests/test_headroom.py char/tests/test_liberty_transient.py
 
 signoff: all
 	signoff run $(CONFIG)
 
 bench: $(GEN)
 	$(GEN_DIR)/gen_bench 200 $(SOURCES)
+
+# two-level headroom, steering and skew studies: the tables on the terminal,
+# the figures in build/headroom/figures.txt
+headroom: $(EXTRACTED) | $(PYTHON_READY)
+	@mkdir -p build/headroom
+	$(PYTHON) bench/headroom.py all build/headroom/runs > build/headroom/figures.txt
+	@echo "figures in build/headroom/figures.txt"
 
 clean:
 	rm -rf build

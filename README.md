@@ -73,6 +73,7 @@ removes build/ with the virtual environment.
 
     make          # install packages, build the generator and cells, check, extract, characterise, route the block
     make test     # unit and bench tests, then signoff run signoff/ipcalm.toml
+    make headroom # two-level headroom, steering and skew studies (doc/headroom.rst)
 
 `make test` ends with the verdict of `signoff run`. Only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
