@@ -40,7 +40,7 @@ STATES = ["00", "01", "10", "11"]
 
 # level-shifted variant, and the shifts swept at one size
 SHIFT_V = 0.30
-SHIFT_SWEEP_V = [0.05, 0.10, 0.15, 0.20, 0.30, 0.40]
+SHIFT_SWEEP_V = [0.0, 0.05, 0.10, 0.15, 0.20, 0.30, 0.40]
 
 # Comparison of the two steering methods at one point: the typical corner,
 # A = 1, B = 0, where the loads see the lower pair's split less the upper
@@ -230,8 +230,7 @@ def steering_study(folder):
     return run_all(jobs, folder)
 
 
-def shift_study(folder, size):
-    variants = [size._replace(shift=shift) for shift in SHIFT_SWEEP_V]
+def shift_study(folder, variants):
     jobs = [Job("shift", HEADROOM_DECK, corner, variant, HEADROOM_FIGURES) for variant in variants for corner in CORNERS]
     return run_all(jobs, folder)
 
@@ -313,15 +312,17 @@ def report_steering(folder, out, err):
         chosen[sweep_name(structure, shift)] = smallest_meeting(sweep)
     best = best_steering({variant: by_corner for variant, by_corner in sizes.items()
                           if variant.structure == "plain" and not variant.shift})
-    shifted = steering_rows(shift_study(folder, best), "shift")
+    shift_sweep = [best._replace(shift=shift) for shift in SHIFT_SWEEP_V]
+    new_rows = steering_rows(shift_study(folder, [variant for variant in shift_sweep if variant not in sizes]), "shift")
+    shifted = {key: row for key, row in {**rows, **new_rows}.items() if key[0] in shift_sweep}
 
     titles = {"plain": "plain AND2", "pair": "AND2 with a dummy pair", "device": "AND2 with a dummy device"}
     for structure, shift in SWEEPS:
         title = titles[structure] + (f", lower inputs {shift:g} V down" if shift else "")
         err.write(f"\n{title}\n" + "\n".join(steering_table(rows, sweep_variants(structure, shift))) + "\n")
     err.write(f"\nplain AND2 {best.upper:g}/{best.lower:g}, lower inputs shifted\n"
-              + "\n".join(steering_table(shifted, [variant for variant, corner in shifted if corner == "typ"])) + "\n")
-    out.write("\n".join(steering_figures(rows) + steering_figures(shifted)) + "\n")
+              + "\n".join(steering_table(shifted, shift_sweep)) + "\n")
+    out.write("\n".join(steering_figures({**rows, **shifted})) + "\n")
 
     for name, variant in chosen.items():
         if variant:

@@ -80,6 +80,18 @@ def test_driver_prints_figures_of_a_run(monkeypatch, tmp_path, capsys):
         assert printed[f"table_u6_l4_device_{corner}_tail_vsat2_v"] == 0.44202
 
 
+def test_every_study_prints_each_figure_once(monkeypatch, tmp_path, capsys):
+    names = [*headroom.CHAIN_FIGURES, *headroom.LATCH_FIGURES, *headroom.CIN_FIGURES]
+    text = CASE_LOG.read_text() + "".join(f"{name} = {index + 1}.5\n" for index, name in enumerate(names))
+    monkeypatch.setattr(headroom, "run_deck", lambda *args: text)
+    assert headroom.main(["all", str(tmp_path)]) == 0
+    printed = parse_figures(capsys.readouterr().out)
+    assert printed["smallest_plain_upper_um"] == 2 and printed["smallest_plain_lower_um"] == 4
+    assert printed["steer_u8_l8_shift300mv_slow_pct"] == 95.96
+    assert printed["chain_u2_l4_device_slow_spread_ps"] == pytest.approx(1.0)
+    assert printed["cin_u2_l4_pair_typ_b_n_ff"] == 32.5
+
+
 def test_usage_is_refused():
     assert headroom.main([]) == 2
     assert headroom.main(["sweep"]) == 2
