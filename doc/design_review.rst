@@ -507,11 +507,11 @@ start-up with 20 fF on VBN.
 The loads of every logic cell and of the replica were changed from triode
 PMOS devices to rppd poly resistors, and the change was reviewed before it
 was built, with schematic decks at the three corners on the extracted
-replica. Its findings F3 to F5 are given in the following table. F1 (the
-asymmetry of two-level cells) and F2 (the steering of a two-level cell at the
-slow corner) are taken with the whole-path check and the headroom study,
-which are not built yet (plan:char:whole_path and plan:study:headroom on the
-pending list).
+replica. Its findings F3 to F5 are given in the following table. F2 (the
+steering of a two-level cell at the slow corner) is taken with the headroom
+study (doc/headroom.rst), which also measures the asymmetry of F1 on
+schematic chains. F1 itself is taken with the whole-path check, which is not
+built yet (plan:char:whole_path on the pending list).
 
 .. list-table::
    :header-rows: 1
