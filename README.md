@@ -73,6 +73,7 @@ removes build/ with the virtual environment.
 
     make          # install packages, build the generator and cells, check, extract, characterise, route the block
     make test     # unit and bench tests, whole paths, then signoff run signoff/ipcalm.toml
+    make headroom # two-level headroom, steering and skew studies (doc/headroom.rst)
 
 The whole-path stage (`make paths`) times buffer chains with OpenSTA and the
 committed Liberty files and compares them with ngspice on the extracted
