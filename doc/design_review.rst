@@ -507,11 +507,7 @@ start-up with 20 fF on VBN.
 The loads of every logic cell and of the replica were changed from triode
 PMOS devices to rppd poly resistors, and the change was reviewed before it
 was built, with schematic decks at the three corners on the extracted
-replica. Its findings F3 to F5 are given in the following table. F2 (the
-steering of a two-level cell at the slow corner) is taken with the headroom
-study (doc/headroom.rst), which also measures the asymmetry of F1 on
-schematic chains. F1 itself is taken with the whole-path check, which is not
-built yet (plan:char:whole_path on the pending list).
+replica. Its findings are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -522,6 +518,37 @@ built yet (plan:char:whole_path on the pending list).
      - Severity
      - Fix
      - Covered by
+   * - F1
+     - With rppd loads an AND2 driven on its lower input and a latch from its
+       clock are still asymmetric, so single-ended arcs do not add up on
+       their paths.
+     - high
+     - The whole-path check compares OpenSTA with ngspice on chains of
+       extracted cells, and the AND2 takes one dummy device under B_N, which
+       brought the Y to Y_N spread of a schematic AND2 chain from 37.3 to
+       6.5 ps (6 um upper and 4 um lower pair, typical). The latch has no
+       place for a dummy pair and keeps a spread of 19.7 ps typical and
+       24.9 ps slow.
+     - ``char/paths.py`` in ``make test`` on buffer chains of six stages at
+       fanouts 1 and 3, both edges, both corners (doc/liberty.rst, section
+       5): OpenSTA overstates seven of eight paths by 5.0 to 16.0%, each
+       listed on the pending list, because the tables' input levels and pin
+       capacitances differ from a chain's. AND2 and latch paths join with
+       steps 5 and 6. The skew study is ``make headroom`` (doc/headroom.rst,
+       section 3).
+   * - F2
+     - The higher slow-corner tail current lowers the two-level tail node,
+       and a schematic AND2 of a 4 um lower and 2 um upper pair steered 80%.
+     - high
+     - No plain AND2 size reaches 95% at both corners (8/8 gives 95.8 and
+       94.6%). With one dummy device under B_N a 6 um upper and 4 um lower
+       pair steers 96.0% typical and 95.3% slow, which the AND2 of step 5
+       takes. An ideal 0.30 V shift of the lower inputs steers 97 to 99% but
+       starves the slow tail.
+     - The headroom table and the steering sweep of ``make headroom``
+       (doc/headroom.rst, sections 1 and 2), with the driver's tests in
+       ``bench/tests/test_headroom.py``; row and2_steer and the six-stage
+       chain come with step 5 (pending).
    * - F3
      - With rppd loads the replica settles to a higher VBN at the slow corner,
        and the amplifier of the PMOS-load replica took 1174 ns to settle
