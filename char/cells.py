@@ -25,6 +25,7 @@ class Logic:
 # pair always holds its complement pin at the opposite level.
 LOGIC = {
     "ipcalm_buf_1": Logic(pairs=(("A", "A_N"),), outputs={"Y": "A", "Y_N": "!A"}),
+    "ipcalm_and2_1": Logic(pairs=(("A", "A_N"), ("B", "B_N")), outputs={"Y": "A&B", "Y_N": "!(A&B)"}),
 }
 
 

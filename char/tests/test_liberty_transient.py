@@ -83,3 +83,41 @@ def test_liberty_delays_match_an_independent_transient(measured):
 @pytest.mark.xfail(strict=True, reason="rise and fall of the rppd buffer lie within 2% at the compared point")
 def test_edges_differ_by_more_than_the_agreement(measured):
     assert abs(measured["rise_ps"] - measured["fall_ps"]) > 2 * AGREE_PCT / 100 * measured["rise_ps"]
+
+
+# ----------------------------------------------------------------------------
+# AND2 on its lower input
+# ----------------------------------------------------------------------------
+
+# B to Y_N at the specify point, where Y_N falls about 8% later than it
+# rises, so a swapped edge shows at this point.
+AND2_DECK = ROOT / "tests" / "cases" / "char" / "and2_delay_check.sp"
+AND2_LOAD_PF = 0.005
+
+
+@pytest.fixture(scope="module")
+def measured_and2(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("and2_delay_check")
+    try:
+        bias = extracted_netlist("ipcalm_rbias_1")
+        output = run_deck(AND2_DECK, [*CORNER, f'.include "{bias}"'], extracted_netlist("ipcalm_and2_1"), folder)
+    except BenchError as error:
+        pytest.fail(str(error))
+    lines = output.splitlines()
+    start = max(index for index, line in enumerate(lines) if line.startswith("y_n_high = "))
+    return parse_figures("\n".join(lines[start:]), ["rise_ps", "fall_ps"])
+
+
+def test_and2_lower_input_delays_match_an_independent_transient(measured_and2):
+    arcs = {(b, y): (rise, fall) for b, y, rise, fall in
+            specify.delays(TYP_LIB.read_text(), "ipcalm_and2_1", TRANSITION_NS, AND2_LOAD_PF)}
+    rise_ps, fall_ps = (value * 1e3 for value in arcs[("B", "Y_N")])
+    print(f"B to Y_N at {TRANSITION_NS} ns and {AND2_LOAD_PF * 1e3:g} fF: rise {measured_and2['rise_ps']:.2f} "
+          f"against {rise_ps:.2f} ps, fall {measured_and2['fall_ps']:.2f} against {fall_ps:.2f} ps")
+    assert measured_and2["rise_ps"] == pytest.approx(rise_ps, rel=AGREE_PCT / 100)
+    assert measured_and2["fall_ps"] == pytest.approx(fall_ps, rel=AGREE_PCT / 100)
+
+
+def test_and2_edges_differ_by_more_than_the_agreement(measured_and2):
+    rise, fall = measured_and2["rise_ps"], measured_and2["fall_ps"]
+    assert abs(rise - fall) > 2 * AGREE_PCT / 100 * min(rise, fall), (rise, fall)

@@ -1,0 +1,80 @@
+ipcalm AND2 fast-corner operating point
+* ============================================================================
+* and2_fast.sp        tail current and output levels of ipcalm_and2_1
+* ============================================================================
+
+.param sites   = 16
+.param in_high = {vdd - 0.03}
+.param in_low  = {vdd - 0.30}
+
+* .csparam makes sites visible to the control section.
+.csparam sites = {sites}
+
+* ----------------------------------------------------------------------------
+* Supply, inputs and cell
+* ----------------------------------------------------------------------------
+
+* Vcell senses the cell's own supply current.
+Vdd    vdd   0         {vdd}
+Vss    vss   0         0
+Vcell  vdd   vdd_cell  0
+
+* sel 0 is an input low, sel 1 an input high
+Vsel_a sel_a 0         0
+Vsel_b sel_b 0         0
+Ba     a     0         v = in_low  + (in_high - in_low) * v(sel_a)
+Ba_n   a_n   0         v = in_high - (in_high - in_low) * v(sel_a)
+Bb     b     0         v = in_low  + (in_high - in_low) * v(sel_b)
+Bb_n   b_n   0         v = in_high - (in_high - in_low) * v(sel_b)
+
+Xdut   a  a_n  b  b_n  y  y_n  vbn  vdd_cell  vss  ipcalm_and2_1
+
+* ----------------------------------------------------------------------------
+* VBN fixture
+* ----------------------------------------------------------------------------
+
+* Xbias is the replica bias cell of the signoff fixture, fed from a copy of
+* VDD so that its own current stays out of the cell's supply. Xsense is a
+* second copy on a node of its own, whose upper replica load takes its supply
+* through Vrep so that the replica's current can be read.
+Xbias     VBN          VDD_REPLICA  VSS  ipcalm_rbias_1
+Ereplica  VDD_REPLICA  0            VDD  0  1
+Vrep   VDD        rep_supply  0
+Xsense vbn_sense  VDD  VSS  rep_supply  ipcalm_rbias_1_sensed
+
+* ----------------------------------------------------------------------------
+* Measurements
+* ----------------------------------------------------------------------------
+
+* every input state, A then B
+.control
+let itail_ua = 0
+foreach b 0 1
+  foreach a 0 1
+    alter vsel_a dc = $a
+    alter vsel_b dc = $b
+    op
+    let itail_state = i(vcell) * 1e6
+    let y_level = v(y)
+    let y_n_level = v(y_n)
+    echo itail_ua_$a$b = $&itail_state
+    echo y_v_$a$b = $&y_level
+    echo y_n_v_$a$b = $&y_n_level
+    if itail_state > itail_ua
+      let itail_ua = itail_state
+    end
+  end
+end
+
+let itail_per_site = itail_ua / sites
+let iref = 2 * i(vrep) * 1e6
+let vbn_sense = v(vbn_sense)
+let vbn_level = v(vbn)
+echo itail_ua = $&itail_ua
+echo itail_per_site_ua = $&itail_per_site
+echo iref_ua = $&iref
+echo vbn_v = $&vbn_level
+echo vbn_sense_v = $&vbn_sense
+.endc
+
+.end
