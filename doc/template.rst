@@ -451,16 +451,28 @@ Cut onto the VSS or VDD rail           0.205 um inside the cell's edge, on
                                        Metal2 that runs to the edge
 Metal1 to the bias net                 0.22 um (M1.e), so no cut on track 3
 Short Metal2                           stretched to 0.144 um2 (M2.d)
+Cut on a strip between other nets      on the strip, at most 0.145 um from
+                                       its centre, with an upright Metal1 pad
+                                       and a Metal2 jog to a track within
+                                       0.28 um
 =====================================  =======================================
 
 Nets are routed in order of span, and every pass reroutes every net with the
 cost of shared tracks raised, until no track is shared (negotiated
 congestion). A net that cannot reach one of its pieces stops the build with
-the cell, the net and the place of that piece. A strip that stands between
-two strips of other nets one poly pitch away can only be reached where a
-Metal2 track passes within about 0.15 um of its centre, so a source must place
-such a device where the router can reach it (the test source ``good.sym``
-places but does not route for this reason).
+the cell, the net and the place of that piece.
+
+A strip that stands between two strips of other nets one poly pitch away
+takes a cut along a Metal2 track only where the track passes within 0.105 um
+of its centre, because the poly pitch (0.51 um) and the Metal2 pitch
+(0.48 um) drift apart by 0.03 um a column. Where no such cut leads anywhere,
+the cut is placed on the strip itself, leaning towards the nearer track as
+far as its upright pad keeps M1.b from the neighbours, and a Metal2 jog along
+the Metal1 track joins it to that track. The jog claims the Metal2 and Metal1
+nodes of other nets that it comes too close to, and pays for them in the
+negotiation, so that the net holding them gives way. Two cuts of one net on
+neighbouring tracks of a side column, whose upright pads stand 0.13 um apart,
+are joined by a Metal1 bridge, because DRC does not know nets.
 
 7 Checks
 ========

@@ -5,6 +5,7 @@
 #include "router.hpp"
 
 #include <algorithm>
+#include <cstdlib>
 #include <functional>
 #include <limits>
 #include <map>
@@ -48,6 +49,13 @@ constexpr double wire_cost = 1.0;
 constexpr double via_cost = 3.0;
 constexpr double stub_cost = 0.5;
 constexpr double pin_column_cost = 3.0;
+constexpr double jog_cost = 1.0;
+
+// A jog reaches a strip a little past midway between two Metal2 columns.
+// Its cut leans towards the column as far as an upright pad keeps M1.b from
+// strips one poly pitch away, which shortens the Metal2 jog.
+constexpr Coord jog_reach = 280;
+constexpr Coord jog_shift = poly::pitch - rule::m1_width / 2 - rule::m1_space - m1_pad_short;  // 145
 
 enum Layer { M1 = 0, M2 = 1 };
 
@@ -181,7 +189,9 @@ struct Access {
     double cost = 0;
     Rect stub;             // empty where the node touches the terminal itself
     bool rail_via = false;  // a cut onto a rail below the node
-    std::vector<int> halo;  // Metal1 nodes that the stub comes too close to
+    std::vector<int> halo;  // nodes that the stub or the jog comes too close to
+    bool jog = false;       // a cut on the strip itself, its Metal2 jogged to the node's column
+    Coord jog_x = 0;        // centre of that cut
 };
 
 struct Terminal {
@@ -231,6 +241,53 @@ struct NetGrid {
 };
 
 bool signal_track(int track) { return track >= tmpl::first_signal_track && track <= tmpl::last_signal_track; }
+
+// A device strip between two strips of other nets, which no Metal2 track
+// passes close enough for an ordinary pad, takes its cut on the strip, with
+// an upright Metal1 pad, and a Metal2 jog along the track to one of the
+// nearest columns. The nodes that the jog's pads come too close to are left
+// to the net.
+Rect jog_metal1(Coord x, int track) { return around(x, Grid::y(track), m1_pad_short, m1_pad_long); }
+Rect jog_cut(Coord x, int track) { return around(x, Grid::y(track), cut_half, cut_half); }
+Rect jog_metal2(const Grid &grid, Coord x, int column, int track) {
+    const Coord y = Grid::y(track);
+    return {std::min(x, grid.x(column)) - m2_pad_short, y - m2_pad_long, std::max(x, grid.x(column)) + m2_pad_short,
+            y + m2_pad_long};
+}
+
+std::vector<Access> jog_accesses(const Grid &grid, const Clearance &clearance, const NetGrid &moves, const Rect &strip) {
+    std::vector<Access> found;
+    if (strip.width() >= 2 * m1_pad_short) return found;
+    const Coord centre = on_grid((strip.x0 + strip.x1) / 2);
+    for (int column = 0; column < grid.columns; ++column) {
+        const Coord offset = grid.x(column) - centre;
+        if (std::abs(offset) > jog_reach) continue;
+        const Coord x = centre + std::clamp(offset, -jog_shift, jog_shift);
+        for (int track = tmpl::first_signal_track; track <= tmpl::last_signal_track; ++track) {
+            const int node = grid.id(M2, column, track);
+            const Rect metal1 = jog_metal1(x, track), metal2 = jog_metal2(grid, x, column, track);
+            if (!moves.node_ok[node] || moves.via_ok[grid.id(M1, column, track)]) continue;
+            if (metal1.y0 < strip.y0 || metal1.y1 > strip.y1) continue;
+            if (!clearance.metal1(metal1, moves.net) || !clearance.via(jog_cut(x, track), moves.net) ||
+                !clearance.metal2(metal2, moves.net))
+                continue;
+
+            Access access{node, jog_cost, {}, false, {}, true, x};
+            for (int side = column - 1; side <= column + 1; ++side) {
+                if (side < 0 || side >= grid.columns) continue;
+                for (int near = track - 2; near <= track + 2; ++near) {
+                    if (near < 0 || near >= tracks) continue;
+                    if (side != column && closer_than(metal2, m2_pad(grid, side, near), rule::m2_space))
+                        access.halo.push_back(grid.id(M2, side, near));
+                    if (signal_track(near) && closer_than(metal1, m1_pad(grid, side, near), rule::m1_space))
+                        access.halo.push_back(grid.id(M1, side, near));
+                }
+            }
+            found.push_back(access);
+        }
+    }
+    return found;
+}
 
 NetGrid legal_moves(const Grid &grid, const Clearance &clearance, const std::vector<Shape> &shapes,
                     const std::string &net) {
@@ -321,6 +378,15 @@ NetGrid legal_moves(const Grid &grid, const Clearance &clearance, const std::vec
                 }
             }
         }
+        // an access that leads nowhere, a Metal1 node with no cut and no wire, does not count
+        const bool open = std::any_of(best.begin(), best.end(), [&](const auto &entry) {
+            const int node = entry.first, column = grid.column(node);
+            return grid.layer(node) == M2 || moves.via_ok[node] || moves.step_ok[node] ||
+                   (column > 0 && moves.step_ok[node - 1]);
+        });
+        if (!open)
+            for (const Rect &shape : terminal.shapes)
+                for (const Access &access : jog_accesses(grid, clearance, moves, shape)) offer(access);
         for (auto &[node, access] : best) terminal.access.push_back(access);
     }
     return moves;
@@ -404,6 +470,19 @@ struct Search {
         return history[node] + reserve[node] + present * usage.others(node, net);
     }
 
+    // A jog also pays for the nodes of other nets that its halo takes, so
+    // that the net which holds the halo gives way too.
+    double access_cost(const Access &access) const {
+        double cost = access.cost;
+        if (!access.jog) return cost;
+        for (int node : access.halo) {
+            std::set<int> found = usage.users[node];
+            found.erase(net);
+            if (!found.empty()) cost += history[node] + present * static_cast<double>(found.size());
+        }
+        return cost;
+    }
+
     // neighbours of a node with the cost of the step
     template <typename Visit>
     void neighbours(int node, Visit visit) const {
@@ -457,7 +536,7 @@ Route route_net(const RouteRequest &request, const Search &search) {
             if (!connected[t]) continue;
             for (std::size_t a = 0; a < moves.terminals[t].access.size(); ++a) {
                 const Access &access = moves.terminals[t].access[a];
-                const double start = access.cost + search.enter(access.node);
+                const double start = search.access_cost(access) + search.enter(access.node);
                 if (start < cost[access.node]) {
                     cost[access.node] = start;
                     source_access[access.node] = {t, static_cast<int>(a)};
@@ -485,7 +564,7 @@ Route route_net(const RouteRequest &request, const Search &search) {
             auto [first, last] = targets.equal_range(state);
             for (auto hit = first; hit != last; ++hit) {
                 const auto [t, a] = hit->second;
-                const double total = here + moves.terminals[t].access[a].cost;
+                const double total = here + search.access_cost(moves.terminals[t].access[a]);
                 const int goal = grid.nodes() + t;
                 if (total < cost[goal]) {
                     cost[goal] = total;
@@ -542,10 +621,11 @@ Route route_net(const RouteRequest &request, const Search &search) {
 // ----------------------------------------------------------------------------
 
 void merge_metal2_area(std::vector<Shape> &shapes, const std::string &net) {
-    // runs of Metal2 on one column, bottom to top
+    // runs of Metal2 on one column, bottom to top, jogs aside
     std::map<Coord, std::vector<Rect>> columns;
     for (const Shape &shape : shapes)
-        if (shape.layer == layer::Metal2 && shape.net == net) columns[shape.rect.x0].push_back(shape.rect);
+        if (shape.layer == layer::Metal2 && shape.net == net && shape.rect.width() == rule::m2_width)
+            columns[shape.rect.x0].push_back(shape.rect);
 
     const Coord least = (rule::m2_area + rule::m2_width - 1) / rule::m2_width;
     for (auto &[x0, rects] : columns) {
@@ -566,23 +646,30 @@ void merge_metal2_area(std::vector<Shape> &shapes, const std::string &net) {
     }
 }
 
+// a Metal1 bridge over a gap below M1.b between two shapes, face to face
+void bridge(std::vector<Shape> &bridges, const Rect &a, const Rect &b, const std::string &net) {
+    const Coord x0 = std::max(a.x0, b.x0), x1 = std::min(a.x1, b.x1);
+    const Coord y0 = std::max(a.y0, b.y0), y1 = std::min(a.y1, b.y1);
+    const Coord dx = gap_along(a.x0, a.x1, b.x0, b.x1), dy = gap_along(a.y0, a.y1, b.y0, b.y1);
+    if (dy == 0 && y1 - y0 >= rule::m1_width && dx > 0 && dx < rule::m1_space)
+        bridges.push_back({layer::Metal1, {x1, y0, x0, y1}, net});
+    if (dx == 0 && x1 - x0 >= rule::m1_width && dy > 0 && dy < rule::m1_space)
+        bridges.push_back({layer::Metal1, {x0, y1, x1, y0}, net});
+}
+
 // DRC does not know nets, so Metal1 that stops closer than M1.b to Metal1
-// of its own net, face to face, is joined to it.
+// of its own net, face to face, is joined to it. The route's own shapes are
+// joined too, because the upright pads of two cuts on neighbouring tracks of
+// a side column stand 0.13 um apart.
 void bridge_gaps(std::vector<Shape> &shapes, const std::vector<Shape> &fixed, const std::string &net) {
     std::vector<Shape> bridges;
-    for (const Shape &wire : shapes) {
+    for (std::size_t k = 0; k < shapes.size(); ++k) {
+        const Shape &wire = shapes[k];
         if (!(wire.layer == layer::Metal1)) continue;
-        for (const Shape &shape : fixed) {
-            if (shape.net != net) continue;
-            const Rect &a = wire.rect, &b = shape.rect;
-            const Coord x0 = std::max(a.x0, b.x0), x1 = std::min(a.x1, b.x1);
-            const Coord y0 = std::max(a.y0, b.y0), y1 = std::min(a.y1, b.y1);
-            const Coord dx = gap_along(a.x0, a.x1, b.x0, b.x1), dy = gap_along(a.y0, a.y1, b.y0, b.y1);
-            if (dy == 0 && y1 - y0 >= rule::m1_width && dx > 0 && dx < rule::m1_space)
-                bridges.push_back({layer::Metal1, {x1, y0, x0, y1}, net});
-            if (dx == 0 && x1 - x0 >= rule::m1_width && dy > 0 && dy < rule::m1_space)
-                bridges.push_back({layer::Metal1, {x0, y1, x1, y0}, net});
-        }
+        for (const Shape &shape : fixed)
+            if (shape.net == net) bridge(bridges, wire.rect, shape.rect, net);
+        for (std::size_t j = k + 1; j < shapes.size(); ++j)
+            if (shapes[j].layer == layer::Metal1) bridge(bridges, wire.rect, shapes[j].rect, net);
     }
     shapes.insert(shapes.end(), bridges.begin(), bridges.end());
 }
@@ -618,6 +705,11 @@ std::vector<Shape> shapes_of(const Grid &grid, const NetGrid &moves, const Route
         if (access.rail_via) {
             add(layer::Via1, cut(grid, column, track));
             add(layer::Metal2, m2_pad(grid, column, track));
+        }
+        if (access.jog) {
+            add(layer::Metal1, jog_metal1(access.jog_x, track));
+            add(layer::Via1, jog_cut(access.jog_x, track));
+            add(layer::Metal2, jog_metal2(grid, access.jog_x, column, track));
         }
     }
     bridge_gaps(shapes, fixed, net);

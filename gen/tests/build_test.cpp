@@ -371,19 +371,57 @@ TEST(Build, RouterStopsAtADeviceItCannotReach) {
     }
 }
 
-TEST(Build, RouterCannotReachAStripBetweenOtherNets) {
-    // A known miss: the load's Y strip lies between two VDD strips one poly
-    // pitch away, and no Metal2 track is near enough to its centre for a
-    // cut, so good.sym places but does not route.
+TEST(Build, RouterCannotReachAPinAcrossTheLoadsVddStrips) {
+    // A known miss: the load's Y strip, between two VDD strips one poly
+    // pitch away, is reached by a cut on the strip and a Metal2 jog, but the
+    // Y pin on track 16 lies across the load's VDD strips, which rise into
+    // the rail, so good.sym places but does not route.
     try {
         build_cell(read_symbolic(case_path("good.sym")));
         ADD_FAILURE() << "good.sym was routed";
     } catch (const SourceError &error) {
         const std::string message = error.what();
-        EXPECT_NE(message.find("net 'Y': no legal access to the terminal at (1.34, 5.215)-(1.5, 5.785) um"),
+        EXPECT_NE(message.find("net 'Y': no legal access to the terminal at (0.575, 6.615)-(1.345, 6.825) um"),
                   std::string::npos)
             << message;
     }
+}
+
+TEST(Build, TwoLevelStackRoutesThroughJogs) {
+    const Cell cell = build_cell(read_symbolic(case_path("two_level.sym")));
+
+    // cuts over the NMOS row that stand off every Metal2 track
+    int jogs = 0;
+    for (const Shape &shape : cell.shapes) {
+        const Coord x = (shape.rect.x0 + shape.rect.x1) / 2;
+        if (shape.layer == layer::Via1 && shape.rect.y1 < 3360 && (x - tmpl::m2_offset) % tmpl::m2_pitch != 0) ++jogs;
+    }
+    EXPECT_GE(jogs, 4);
+
+    // Metal1 of other nets keeps M1.b, and a gap below M1.b between two
+    // shapes of one net, face to face, is bridged
+    std::vector<Shape> metal1;
+    for (const Shape &shape : cell.shapes)
+        if (shape.layer == layer::Metal1 && !(shape.rect.x0 == 0 && shape.rect.x1 == cell.width)) metal1.push_back(shape);
+    for (std::size_t a = 0; a < metal1.size(); ++a)
+        for (std::size_t b = a + 1; b < metal1.size(); ++b) {
+            const Rect &one = metal1[a].rect, &two = metal1[b].rect;
+            if (metal1[a].net != metal1[b].net) {
+                EXPECT_FALSE(closer_than(one, two, rule::m1_space)) << metal1[a].net << " " << metal1[b].net;
+                continue;
+            }
+            const Coord x0 = std::max(one.x0, two.x0), x1 = std::min(one.x1, two.x1);
+            const Coord y0 = std::max(one.y0, two.y0), y1 = std::min(one.y1, two.y1);
+            Rect gap{};
+            if (x1 - x0 >= rule::m1_width && y1 > y0 - rule::m1_space && y1 < y0) gap = {x0, y1, x1, y0};
+            if (y1 - y0 >= rule::m1_width && x1 > x0 - rule::m1_space && x1 < x0) gap = {x1, y0, x0, y1};
+            if (gap.empty()) continue;
+            const bool bridged = std::any_of(metal1.begin(), metal1.end(), [&](const Shape &shape) {
+                return shape.net == metal1[a].net && shape.rect.x0 <= gap.x0 && shape.rect.x1 >= gap.x1 &&
+                       shape.rect.y0 <= gap.y0 && shape.rect.y1 >= gap.y1;
+            });
+            EXPECT_TRUE(bridged) << metal1[a].net << " gap at " << gap.x0 << ", " << gap.y0;
+        }
 }
 
 // ----------------------------------------------------------------------------

@@ -2,6 +2,7 @@
 // router_test.cpp     grid maze router cases
 // ============================================================================
 
+#include <cstdlib>
 #include <functional>
 #include <string>
 #include <vector>
@@ -86,6 +87,44 @@ Coord distance(const Rect &a, const Rect &b) {
     const Coord dy = std::max<Coord>({0, b.y0 - a.y1, a.y0 - b.y1});
     return dx > dy ? dx : dy;
 }
+
+// a device strip as draw_mos leaves it over a 2 um Activ at y = 1.38 um
+void strip(RouteRequest &request, const std::string &net, Coord centre) {
+    request.fixed.push_back({layer::Metal1, {centre - 80, 1400, centre + 80, 3360}, net});
+}
+
+// the strip of net mid between two strips of other nets one poly pitch away,
+// and a pad of mid up on track 12
+RouteRequest strip_between(Coord centre) {
+    RouteRequest request = empty_cell(8);
+    strip(request, "left", centre - poly::pitch);
+    strip(request, "mid", centre);
+    strip(request, "right", centre + poly::pitch);
+    pad(request, "mid", 5, 12);
+    request.nets = {"mid"};
+    return request;
+}
+
+// the cuts of a net that lie over the strips
+std::vector<Rect> strip_cuts(const RouteResult &result, const std::string &net) {
+    std::vector<Rect> found;
+    for (const Shape &shape : result.shapes)
+        if (shape.layer == layer::Via1 && shape.net == net && shape.rect.y1 <= 3360) found.push_back(shape.rect);
+    return found;
+}
+
+// the Metal1 of a net around a cut, upright or along the track
+bool has_pad(const RouteResult &result, const std::string &net, const Rect &cut, bool upright) {
+    const Coord half_x = upright ? rule::m1_over_via1 : rule::m1_endcap_via1;
+    const Coord half_y = upright ? rule::m1_endcap_via1 : rule::m1_over_via1;
+    for (const Shape &shape : result.shapes)
+        if (shape.layer == layer::Metal1 && shape.net == net && shape.rect == grown(cut, half_x, half_y)) return true;
+    return false;
+}
+
+bool on_a_track(const Rect &cut) { return ((cut.x0 + cut.x1) / 2 - tmpl::m2_offset) % tmpl::m2_pitch == 0; }
+
+Coord centre_x(const Rect &rect) { return (rect.x0 + rect.x1) / 2; }
 
 }  // namespace
 
@@ -191,4 +230,95 @@ TEST(Router, StopsAfterItsPasses) {
     } catch (const RouteError &error) {
         EXPECT_NE(std::string(error.what()).find("still share Metal2"), std::string::npos) << error.what();
     }
+}
+
+// ----------------------------------------------------------------------------
+// Strips between strips of other nets
+// ----------------------------------------------------------------------------
+
+TEST(Router, OrdinaryPadWhereItKeepsM1bFromTheNeighbours) {
+    // 0.105 um from column 2, a pad along the track keeps exactly M1.b
+    const RouteRequest request = strip_between(track_x(2) + 105);
+    const RouteResult result = route(request);
+    EXPECT_TRUE(connected(with_fixed(request, result), "mid"));
+    const auto cuts = strip_cuts(result, "mid");
+    ASSERT_EQ(cuts.size(), 1u);
+    EXPECT_EQ(centre_x(cuts[0]), track_x(2));
+    EXPECT_TRUE(has_pad(result, "mid", cuts[0], false));
+}
+
+TEST(Router, JogJustPastTheOrdinaryPad) {
+    // 5 nm further the pad along the track would come within M1.b, so the
+    // cut takes an upright pad, still on column 2
+    const RouteRequest request = strip_between(track_x(2) + 110);
+    const RouteResult result = route(request);
+    EXPECT_TRUE(connected(with_fixed(request, result), "mid"));
+    const auto cuts = strip_cuts(result, "mid");
+    ASSERT_EQ(cuts.size(), 1u);
+    EXPECT_EQ(centre_x(cuts[0]), track_x(2));
+    EXPECT_TRUE(has_pad(result, "mid", cuts[0], true));
+}
+
+TEST(Router, JogReachesAStripThatNoColumnPasses) {
+    // 0.22 um past column 2 and 0.26 um short of column 3, the strip of the
+    // first two-level cell's upper pair that no cut on a column could reach
+    const Coord centre = track_x(2) + 220;
+    const RouteRequest request = strip_between(centre);
+    const RouteResult result = route(request);
+    const auto all = with_fixed(request, result);
+    EXPECT_TRUE(connected(all, "mid"));
+
+    const auto cuts = strip_cuts(result, "mid");
+    ASSERT_EQ(cuts.size(), 1u);
+    const Rect &cut = cuts[0];
+    EXPECT_FALSE(on_a_track(cut));
+    EXPECT_TRUE(has_pad(result, "mid", cut, true));
+
+    // the cut leans towards its column until the pad keeps exactly M1.b
+    EXPECT_EQ(std::abs(centre_x(cut) - centre), 145);
+    for (const Shape &shape : result.shapes) {
+        if (!(shape.layer == layer::Metal1)) continue;
+        for (const Shape &other : request.fixed) {
+            if (!(other.layer == layer::Metal1) || other.net == "mid" || other.net == "VBN") continue;
+            EXPECT_FALSE(closer_than(shape.rect, other.rect, rule::m1_space)) << other.net;
+        }
+    }
+
+    // Metal2 encloses the cut by M2.c and M2.c1
+    bool enclosed = false;
+    for (const Shape &shape : result.shapes)
+        if (shape.layer == layer::Metal2 && shape.net == "mid") {
+            const Rect need = grown(cut, rule::m2_over_via1, rule::m2_endcap_via1);
+            const Rect &have = shape.rect;
+            if (have.x0 <= need.x0 && have.x1 >= need.x1 && have.y0 <= need.y0 && have.y1 >= need.y1) enclosed = true;
+        }
+    EXPECT_TRUE(enclosed);
+}
+
+TEST(Router, JogsOfTwoNetsKeepTheirSpacings) {
+    // two neighbouring strips that both need a jog, each with its own pad
+    RouteRequest request = empty_cell(8);
+    const Coord first = track_x(2) + 200;
+    strip(request, "left", first - poly::pitch);
+    strip(request, "p", first);
+    strip(request, "q", first + poly::pitch);
+    strip(request, "right", first + 2 * poly::pitch);
+    pad(request, "p", 0, 12);
+    pad(request, "q", 6, 12);
+    request.nets = {"p", "q"};
+
+    const RouteResult result = route(request);
+    const auto all = with_fixed(request, result);
+    EXPECT_TRUE(connected(all, "p"));
+    EXPECT_TRUE(connected(all, "q"));
+    EXPECT_FALSE(strip_cuts(result, "p").empty());
+    EXPECT_FALSE(strip_cuts(result, "q").empty());
+    for (const Shape &one : result.shapes)
+        for (const Shape &other : result.shapes) {
+            if (one.net != "p" || other.net != "q" || !(one.layer == other.layer)) continue;
+            Coord space = rule::m1_space;
+            if (one.layer == layer::Metal2) space = rule::m2_space;
+            if (one.layer == layer::Via1) space = rule::via1_space;
+            EXPECT_FALSE(closer_than(one.rect, other.rect, space));
+        }
 }
