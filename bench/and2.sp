@@ -12,6 +12,10 @@ ipcalm AND2 chain bench
 .csparam tstop = {tstop}
 .csparam tmax  = {tmax}
 
+* The NWell under the extracted loads has no tie inside the cell and floats
+* at DC, so rshunt gives every node a path to ground for the operating point.
+.option rshunt=1e12
+
 * ----------------------------------------------------------------------------
 * Supply and replica bias
 * ----------------------------------------------------------------------------
@@ -31,11 +35,14 @@ Xbias  vbn   vdd  vss  rep_supply  ipcalm_rbias_1_sensed
 
 * sel drives the switching input of both chains, side the B pair of XA1.
 * In the transient sel toggles every bit, starting from 0, and side stays
-* at 1. hold is the enabling level of every other input.
+* at 1. hold is the enabling level of every other input. The static states
+* set force, not sel, because an operating point that ngspice reaches by its
+* transient fallback takes a pulse source at its time-zero value.
 Vsel   sel   0   dc 0  pulse(0 1 {bit} {ramp} {ramp} {bit - ramp} {2 * bit})
-Vside  side  0   dc 1
-Bin    d0    0   v = in_low  + (in_high - in_low) * v(sel)
-Bin_n  d0_n  0   v = in_high - (in_high - in_low) * v(sel)
+Vforce force 0   0
+Vside  side  0   1
+Bin    d0    0   v = in_low  + (in_high - in_low) * (v(sel) + v(force))
+Bin_n  d0_n  0   v = in_high - (in_high - in_low) * (v(sel) + v(force))
 Bs     s0    0   v = in_low  + (in_high - in_low) * v(side)
 Bs_n   s0_n  0   v = in_high - (in_high - in_low) * v(side)
 Vhold   hold    0  {in_high}
@@ -72,7 +79,7 @@ set wr_vecnames
 * differential output with sel at 0 and at 1 while side is 1
 foreach b 0 1
   foreach a 0 1
-    alter vsel dc = $a
+    alter vforce dc = $a
     alter vside dc = $b
     op
     let y_level = v(a1)
@@ -95,7 +102,7 @@ foreach b 0 1
     end
   end
 end
-alter vsel dc = 0
+alter vforce dc = 0
 alter vside dc = 1
 
 * 1010 pattern through both chains

@@ -3,12 +3,16 @@ ipcalm AND2 fast-corner operating point
 * and2_fast.sp        tail current and output levels of ipcalm_and2_1
 * ============================================================================
 
-.param sites   = 16
+.param sites   = 22
 .param in_high = {vdd - 0.03}
 .param in_low  = {vdd - 0.30}
 
 * .csparam makes sites visible to the control section.
 .csparam sites = {sites}
+
+* The NWell under the extracted loads has no tie inside the cell and floats
+* at DC, so rshunt gives every node a path to ground for the operating point.
+.option rshunt=1e12
 
 * ----------------------------------------------------------------------------
 * Supply, inputs and cell

@@ -9,6 +9,10 @@ ipcalm AND2 six-stage steering chain
 .param in_high = {vdd - 0.03}
 .param in_low  = {vdd - 0.30}
 
+* The NWell under the extracted loads has no tie inside the cell and floats
+* at DC, so rshunt gives every node a path to ground for the operating point.
+.option rshunt=1e12
+
 * ----------------------------------------------------------------------------
 * Supply, replica bias and inputs
 * ----------------------------------------------------------------------------

@@ -177,6 +177,11 @@ def characterise(config_path, out, work, jobs, only=None):
             else:
                 entry["tables"][index] = result
 
+        for name in sorted(measured):
+            cell_runs = [seconds for (job, _, _), _, seconds in done if job.corner is corner and job.cell.name == name]
+            print(f"char {corner.name} {name}: {len(cell_runs)} ngspice runs, {sum(cell_runs):.1f} s of runs, "
+                  f"{sum(cell_runs) / 60:.2f} core-minutes", flush=True)
+
         path = out / f"ipcalm_{corner.name}.lib"
         path.write_text(liberty.write(corner, library, measured, areas))
         transients = sum(len(job.points) * len(job.events) for job in jobs_by_corner[corner.name])

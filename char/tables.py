@@ -24,8 +24,10 @@ SETTLE_NS_PER_FF = 0.06
 MAX_STEP_PS = 5
 SETTLED_SHARE = 0.002     # of the swing, over the last tenth of a run
 
-# ngspice options of every transient
-OPTIONS = ".option noinit klu method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-10 vntol=1e-7"
+# ngspice options of every transient. The NWell under the loads has no tie
+# inside a cell and floats at DC, and the extracted AND2's operating point
+# failed at some table points until rshunt gave every node a path to ground.
+OPTIONS = ".option noinit klu method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-10 vntol=1e-7 rshunt=1e12"
 
 
 class TableError(ValueError):

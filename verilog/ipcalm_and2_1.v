@@ -17,5 +17,18 @@ module ipcalm_and2_1 (A, A_N, B, B_N, Y, Y_N, VBN);
    assign Y   = (legal === 1'b1) ?   A & B  : 1'bx;
    assign Y_N = (legal === 1'b1) ? ~(A & B) : 1'bx;
 
+   // path delays, written by char/specify.py from ipcalm_typ_1p20V_25C.lib
+   // at an input transition of 0.06 ns and a load of 0.005 pF
+   specify
+      (A => Y) = (0.060, 0.054);
+      (A_N => Y) = (0.060, 0.054);
+      (B => Y) = (0.084, 0.080);
+      (B_N => Y) = (0.084, 0.080);
+      (A => Y_N) = (0.043, 0.044);
+      (A_N => Y_N) = (0.043, 0.044);
+      (B => Y_N) = (0.073, 0.078);
+      (B_N => Y_N) = (0.073, 0.078);
+   endspecify
+
 endmodule
 `endcelldefine

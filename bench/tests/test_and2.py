@@ -33,9 +33,11 @@ SEARCH_LINE = re.compile(r"rate (\S+) Gb/s: last swing \S+% \(A\) and \S+% \(B\)
 STEER_AGREE_PCT = 0.1
 TAIL_AGREE_PCT = 1
 
-# rows that the extracted AND2 misses, by name, with the figure of the run
+# rows that the extracted AND2 misses, by name, with the figures of the run
 # that set the reason
-MISSES = {}
+MISSES = {
+    "and2_delay": "the chain through B rises in 95.7 ps at the typical corner (114.6 ps slow), against 65 ps",
+}
 
 
 # ----------------------------------------------------------------------------

@@ -22,7 +22,7 @@ CONFIG = ROOT / "signoff" / "ipcalm.toml"
 CASE_LOG = ROOT / "tests" / "cases" / "bench" / "and2_fast_schematic.out"
 
 VDD = 1.32
-SITES = 16
+SITES = 22
 CORNER = [".lib cornerMOSlv.lib mos_ff", ".lib cornerRES.lib res_bcs", ".temp -40", f".param vdd={VDD}"]
 STATES = ("00", "10", "01", "11")
 
@@ -111,7 +111,7 @@ def test_deck_holds_the_signoff_fixture():
 
 def test_reads_every_figure_of_a_log():
     found = parse_figures(CASE_LOG.read_text(), NAMES)
-    assert found["itail_ua"] == 126.203 and found["y_n_v_11"] == 0.880592
+    assert found["itail_ua"] == 126.203 and found["y_n_v_11"] == 0.880591
     assert found["itail_ua"] == max(found[f"itail_ua_{state}"] for state in STATES)
 
 
@@ -122,6 +122,6 @@ def test_missing_figure_raises():
 
 
 def test_garbled_figure_raises():
-    text = CASE_LOG.read_text().replace("itail_per_site_ua = 7.88767", "itail_per_site_ua = 7.88767uA")
+    text = CASE_LOG.read_text().replace("itail_per_site_ua = 5.73649", "itail_per_site_ua = 5.73649uA")
     with pytest.raises(FigureError, match="garbled"):
         parse_figures(text, NAMES)

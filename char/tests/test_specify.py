@@ -12,7 +12,7 @@ from char.specify import SpecifyError
 
 ROOT = Path(__file__).resolve().parents[2]
 TYP_LIB = ROOT / "lib" / "ipcalm_typ_1p20V_25C.lib"
-MODELS = [ROOT / "verilog" / "ipcalm_buf_1.v"]
+MODELS = sorted((ROOT / "verilog").glob("*.v"))
 PATH = re.compile(r"^\s*\((\w+)\s*=>\s*(\w+)\)\s*=\s*\(\s*([\d.]+)\s*,\s*([\d.]+)\s*\)\s*;", re.M)
 
 # the grid point of every specify delay: third transition, second load

@@ -5,7 +5,9 @@ ipcalm AND2 delay at one Liberty grid point, ngspice measures
 
 * An input transition of 0.06 ns between the 20% and 80% points of the
 * VDD - 0.30 V to VDD - 0.03 V swing is a straight ramp of 0.10 ns. A sits
-* at logic 1, so B passes to Y_N through the lower pair.
+* at logic 1, so B passes to Y_N through the lower pair. rshunt is the
+* characteriser's, which the floating NWell under the loads needs.
+.option rshunt=1e12
 Vdd       vdd          0     1.2
 Vss       vss          0     0
 Xbias     vbn          VDD_REPLICA  vss  ipcalm_rbias_1
