@@ -26,7 +26,9 @@ on one thread. The batches of every cell and corner share one pool of workers,
 one for each core. Each transient starts from the operating point, ramps the
 pair at 50 ps and runs until the outputs have settled, with a largest step of
 5 ps. A run whose output still moves by more than 0.2% of its swing in the
-last tenth of the run fails.
+last tenth of the run fails. Every node has 1e12 Ohm to ground (ngspice's rshunt),
+because the NWell under the loads has no tie inside a cell and floats at DC
+in its extracted netlist.
 
 2 Conventions
 =============
@@ -101,6 +103,36 @@ transients and one set of operating points for each corner). In the run of
 ``make`` on the merged tree of this change with 5 workers they took 37.4 and
 27.1 s of run time at the typical and the slow corner, 1.07 core-minutes in
 all, and 19.1 s of wall time.
+
+The figures of ipcalm_and2_1 are given in the following table, read from the
+committed Liberty files at a transition of 0.06 ns. Each arc of a pair is
+taken with the other pair at logic 1, the only side state in which the output
+follows it.
+
+====================================  ===============  ===============
+Figure                                typ_1p20V_25C    slow_1p08V_125C
+====================================  ===============  ===============
+Pin capacitance, A                    13.16 fF         11.99 fF
+Pin capacitance, B                    7.73 fF          7.35 fF
+Pin capacitance, B_N                  8.61 fF          8.21 fF
+Leakage (static power)                118.7 uW         82.0 uW
+A to Y rise, 5 fF                     60.2 ps          67.8 ps
+A to Y fall, 5 fF                     54.4 ps          61.3 ps
+B to Y rise, 5 fF                     84.2 ps          97.2 ps
+B to Y fall, 5 fF                     79.6 ps          92.8 ps
+B to Y_N rise, 5 fF                   73.0 ps          84.7 ps
+B to Y_N fall, 5 fF                   77.6 ps          92.1 ps
+====================================  ===============  ===============
+
+The AND2 takes four tables (A and B, each rising and falling) and one set of
+four operating points at each corner. In a run of the characteriser with 3
+workers on the merged tree of this change, on a machine shared with other
+jobs, its 5 runs took 94.1 s (1.57 core-minutes) at the typical corner and
+83.5 s (1.39 core-minutes) at the slow corner, against the buffer's 0.58 and
+0.47 core-minutes in the same run. That is 40 to 60% over the 1 core-minute
+for each combinational cell and corner that the ipcalm architecture, section
+10, estimates. The characteriser prints each cell's runs and core-minutes at
+each corner.
 
 signoff's arcs check re-simulated a sample of table points, every bend of the
 tables, the pin capacitances, leakage states and energies, and found every
