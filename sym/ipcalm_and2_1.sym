@@ -9,11 +9,12 @@ ports = ["A", "A_N", "B", "B_N", "Y", "Y_N", "VBN", "VDD", "VSS"]
 
 # Every device is 2 um wide, so the whole stack stands in one NMOS row and
 # one diffusion, from column 1 to column 18. The lower pair B is split into
-# two single fingers on either side of the tail, whose VSS tongue leaves the
-# Metal2 tracks over it free, so that the B pin runs on track 9 from one gate
-# to the other and the A_N pin on track 10 reaches down past the tail. Column
-# 0 stays free under the loads' heads. The rppd loads stand in the NWell band
-# as in ipcalm_buf_1.
+# two single fingers on either side of the tail, whose gates and VSS tongue
+# leave the Metal2 tracks over it free. The B pin runs on track 9 from one B
+# gate to the other, and the A_N pin on track 10 from its gate to over the
+# tail, so both are reached from below there. Column 0 stays free under the
+# loads' heads. At 21 sites no placement of the pins both routed and gave
+# B_N three access points, so the cell takes 22.
 [[row]]
 name = "n"
 kind = "n"
