@@ -3,7 +3,8 @@
 // ============================================================================
 
 // Eight input pairs each pass through a chain of five buffers to an output
-// pair. Supplies and VBN are not ports of the cells here, because the power
+// pair. In chain 0 an AND2 between the third and fourth buffers gates the
+// chain with the third stage of chain 1. Supplies and VBN are not ports of the cells here, because the power
 // scripts connect them by pin name. Taps and fill cells are placed by the
 // flow.
 
@@ -37,11 +38,13 @@ ipcalm_rbias_1 bias ();
 // ----------------------------------------------------------------------------
 
 wire [3:0] c0, c0_n;
+wire       g0, g0_n;
 
 ipcalm_buf_1 chain0_0 (.A(in0    ), .A_N(in0_n    ), .Y(c0[0]  ), .Y_N(c0_n[0]  ));
 ipcalm_buf_1 chain0_1 (.A(c0[0]  ), .A_N(c0_n[0]  ), .Y(c0[1]  ), .Y_N(c0_n[1]  ));
 ipcalm_buf_1 chain0_2 (.A(c0[1]  ), .A_N(c0_n[1]  ), .Y(c0[2]  ), .Y_N(c0_n[2]  ));
-ipcalm_buf_1 chain0_3 (.A(c0[2]  ), .A_N(c0_n[2]  ), .Y(c0[3]  ), .Y_N(c0_n[3]  ));
+ipcalm_and2_1 gate0  (.A(c0[2]  ), .A_N(c0_n[2]  ), .B(c1[2]  ), .B_N(c1_n[2]  ), .Y(g0     ), .Y_N(g0_n     ));
+ipcalm_buf_1 chain0_3 (.A(g0     ), .A_N(g0_n     ), .Y(c0[3]  ), .Y_N(c0_n[3]  ));
 ipcalm_buf_1 chain0_4 (.A(c0[3]  ), .A_N(c0_n[3]  ), .Y(out0   ), .Y_N(out0_n   ));
 
 // ----------------------------------------------------------------------------
