@@ -28,8 +28,10 @@ signoff/pending holds it.
      - high
      - Swing of VDD/3, lower pairs sized from a steering bench with inputs at
        the weakest guaranteed levels, steer_pct rows of at least 95%.
-     - Rows and2_steer and dlat_steer, and the six-stage chain bench at the
-       slow corner (step 5, pending).
+     - Row and2_steer on the extracted ipcalm_and2_1 (95.96% typical, 95.28%
+       slow), and the six-stage chain bench ``bench/and2_steering.sp`` at
+       the slow corner, whose sixth stage swings 0.331 V through A and
+       0.333 V through B. Row dlat_steer comes with step 6 (pending).
    * - R2
      - Ideal output levels given to signoff fail the logic check of every cell,
        because a real high output sits 7.7 mV below VDD at the slow corner.
@@ -38,8 +40,8 @@ signoff/pending holds it.
        VDD - 0.05 V and VDD - 0.25 V.
      - signoff logic on ipcalm_buf_1 passes at both corners with the levels
        of ipcalm_buf_1's ``levels`` in signoff/ipcalm.toml, and the
-       characteriser drives its inputs at the same levels. ipcalm_and2_1
-       follows with step 5 (pending).
+       characteriser drives its inputs at the same levels. signoff logic on
+       ipcalm_and2_1 passes at both corners with the same levels.
    * - R3
      - Liberty delays taken at the pair crossing differ by 7 to 12% from the
        single-ended delays that signoff re-simulates.

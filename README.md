@@ -19,16 +19,18 @@ built yet, and signoff/pending names each of them.
 | Cell           | Function                                         | Size            |
 |----------------|--------------------------------------------------|-----------------|
 | ipcalm_buf_1   | buffer and inverter, drive 1                     | 5.28 x 7.56 um  |
+| ipcalm_and2_1  | AND2 and NAND2, drive 1                          | 10.56 x 7.56 um |
 | ipcalm_rbias_1 | replica bias, sets VBN for a swing of VDD/3      | 21.12 x 7.56 um |
 | ipcalm_tap_1   | substrate and NWell ties, VBN decoupling to VSS  | 3.84 x 7.56 um  |
 | ipcalm_fill_1  | fill, rails, bias rail and wells                 | 0.48 x 7.56 um  |
 | ipcalm_fill_2  | fill, rails, bias rail and wells                 | 0.96 x 7.56 um  |
 | ipcalm_fill_4  | fill with VBN decoupling to VSS                  | 1.92 x 7.56 um  |
 
-The buffer's benches and its signoff fixture take VBN from the extracted
-ipcalm_rbias_1, as a block does. The replica bias is described in
-doc/rbias.rst, the fill cells in doc/fill.rst, and the Liberty files and
-Verilog models in doc/liberty.rst.
+The benches and signoff fixtures of the buffer and the AND2 take VBN from the
+extracted ipcalm_rbias_1, as a block does. The AND2 is described in
+doc/and2.rst and the two-level headroom study that sized it in
+doc/headroom.rst, the replica bias in doc/rbias.rst, the fill cells in
+doc/fill.rst, and the Liberty files and Verilog models in doc/liberty.rst.
 
 ## Routed block
 
