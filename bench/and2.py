@@ -13,7 +13,7 @@ import rbias
 from buf import MeasureError, SearchError
 from char.waves import WaveError, read_wrdata
 from figures import FigureError, parse_figures
-from runner import ROOT, BenchError, command_environment, extracted_netlist, run_deck
+from runner import ROOT, BenchError, command_main, extracted_netlist, run_deck
 
 CELL = "ipcalm_and2_1"
 BIAS_CELL = "ipcalm_rbias_1"
@@ -313,20 +313,8 @@ def main(argv=None):
     if argv and argv[0] == "steering":
         return steering_main(argv[1:])
 
-    try:
-        header, netlist, folder = command_environment()
-    except BenchError as error:
-        print(f"and2: {error}", file=sys.stderr)
-        return 2
-
-    try:
-        figures = run(netlist, [f'.include "{header}"'], folder)
-    except (BenchError, FigureError, MeasureError, SearchError, WaveError, rbias.NetlistError, OSError) as error:
-        print(f"and2: {error}", file=sys.stderr)
-        return 1
-
-    print("\n".join(report(figures)))
-    return 0
+    return command_main("and2", run, report,
+                        (BenchError, FigureError, MeasureError, SearchError, WaveError, rbias.NetlistError, OSError))
 
 
 if __name__ == "__main__":

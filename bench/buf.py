@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import rbias
 from char.waves import WaveError, crossing, read_wrdata
 from figures import FigureError, parse_figures
-from runner import ROOT, BenchError, command_environment, extracted_netlist, run_deck
+from runner import ROOT, BenchError, command_main, extracted_netlist, run_deck
 
 CELL = "ipcalm_buf_1"
 BIAS_CELL = "ipcalm_rbias_1"
@@ -252,20 +252,8 @@ def report(figures):
 
 
 def main():
-    try:
-        header, netlist, folder = command_environment()
-    except BenchError as error:
-        print(f"buf: {error}", file=sys.stderr)
-        return 2
-
-    try:
-        figures = run(netlist, [f'.include "{header}"'], folder)
-    except (BenchError, FigureError, MeasureError, SearchError, WaveError, rbias.NetlistError, OSError) as error:
-        print(f"buf: {error}", file=sys.stderr)
-        return 1
-
-    print("\n".join(report(figures)))
-    return 0
+    return command_main("buf", run, report,
+                        (BenchError, FigureError, MeasureError, SearchError, WaveError, rbias.NetlistError, OSError))
 
 
 if __name__ == "__main__":

@@ -6,6 +6,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 from figures import parse_figures
@@ -72,3 +73,23 @@ def run_deck(deck, corner, netlist, folder):
 def bench_figures(cell, deck, corner, folder, names):
     """The figures that deck prints at corner on the cell's extracted netlist."""
     return parse_figures(run_deck(deck, corner, extracted_netlist(cell), folder), names)
+
+
+def command_main(name, run, report, errors):
+    """A signoff command bench: run(netlist, corner lines, folder) on what
+    signoff gives, then print report(figures). Exit 2 without signoff's
+    variables, 1 on any of errors."""
+    try:
+        header, netlist, folder = command_environment()
+    except BenchError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 2
+
+    try:
+        figures = run(netlist, [f'.include "{header}"'], folder)
+    except errors as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+
+    print("\n".join(report(figures)))
+    return 0

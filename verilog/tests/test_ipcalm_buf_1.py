@@ -2,18 +2,19 @@
 # test_ipcalm_buf_1.py   buffer model in iverilog, legal and illegal pairs
 # ============================================================================
 
-import re
-import shutil
-import subprocess
+import sys
 from pathlib import Path
 
 import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from model_states import StateError, parse_states as parse_printed, simulate, state_line  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 MODEL = ROOT / "verilog" / "ipcalm_buf_1.v"
 BENCH = ROOT / "tests" / "cases" / "verilog" / "ipcalm_buf_1_tb.v"
 
-STATE = re.compile(r"state A=([01xz]) A_N=([01xz]) VBN=([01xz]) Y=([01xz]) Y_N=([01xz])")
+STATE = state_line(("A", "A_N", "VBN"), ("Y", "Y_N"))
 
 # (A, A_N, VBN): (Y, Y_N)
 EXPECTED = {
@@ -30,26 +31,8 @@ EXPECTED = {
 }
 
 
-class StateError(ValueError):
-    pass
-
-
 def parse_states(text):
-    """{(A, A_N, VBN): (Y, Y_N)} from the testbench's output. Every non-empty line must be a state."""
-    states = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip():
-            continue
-        match = STATE.fullmatch(line.strip())
-        if not match:
-            raise StateError(f"line {number}: not a state: {line.strip()}")
-        inputs, outputs = match.groups()[:3], match.groups()[3:]
-        if inputs in states:
-            raise StateError(f"line {number}: inputs {' '.join(inputs)} are printed twice")
-        states[inputs] = outputs
-    if not states:
-        raise StateError("no state printed")
-    return states
+    return parse_printed(text, STATE)
 
 
 # ----------------------------------------------------------------------------
@@ -58,21 +41,8 @@ def parse_states(text):
 
 @pytest.fixture(scope="module")
 def states(tmp_path_factory):
-    for tool in ("iverilog", "vvp"):
-        if not shutil.which(tool):
-            pytest.fail(f"{tool} is not on PATH")
     folder = tmp_path_factory.mktemp("buf_model")
-
-    built = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", "tb.vvp", str(BENCH), str(MODEL)],
-                           cwd=folder, capture_output=True, text=True, timeout=60)
-    if built.returncode != 0 or built.stdout.strip() or built.stderr.strip():
-        pytest.fail(f"iverilog (exit {built.returncode}):\n{built.stdout}{built.stderr}")
-
-    done = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=folder, capture_output=True, text=True, timeout=60)
-    (folder / "vvp.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or done.stderr.strip():
-        pytest.fail(f"vvp (exit {done.returncode}) in {folder}:\n{done.stderr}")
-    return parse_states(done.stdout)
+    return parse_states(simulate(BENCH, MODEL, folder))
 
 
 def test_every_state_is_simulated(states):
