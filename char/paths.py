@@ -13,7 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import config, tables, waves
+from . import cells as logic, config, tables, waves
 from .characterise import CharError, fixture_cells, models, ports_of
 
 ROOT = config.ROOT
@@ -30,13 +30,16 @@ STA_TIMEOUT_S = 120
 NO_SWING_V = 0.01              # an output that moves less has not switched
 
 IDENTIFIER = r"[A-Za-z_]\w*"
+CONSTANT = r"1'b[01]"
 MODULE = re.compile(rf"\bmodule\s+({IDENTIFIER})\s*\(([^)]*)\)\s*;(.*?)\bendmodule\b", re.S)
 DECLARATION = re.compile(r"^\s*(input|output|wire)\b([^;]*);\s*$")
 INSTANCE = re.compile(rf"^\s*({IDENTIFIER})\s+({IDENTIFIER})\s*\((.*)\)\s*;\s*$", re.S)
-CONNECTION = re.compile(rf"^\s*\.({IDENTIFIER})\s*\(\s*({IDENTIFIER})?\s*\)\s*$")
+CONNECTION = re.compile(rf"^\s*\.({IDENTIFIER})\s*\(\s*({IDENTIFIER}|{CONSTANT})?\s*\)\s*$")
 REPORT_ROW = re.compile(r"^\s*((?:-?\d+\.\d+\s+)+)([\^v])\s+(\S+)\s+\(([^)]*)\)\s*$")
 ARRIVAL = re.compile(r"^\s*(-?\d+\.\d+)\s+data arrival time\s*$")
 MARKER = re.compile(r"^=== path (rise|fall) (max|min)$")
+DISABLED_MARKER = "=== disabled edges"
+DISABLED_ROW = re.compile(rf"^\s*(\S+)\s+({IDENTIFIER})\s+({IDENTIFIER})\s+constant\b")
 
 
 class PathError(RuntimeError):
@@ -51,7 +54,8 @@ class PathError(RuntimeError):
 class Chain:
     """A chain of one cell, each stage driving the next and fanout - 1 more
     copies of the cell. Every copy off the path, and the cell after the
-    last stage, drives one further copy whose outputs are open."""
+    last stage, drives one further copy whose outputs are open. Held side
+    pins are (pin, 0 or 1) and are tied to Verilog constants."""
     name: str
     cell: str
     stages: int
@@ -59,22 +63,27 @@ class Chain:
     inputs: tuple = ("A", "A_N")
     outputs: tuple = ("Y", "Y_N")
     bias: str = "VBN"
+    held: tuple = ()
 
 
 @dataclass(frozen=True)
 class Route:
     """A path through a structural netlist: the driven input pair, the
-    output pair at its end, and the true output pin of every stage."""
+    output pair at its end, the driven true input pin and the true output
+    pin of every stage, and the instance pins tied to constants."""
     name: str
     verilog: str
     start: tuple
     end: tuple
     through: tuple
+    held: tuple = ()
 
 
 CHAINS = (
     Chain("buf6_fo1", "ipcalm_buf_1", stages=6, fanout=1),
     Chain("buf6_fo3", "ipcalm_buf_1", stages=6, fanout=3),
+    Chain("and2a6_fo1", "ipcalm_and2_1", stages=6, fanout=1, held=(("B", 1), ("B_N", 0))),
+    Chain("and2b6_fo1", "ipcalm_and2_1", stages=6, fanout=1, inputs=("B", "B_N"), held=(("A", 1), ("A_N", 0))),
 )
 
 
@@ -87,7 +96,8 @@ def chain_route(chain):
     wires, cells = [], []
 
     def add(instance, net, net_n, out, out_n):
-        pins = [(a, net), (a_n, net_n), (y, out), (y_n, out_n), (chain.bias, chain.bias.lower())]
+        pins = [(a, net), (a_n, net_n), *((pin, f"1'b{value}") for pin, value in chain.held),
+                (y, out), (y_n, out_n), (chain.bias, chain.bias.lower())]
         cells.append(f"  {chain.cell} {instance} ({', '.join(f'.{pin}({node})' for pin, node in pins)});")
 
     def load(instance, net, net_n):
@@ -107,15 +117,16 @@ def chain_route(chain):
     load(f"u{chain.stages + 1}", net, net_n)
 
     lines += [f"  wire {', '.join(wires)};", *cells, "endmodule", ""]
-    through = tuple(f"u{stage}/{y}" for stage in range(1, chain.stages + 1))
-    return Route(chain.name, "\n".join(lines), ("a", "a_n"), ("y", "y_n"), through)
+    through = tuple(f"u{stage}/{pin}" for stage in range(1, chain.stages + 1) for pin in (a, y))
+    held = tuple(f"{line.split()[1]}/{pin}" for line in cells for pin, _ in chain.held)
+    return Route(chain.name, "\n".join(lines), ("a", "a_n"), ("y", "y_n"), through, held)
 
 
 @dataclass(frozen=True)
 class Instance:
     name: str
     cell: str
-    pins: dict          # pin: net, or "" where the pin is left open
+    pins: dict          # pin: net, constant (1'b0, 1'b1), or "" where the pin is left open
 
 
 @dataclass(frozen=True)
@@ -128,7 +139,7 @@ class Netlist:
 
 def parse_verilog(text):
     """The one module of a structural Verilog netlist: ports, and instances
-    connected by name."""
+    connected by name to nets or to the constants 1'b0 and 1'b1."""
     text = re.sub(r"//[^\n]*", "", text)
     modules = MODULE.findall(text)
     if len(modules) != 1:
@@ -162,13 +173,17 @@ def parse_verilog(text):
         raise PathError(f"module {module}: ports {ports} are not its inputs and outputs")
     known = set(ports) | set(declared["wire"])
     for instance in instances:
-        unknown = [net for net in instance.pins.values() if net and net not in known]
+        unknown = [net for net in instance.pins.values() if net and not is_constant(net) and net not in known]
         if unknown:
             raise PathError(f"{instance.name} connects undeclared nets {unknown}")
     lowered = [name.lower() for name in known]
     if len(set(lowered)) != len(lowered):
         raise PathError(f"module {module}: net names differ only in case")
     return Netlist(module, tuple(declared["input"]), tuple(declared["output"]), tuple(instances))
+
+
+def is_constant(net):
+    return re.fullmatch(CONSTANT, net) is not None
 
 
 # ----------------------------------------------------------------------------
@@ -183,7 +198,9 @@ def sta_script(route, netlist, library, verilog_path, transition_ns=TRANSITION_N
              "create_clock -name vclk -period 100",
              f"set_input_delay 0 -clock vclk [get_ports {{{' '.join(route.start)}}}]",
              f"set_output_delay 0 -clock vclk [get_ports {{{' '.join(route.end)}}}]",
-             f"set_input_transition {transition_ns:g} [get_ports {{{' '.join(route.start)}}}]"]
+             f"set_input_transition {transition_ns:g} [get_ports {{{' '.join(route.start)}}}]",
+             f'puts "{DISABLED_MARKER}"',
+             "report_disabled_edges"]
     for edge in waves.EDGES:
         for kind in ("max", "min"):
             lines += [f'puts "=== path {edge} {kind}"',
@@ -199,17 +216,30 @@ def _pin_edge(mark):
 def parse_report(output, route):
     """{(edge, max or min): (arrival in ns, edge at the end)} of the four
     reports of a path. Each must run from the start to the end through
-    every pin of the route, and its arrival must be its last row's time."""
-    sections, current = {}, None
+    every pin of the route, and its arrival must be its last row's time.
+    Every held pin of the route must have its arcs disabled by a constant."""
+    sections, current, disabled = {}, None, None
     for line in output.splitlines():
         marker = MARKER.match(line.strip())
-        if marker:
+        if line.strip() == DISABLED_MARKER:
+            current, disabled = None, set()
+        elif marker:
             current = (marker[1], marker[2])
             if current in sections:
                 raise PathError(f"STA report: path {' '.join(current)} is reported twice")
             sections[current] = []
         elif current:
             sections[current].append(line)
+        elif disabled is not None:
+            row = DISABLED_ROW.match(line)
+            if row:
+                disabled.add(f"{row[1]}/{row[2]}")
+
+    if route.held and disabled is None:
+        raise PathError(f"STA report: no disabled edges of {route.name}, which holds pins at constants")
+    free = [pin for pin in route.held if pin not in disabled]
+    if free:
+        raise PathError(f"STA report: held pins {free[:4]} of {route.name} still time the path")
 
     found = {}
     for edge in waves.EDGES:
@@ -280,6 +310,8 @@ class Setup:
     bias: tuple         # bias pins of the cells
     netlists: dict      # cell: extracted netlist
     ports: dict         # cell: subcircuit ports in order
+    pairs: dict         # cell: input pairs, (true pin, complement pin)
+    held: tuple = ()    # (low, high) of the pins tied to constants
 
 
 def ramp_ns(transition_ns):
@@ -300,11 +332,35 @@ def _pwl(edge, levels, transition_ns, true_pin):
     return f"0 {start:.6g} {t1:.6g} {start:.6g} {t2:.6g} {end:.6g} 1 {end:.6g}"
 
 
+def held_node(constant):
+    return f"held_{constant[-1]}"
+
+
+def check_inputs(instance, pairs):
+    """Every input pin of an instance is connected, and a held pair is tied
+    to opposite constants. The constants that the instance uses."""
+    if pairs is None:
+        raise PathError(f"{instance.name}: the input pairs of {instance.cell} are not known")
+    inputs = [pin for pair in pairs for pin in pair]
+    left_open = [pin for pin in inputs if not instance.pins.get(pin)]
+    if left_open:
+        raise PathError(f"{instance.name}: inputs {left_open} are left open")
+    tied = {pin for pin, net in instance.pins.items() if is_constant(net)}
+    if tied - set(inputs):
+        raise PathError(f"{instance.name}: pins {sorted(tied - set(inputs))} are tied to constants but are no inputs")
+    for pair in pairs:
+        values = [instance.pins[pin] for pin in pair]
+        if any(pin in tied for pin in pair) and not (all(pin in tied for pin in pair) and values[0] != values[1]):
+            raise PathError(f"{instance.name}: the held pair {pair} is on {values}, not on opposite constants")
+    return {instance.pins[pin] for pin in tied}
+
+
 def deck(route, netlist, setup, transition_ns=TRANSITION_NS):
     """One deck that runs the rising and the falling edge of a path in turn
     and writes each to EDGE.txt. Each instance is its extracted cell, with
     every net loaded by the pins that the netlist connects to it and by
-    nothing else."""
+    nothing else. Pins tied to constants are held by ideal sources at the
+    input levels."""
     extra = [port for port in netlist.inputs if port not in route.start]
     bias_nets = {pin.lower() for pin in setup.bias}
     if any(port.lower() not in bias_nets for port in extra):
@@ -312,6 +368,12 @@ def deck(route, netlist, setup, transition_ns=TRANSITION_NS):
     for port in route.start + route.end:
         if port not in netlist.inputs + netlist.outputs:
             raise PathError(f"{netlist.module} has no port {port}")
+
+    constants = set()
+    for instance in netlist.instances:
+        constants |= check_inputs(instance, setup.pairs.get(instance.cell))
+    if constants and len(setup.held) != 2:
+        raise PathError(f"{netlist.module}: pins are tied to {sorted(constants)} but no held levels are given")
 
     cells = sorted({instance.cell for instance in netlist.instances})
     missing = [cell for cell in cells if cell not in setup.netlists]
@@ -328,7 +390,9 @@ def deck(route, netlist, setup, transition_ns=TRANSITION_NS):
             net = instance.pins.get(port)
             if port in setup.bias and net and net.lower() != port.lower():
                 raise PathError(f"{instance.name}: bias pin {port} is on {net}, which the fixture does not drive")
-            if net:
+            if net and is_constant(net):
+                nodes.append(held_node(net))
+            elif net:
                 nodes.append(net)
             elif port in SUPPLIES:
                 nodes.append(SUPPLIES[port])
@@ -339,6 +403,8 @@ def deck(route, netlist, setup, transition_ns=TRANSITION_NS):
             raise PathError(f"{instance.name}: {instance.cell} has no pins {unknown}")
         lines.append(f"X{instance.name} {' '.join(nodes)} {instance.cell}")
     lines += [f"vvdd vdd 0 {setup.vdd:.6g}", "vvss vss 0 0"]
+    for constant in sorted(constants):
+        lines.append(f"v{held_node(constant)} {held_node(constant)} 0 {setup.held[int(constant[-1])]:.6g}")
     lines += [line for line in setup.fixture.splitlines() if line.strip()]
 
     saved = [f"v({port.lower()})" for port in route.start + route.end]
@@ -503,14 +569,31 @@ def setup_of(corner, library, netlist, route):
 
     first = next(instance for instance in netlist.instances if route.start[0] in instance.pins.values())
     driven = [pin for pin, net in first.pins.items() if net in route.start]
-    levels = {tuple(round(config.level_value(text, corner.vdd), 9) for text in entries[first.cell].levels.get(pin, ()))
-              for pin in driven}
-    if len(levels) != 1 or len(next(iter(levels))) != 2:
+    levels = pin_levels(corner, entries, [(first.cell, pin) for pin in driven])
+    if levels is None:
         raise PathError(f"{first.cell}: pins {driven} have no single pair of input levels")
+    tied = [(instance.cell, pin) for instance in netlist.instances for pin, net in instance.pins.items()
+            if is_constant(net)]
+    held = pin_levels(corner, entries, tied) if tied else ()
+    if held is None:
+        raise PathError(f"the held pins of {route.name} have no single pair of input levels")
+    unknown = [cell for cell in cells if cell not in logic.LOGIC]
+    if unknown:
+        raise PathError(f"the input pairs of {', '.join(unknown)} are not known")
     bias = tuple(sorted({pin for cell in cells for pin in entries[cell].bias}))
-    return Setup(vdd=corner.vdd, levels=levels.pop(), fixture=fixture, bias=bias,
+    return Setup(vdd=corner.vdd, levels=levels, fixture=fixture, bias=bias,
                  netlists={cell: netlists[cell] for cell in needed},
-                 ports={cell: ports_of(netlists[cell], cell) for cell in cells})
+                 ports={cell: ports_of(netlists[cell], cell) for cell in cells},
+                 pairs={cell: logic.LOGIC[cell].pairs for cell in cells}, held=held)
+
+
+def pin_levels(corner, entries, pins):
+    """The one (low, high) pair of input levels of (cell, pin) pairs, or None."""
+    levels = {tuple(round(config.level_value(text, corner.vdd), 9) for text in entries[cell].levels.get(pin, ()))
+              for cell, pin in pins}
+    if len(levels) != 1 or len(next(iter(levels))) != 2:
+        return None
+    return levels.pop()
 
 
 def run_path(route, corner, library, lib_path, work, transition_ns=TRANSITION_NS):

@@ -4,6 +4,7 @@
 
 import shutil
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -18,6 +19,9 @@ SAVED = ["v(a)", "v(a_n)", "v(y)", "v(y_n)"]
 LEVELS = (0.9, 1.17)
 FO1 = paths.chain_route(paths.CHAINS[0])
 FO3 = paths.chain_route(paths.CHAINS[1])
+AND2_A = paths.chain_route(paths.CHAINS[2])
+AND2_B = paths.chain_route(paths.CHAINS[3])
+AND2_PORTS = ["A", "A_N", "B", "B_N", "Y", "Y_N", "VBN", "VDD", "VSS"]
 
 # agreement of OpenSTA with the sum of table values
 SUM_PCT = 1.0
@@ -119,6 +123,32 @@ def test_report_of_another_path_fails():
         paths.parse_report((CASES / "paths_sta_good.txt").read_text(), other)
 
 
+def test_report_of_an_and2_chain_holds_its_side_pins():
+    found = paths.parse_report((CASES / "paths_sta_and2a6_fo1.txt").read_text(), AND2_A)
+    assert found[("rise", "max")] == (pytest.approx(0.533994), "rise")
+    assert found[("fall", "min")] == (pytest.approx(0.483999), "fall")
+
+
+def test_held_pin_that_still_times_the_path_fails():
+    text = (CASES / "paths_sta_and2a6_fo1.txt").read_text()
+    text = "\n".join(line for line in text.splitlines() if not line.startswith("u3 B "))
+    with pytest.raises(PathError, match=r"held pins \['u3/B'\]"):
+        paths.parse_report(text, AND2_A)
+
+
+def test_report_without_disabled_edges_fails():
+    text = (CASES / "paths_sta_and2a6_fo1.txt").read_text().replace(paths.DISABLED_MARKER, "")
+    with pytest.raises(PathError, match="no disabled edges"):
+        paths.parse_report(text, AND2_A)
+
+
+def test_report_through_the_other_input_fails():
+    other = paths.Route("other", AND2_A.verilog, AND2_A.start, AND2_A.end,
+                        tuple(pin.replace("/A", "/B") for pin in AND2_A.through))
+    with pytest.raises(PathError, match="runs through"):
+        paths.parse_report((CASES / "paths_sta_and2a6_fo1.txt").read_text(), other)
+
+
 def test_missing_liberty_file_fails(tmp_path):
     corners, library = config.load()
     with pytest.raises(PathError, match="missing Liberty files"):
@@ -174,12 +204,16 @@ def test_output_that_never_switches_fails(tmp_path):
 # Netlists and decks
 # ----------------------------------------------------------------------------
 
-def setup():
+def setup(held=LEVELS):
     _, library = config.load()
     buffer = next(cell for cell in library if cell.name == "ipcalm_buf_1")
     return paths.Setup(vdd=1.2, levels=LEVELS, fixture=buffer.fixture, bias=("VBN",),
-                       netlists={"ipcalm_buf_1": Path("buf.spice"), "ipcalm_rbias_1": Path("rbias.spice")},
-                       ports={"ipcalm_buf_1": ["A", "A_N", "Y", "Y_N", "VBN", "VDD", "VSS"]})
+                       netlists={"ipcalm_buf_1": Path("buf.spice"), "ipcalm_and2_1": Path("and2.spice"),
+                                 "ipcalm_rbias_1": Path("rbias.spice")},
+                       ports={"ipcalm_buf_1": ["A", "A_N", "Y", "Y_N", "VBN", "VDD", "VSS"],
+                              "ipcalm_and2_1": AND2_PORTS},
+                       pairs={cell: paths.logic.LOGIC[cell].pairs for cell in ("ipcalm_buf_1", "ipcalm_and2_1")},
+                       held=held)
 
 
 @pytest.mark.parametrize("route, fanout, count", [(FO1, 1, 8), (FO3, 3, 32)])
@@ -207,6 +241,57 @@ def test_input_that_is_neither_driven_nor_bias_fails():
     verilog = FO1.verilog.replace("input a, a_n, vbn;", "input a, a_n, vbn, b;").replace("(a, a_n,", "(a, a_n, b,")
     with pytest.raises(PathError, match="neither the driven pair"):
         paths.deck(FO1, paths.parse_verilog(verilog), setup())
+
+
+@pytest.mark.parametrize("route, held", [(AND2_A, ("B", "B_N")), (AND2_B, ("A", "A_N"))])
+def test_held_pair_sits_at_each_input_level(route, held):
+    netlist = paths.parse_verilog(route.verilog)
+    assert len(netlist.instances) == 8
+    text, _ = paths.deck(route, netlist, setup(held=(0.9, 1.17)))
+    assert "vheld_1 held_1 0 1.17" in text and "vheld_0 held_0 0 0.9" in text
+    instances = [line.split() for line in text.splitlines() if line.startswith("X") and "ipcalm_and2_1" in line]
+    true_pin, complement = (AND2_PORTS.index(pin) + 1 for pin in held)
+    assert len(instances) == 8
+    assert all(line[true_pin] == "held_1" and line[complement] == "held_0" for line in instances)
+
+
+@pytest.mark.parametrize("change, message", [
+    ((".B(1'b1), ", ""), "left open"),
+    (("u3 (.A(n2), .A_N(n2_n), .B(1'b1)", "u3 (.A(n2), .A_N(n2_n), .B()"), "left open"),
+    (("u3 (.A(n2), .A_N(n2_n), .B(1'b1), .B_N(1'b0)", "u3 (.A(n2), .A_N(n2_n), .B(1'b1), .B_N(1'b1)"),
+     "not on opposite constants"),
+    (("u3 (.A(n2), .A_N(n2_n), .B(1'b1), .B_N(1'b0)", "u3 (.A(n2), .A_N(n2_n), .B(1'b1), .B_N(n1_n)"),
+     "not on opposite constants"),
+    ((".Y(), .Y_N()", ".Y(1'b0), .Y_N()"), "no inputs"),
+])
+def test_held_pin_left_open_or_garbled_fails(change, message):
+    verilog = AND2_A.verilog.replace(*change)
+    assert verilog != AND2_A.verilog
+    with pytest.raises(PathError, match=message):
+        paths.deck(AND2_A, paths.parse_verilog(verilog), setup())
+
+
+@pytest.mark.parametrize("constant", ["1'b2", "1'bx", "2'b11", "1'b"])
+def test_garbled_constant_fails(constant):
+    verilog = AND2_A.verilog.replace("1'b1", constant)
+    with pytest.raises(PathError, match="can't read the connection"):
+        paths.parse_verilog(verilog)
+
+
+def test_held_pins_take_one_pair_of_levels():
+    corner = SimpleNamespace(vdd=1.2)
+    pair = ["vdd - 0.30", "vdd - 0.03"]
+    entries = {"one": config.Cell("one", levels={"A": pair, "B": pair}),
+               "other": config.Cell("other", levels={"A": ["vdd - 0.25", "vdd - 0.05"]})}
+    assert paths.pin_levels(corner, entries, [("one", "A"), ("one", "B")]) == pytest.approx((0.9, 1.17))
+    assert paths.pin_levels(corner, entries, [("one", "A"), ("other", "A")]) is None
+    assert paths.pin_levels(corner, entries, [("other", "A"), ("one", "A")]) is None
+    assert paths.pin_levels(corner, entries, [("one", "C")]) is None
+
+
+def test_held_pin_without_levels_fails():
+    with pytest.raises(PathError, match="no held levels"):
+        paths.deck(AND2_A, paths.parse_verilog(AND2_A.verilog), setup(held=()))
 
 
 def test_chain_verilog_reads_back():
