@@ -173,8 +173,8 @@ project's own check, ``char/paths.py``, which ``make paths`` runs and which
 of a corner and a structural Verilog chain, with the transition of the
 chain's input pair set to 0.06 ns (the third index of the tables) and no
 wire load. It reports the largest and the least arrival (``report_checks
--path_delay max`` and ``min``) of the path through the true pins, A to Y of
-every stage, for a rising and a falling input. ngspice runs the same netlist
+-path_delay max`` and ``min``) of the path through the true pins, the driven
+input and Y of every stage, for a rising and a falling input. ngspice runs the same netlist
 of extracted cells, with VBN from one extracted ipcalm_rbias_1 fed from a
 copy of VDD, as in the signoff fixture. The input pair is driven by the
 straight ramp of section 2 between the input levels, and every net is loaded
@@ -190,8 +190,8 @@ on the pending list as ``plan:char:whole_path_CHAIN_EDGE_CORNER`` is printed
 as a listed miss, and a listed path that passes fails, so that the list
 follows the results.
 
-The chains are given in the following table. Every buffer off the path
-drives one further buffer, whose outputs are open, so that its own input
+The chains are given in the following table. Every cell off the path
+drives one further cell, whose outputs are open, so that its own input
 carries the Miller charge of a loaded cell.
 
 ==========  ======  ======  =====  ==============================================
@@ -199,12 +199,24 @@ Chain       Stages  Fanout  Cells  Load of each stage
 ==========  ======  ======  =====  ==============================================
 buf6_fo1    6       1       8      the next buffer (after the last, one more)
 buf6_fo3    6       3       32     the next buffer and two side buffers
+and2a6_fo1  6       1       8      the next AND2's A pair, every B pair held at 1
+and2b6_fo1  6       1       8      the next AND2's B pair, every A pair held at 1
 ==========  ======  ======  =====  ==============================================
 
-The results of this tree are given in the following table. They were made
-by ``make paths JOBS=3`` on commit 9312356, on a machine with 8 cores (AMD
-EPYC, shared with other work), in 4 ngspice runs that took 11.2 s of run time
-and 6.0 s of wall time. Errors are those of OpenSTA against ngspice.
+In the AND2 chains the Verilog ties the held pair of every cell to the
+constants 1'b1 (true pin) and 1'b0 (complement pin). OpenSTA propagates the
+constants and disables the arcs of the held pins, and the check fails unless
+``report_disabled_edges`` lists every held pin, so only the arcs of the
+driven pair time the path. ngspice holds the same pins with ideal sources at
+the input levels (VDD - 0.03 V and VDD - 0.30 V). An input pin left open, a
+held pair that is not on opposite constants and a constant that is not
+1'b0 or 1'b1 each fail the check.
+
+The results of the buffer chains are given in the following table. They
+were made by ``make paths JOBS=3`` on commit 9312356, on a machine with 8
+cores (AMD EPYC, shared with other work), in 4 ngspice runs that took 11.2 s
+of run time and 6.0 s of wall time. Errors are those of OpenSTA against
+ngspice.
 
 ========  ===============  ====  =========  =========  =========  =========  =========
 Path      Corner           Edge  STA min    STA max    ngspice    Error min  Error max
@@ -243,6 +255,36 @@ at each output it keeps the slews of both arcs (from A and from A_N), and
 the arcs of A_N give other transitions. A
 largest step of 1 ps in place of 5 ps moves the ngspice delays of buf6_fo1
 at the typical corner by 0.3%.
+
+The results of the AND2 chains are given in the following table. They were
+made by ``make paths JOBS=3`` on commit 97f3e73, on the same machine, in 8
+ngspice runs of the buffer and AND2 chains that took 32.9 s of run time and
+12.6 s of wall time. That run repeated every buffer row of the table above
+within 0.04 ps.
+
+==========  ===============  ====  =========  =========  =========  =========  =========
+Path        Corner           Edge  STA min    STA max    ngspice    Error min  Error max
+==========  ===============  ====  =========  =========  =========  =========  =========
+and2a6_fo1  typ_1p20V_25C    rise  523.13 ps  533.99 ps  458.38 ps  +14.1%     +16.5%
+and2a6_fo1  typ_1p20V_25C    fall  484.00 ps  486.82 ps  383.97 ps  +26.1%     +26.8%
+and2b6_fo1  typ_1p20V_25C    rise  580.34 ps  585.10 ps  600.56 ps  -3.4%      -2.6%
+and2b6_fo1  typ_1p20V_25C    fall  564.09 ps  569.45 ps  550.35 ps  +2.5%      +3.5%
+and2a6_fo1  slow_1p08V_125C  rise  564.01 ps  575.74 ps  526.24 ps  +7.2%      +9.4%
+and2a6_fo1  slow_1p08V_125C  fall  530.28 ps  534.47 ps  443.96 ps  +19.4%     +20.4%
+and2b6_fo1  slow_1p08V_125C  rise  659.52 ps  664.82 ps  701.76 ps  -6.0%      -5.3%
+and2b6_fo1  slow_1p08V_125C  fall  648.73 ps  657.07 ps  636.71 ps  +1.9%      +3.2%
+==========  ===============  ====  =========  =========  =========  =========  =========
+
+The chain through B, the lower input, passes at the typical corner and on
+its falling path at the slow corner. Its rising path at the slow corner
+misses by 5.3 to 6.0%, and it is the only path of the check that OpenSTA
+understates. Every path of the chain through A misses, by 14.1 to 26.8% at
+the typical corner and 7.2 to 20.4% at the slow corner, with the falling
+path the worst at both corners. A chain of AND2 cells swings 0.39 V (A) and
+0.40 V (B) typical and 0.33 V and 0.34 V slow, against the Liberty's 0.27 V,
+as the buffer chains do, but the source of the larger error through A and of
+its spread between the edges is not measured yet. All five misses stand on
+the pending list with their figures.
 
 A second method holds the OpenSTA side. ``char/tests/test_paths.py`` sums
 the A to Y table values of buf6_fo1 at the typical corner stage by stage,
