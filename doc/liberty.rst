@@ -280,11 +280,33 @@ its falling path at the slow corner. Its rising path at the slow corner
 misses by 5.3 to 6.0%, and it is the only path of the check that OpenSTA
 understates. Every path of the chain through A misses, by 14.1 to 26.8% at
 the typical corner and 7.2 to 20.4% at the slow corner, with the falling
-path the worst at both corners. A chain of AND2 cells swings 0.39 V (A) and
-0.40 V (B) typical and 0.33 V and 0.34 V slow, against the Liberty's 0.27 V,
-as the buffer chains do, but the source of the larger error through A and of
-its spread between the edges is not measured yet. All five misses stand on
-the pending list with their figures.
+path the worst at both corners. All five misses stand on the pending list
+with their figures.
+
+A chain of AND2 cells swings 0.39 V (through A) and 0.40 V (through B) at
+the typical corner and 0.33 and 0.34 V at the slow corner, against the
+Liberty's 0.27 V, as the buffer chains do. The effect of the load was
+measured on one-stage variants of the check's deck at the typical corner, an
+AND2 driven by the Liberty's ramp, and is given in the following table.
+OpenSTA's arrival of one stage is the table entry at 0.06 ns and the pin
+capacitance of the next pair.
+
+=====  ==============  ==========================  ====================  =====================
+Input  OpenSTA         Loaded by pin capacitance   Loaded by next cell   Capacitance of pair
+=====  ==============  ==========================  ====================  =====================
+A      81.12, 72.07    81.03, 71.70                77.78, 62.19          13.16 and 12.61 fF
+B      91.77, 87.20    91.64, 87.13                91.36, 81.80          7.73 and 8.61 fF
+=====  ==============  ==========================  ====================  =====================
+
+Delays are in ps, rise and then fall of the driven true pin to Y. With
+capacitors of the pins' Liberty capacitance both stages lie within 0.5% of
+the table. Loaded by the next cell's pair, a stage through A is 4% (rise)
+and 14% (fall) faster than the table, so an A pin loads a net less than its
+Liberty capacitance, most on a falling edge. That is 9.9 ps of the 17.1 ps
+a stage by which OpenSTA overstates the falling path through A at the
+typical corner. A B pin does the same by 6% on a falling edge
+only. Why the rising path through B at the slow corner comes out slower than
+OpenSTA is not measured yet.
 
 A second method holds the OpenSTA side. ``char/tests/test_paths.py`` sums
 the A to Y table values of buf6_fo1 at the typical corner stage by stage,
