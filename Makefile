@@ -31,7 +31,7 @@ LIBS     := $(patsubst %,build/lib/ipcalm_%.lib,$(CORNERS))
 TYP_LIB  := lib/ipcalm_typ_1p20V_25C.lib
 TYP_BUILT_LIB := build/lib/ipcalm_typ_1p20V_25C.lib
 MODELS   := $(wildcard verilog/*.v)
-CHAR_SOURCES := $(wildcard char/*.py) bench/runner.py bench/figures.py
+CHAR_SOURCES := $(filter-out char/paths.py,$(wildcard char/*.py)) bench/runner.py bench/figures.py
 
 # kit cells for the pin access comparison, on the track grid that the OpenROAD
 # flow's ihp-sg13g2 platform sets in make_tracks (offset and pitch in um)
