@@ -532,11 +532,14 @@ replica. Its findings are given in the following table.
        place for a dummy pair and keeps a spread of 19.7 ps typical and
        24.9 ps slow.
      - ``char/paths.py`` in ``make test`` on buffer chains of six stages at
-       fanouts 1 and 3, both edges, both corners (doc/liberty.rst, section
-       5): OpenSTA overstates seven of eight paths by 5.0 to 16.0%, each
-       listed on the pending list, because the tables' input levels and pin
-       capacitances differ from a chain's. AND2 and latch paths join with
-       steps 5 and 6. The skew study is ``make headroom`` (doc/headroom.rst,
+       fanouts 1 and 3 and on AND2 chains of six stages driven through A and
+       through B, both edges, both corners (doc/liberty.rst, section 5).
+       OpenSTA overstates seven of eight buffer paths by 5.0 to 16.0% and
+       every AND2 path through A by 7 to 27%, because the tables' input
+       levels and pin capacitances differ from a chain's. Through B three
+       of four paths pass and the slow rising path is understated by 6.0%.
+       Each miss is listed on the pending list, and the latch's paths join
+       with step 6. The skew study is ``make headroom`` (doc/headroom.rst,
        section 3).
    * - F2
      - The higher slow-corner tail current lowers the two-level tail node,
