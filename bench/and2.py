@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import buf
 import rbias
 from buf import MeasureError, SearchError
-from char.waves import WaveError, read_wrdata
+from char.waves import WaveError
 from figures import FigureError, parse_figures
 from runner import ROOT, BenchError, command_main, extracted_netlist, run_deck
 
@@ -43,7 +43,6 @@ STEERING_NAMES = [f"{output}_v_{level}{chain}{stage}" for output in OUTPUTS for 
                   for stage in range(1, CHAIN_STAGES + 1)]
 
 REPLICA_SCALE = buf.REPLICA_SCALE
-RAMP = buf.RAMP
 DELAY_BIT = buf.DELAY_BIT
 DELAY_BITS = buf.DELAY_BITS
 DELAY_START_BITS = buf.DELAY_START_BITS
@@ -175,20 +174,15 @@ def delay_figures(time, waves, start, within):
 # Runs
 # ----------------------------------------------------------------------------
 
+CHAIN = buf.ChainDeck(DECK, WAVES, LEVEL_NAMES, WAVE_NAMES)
+
+
 def run_chain(folder, corner, netlist, bit, step, stop):
-    """The static levels and the waveforms of one run of the deck."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / WAVES).unlink(missing_ok=True)
-    lines = [*corner, f".param bit={bit:.6g}", f".param ramp={RAMP:.6g}", f".param tstop={stop:.6g}",
-             f".param tmax={step:.6g}"]
-    return read_run(run_deck(DECK, lines, netlist, folder), folder)
+    return buf.run_chain(folder, corner, netlist, bit, step, stop, CHAIN)
 
 
 def read_run(output, folder):
-    """The static levels printed in ngspice's output and the waveforms that
-    the run wrote in folder."""
-    return parse_figures(output, LEVEL_NAMES), read_wrdata(Path(folder) / WAVES, WAVE_NAMES)
+    return buf.read_run(output, folder, CHAIN)
 
 
 def delay_run(folder, corner, netlist):

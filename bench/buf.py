@@ -5,6 +5,7 @@
 
 import math
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -181,20 +182,31 @@ def rate_search(passes, bottom=BOTTOM_GBPS, top=TOP_GBPS, steps=SEARCH_STEPS):
 # Runs
 # ----------------------------------------------------------------------------
 
-def run_chain(folder, corner, netlist, bit, step, stop):
-    """The static levels and the waveforms of one run of the deck."""
+@dataclass(frozen=True)
+class ChainDeck:
+    deck: Path
+    waves: str              # file that the deck's wrdata writes
+    level_names: list
+    wave_names: list
+
+
+CHAIN = ChainDeck(DECK, WAVES, LEVEL_NAMES, WAVE_NAMES)
+
+
+def run_chain(folder, corner, netlist, bit, step, stop, chain=CHAIN):
+    """The static levels and the waveforms of one run of a chain deck."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / WAVES).unlink(missing_ok=True)
+    (folder / chain.waves).unlink(missing_ok=True)
     lines = [*corner, f".param bit={bit:.6g}", f".param ramp={RAMP:.6g}", f".param tstop={stop:.6g}",
              f".param tmax={step:.6g}"]
-    return read_run(run_deck(DECK, lines, netlist, folder), folder)
+    return read_run(run_deck(chain.deck, lines, netlist, folder), folder, chain)
 
 
-def read_run(output, folder):
+def read_run(output, folder, chain=CHAIN):
     """The static levels printed in ngspice's output and the waveforms that
     the run wrote in folder."""
-    return parse_figures(output, LEVEL_NAMES), read_wrdata(Path(folder) / WAVES, WAVE_NAMES)
+    return parse_figures(output, chain.level_names), read_wrdata(Path(folder) / chain.waves, chain.wave_names)
 
 
 def delay_run(folder, corner, netlist):

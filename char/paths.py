@@ -421,14 +421,6 @@ def deck(route, netlist, setup, transition_ns=TRANSITION_NS):
     return "\n".join(lines), saved
 
 
-def _settled(time_s, value, name):
-    tail = time_s >= time_s[-1] * 0.9
-    drift = float(value[tail].max() - value[tail].min())
-    swing = abs(float(value[-1] - value[0]))
-    if drift > tables.SETTLED_SHARE * swing:
-        raise PathError(f"{name} has not settled: it moves {drift * 1e3:.3g} mV in the last tenth of the run")
-
-
 def measure(data, route, levels, edge):
     """Delay in s from the true input's crossing of half its driven swing to
     the true output's crossing of half its settled swing, the output's edge
@@ -443,10 +435,10 @@ def measure(data, route, levels, edge):
                             f"and ends at {value[-1]:.4g} V")
         out_edge = "rise" if value[-1] > value[0] else "fall"
         low, high = waves.swing_of(value, out_edge)
-        _settled(time_s, value, end)
+        tables.settled(time_s, value, end)
         at_output = waves.crossing(time_s, value, waves.level(low, high, tables.OUTPUT_PCT), out_edge,
                                    tables.RAMP_START_NS * 1e-9)
-    except waves.WaveError as error:
+    except (waves.WaveError, tables.TableError) as error:
         raise PathError(f"{route.name} {edge}: {error}") from None
     return at_output - at_input, out_edge, high - low
 

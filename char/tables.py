@@ -125,7 +125,9 @@ def deck(cell, ports, logic, event, points, levels, fixture, includes, vdd, titl
 # Measurement of one point
 # ----------------------------------------------------------------------------
 
-def _settled(time, value, name):
+def settled(time, value, name):
+    """Fails where value still moves by more than SETTLED_SHARE of its swing
+    in the last tenth of the run."""
     tail = time >= time[-1] * 0.9
     drift = np.ptp(value[tail])
     swing = abs(value[-1] - value[0])
@@ -160,7 +162,7 @@ def measure(data, event, point, levels, vdd):
     for output in sorted({arc.output for arc in event.arcs}):
         value = data[f"v({output.lower()})"]
         edge = next(arc.output_edge for arc in event.arcs if arc.output == output)
-        _settled(time, value, output)
+        settled(time, value, output)
         low, high = waves.swing_of(value, edge)
         at = waves.crossing(time, value, waves.level(low, high, OUTPUT_PCT), edge, RAMP_START_NS * 1e-9)
         result["slew"][output] = waves.transition(time, value, edge, SLEW_LOWER_PCT, SLEW_UPPER_PCT,
