@@ -159,7 +159,7 @@ unit: $(GEN) | $(PYTHON_READY)
 	$(PYTHON) -m pytest -q setup/tests gen/check/tests bench/tests/test_figures.py bench/tests/test_rail.py bench/tests/test_buf_measure.py bench/tests/test_and2_measure.py verilog/tests char/tests block/tests --ignore=char/tests/test_liberty_transient.py
 
 benchtest: $(EXTRACTED) $(LIBS) | $(PYTHON_READY)
-	$(PYTHON) -m pytest -q bench/tests/test_tap.py bench/tests/test_fill.py bench/tests/test_buf_fast.py bench/tests/test_buf.py bench/tests/test_rbias.py bench/tests/test_rbias_fast.py bench/tests/test_replica_mismatch.py \
+	$(PYTHON) -m pytest -q bench/tests/test_tap.py bench/tests/test_fill.py bench/tests/test_buf_fast.py bench/tests/test_buf.py bench/tests/test_rbias.py bench/tests/test_rbias_fast.py bench/tests/test_rbias_crossings.py bench/tests/test_replica_mismatch.py \
 		bench/tests/test_and2.py bench/tests/test_and2_fast.py bench/tests/test_and2_steering.py \
 		bench/tests/test_headroom.py char/tests/test_liberty_transient.py
 
