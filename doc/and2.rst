@@ -47,20 +47,20 @@ tree) printed the same delays.
 ================  ================  =================  =================
 Figure            typ_1p20V_25C     slow_1p08V_125C    Limit
 ================  ================  =================  =================
-swing_v           0.3733 V          0.3140 V           0.30 to 0.48 V
-itail_ua          98.95 uA          76.16 uA           50 to 200 uA
-itail_ratio       0.9962 to 0.9995  0.9743 to 0.9788   0.95 to 1.05
-steer_pct         95.96%            95.28%             at least 95%
-delay_ps          95.72 ps          114.63 ps          at most 65 ps
+swing_v           0.3735 V          0.3153 V           0.30 to 0.48 V
+itail_ua          99.01 uA          76.52 uA           50 to 200 uA
+itail_ratio       1.0116 to 1.0151  0.9963 to 1.0010   0.95 to 1.05
+steer_pct         95.96%            95.25%             at least 95%
+delay_ps          95.83 ps          114.57 ps          at most 65 ps
 rate_gbps         5.08 Gb/s         3.67 Gb/s          at least 2.5 Gb/s
 ================  ================  =================  =================
 
 Every row holds but the delay. The slowest edge is the B chain's rising one
-at both corners, and the A chain gives 78.2 ps (typical) and 90.3 ps (slow).
+at both corners, and the A chain gives 78.4 ps (typical) and 90.4 ps (slow).
 The A input carries 13.2 fF and B 7.7 to 8.6 fF in the typical Liberty, about
 three and two times the buffer's input, and each stage drives the next one's
 pair through a two-level stack. The delay row stands on the pending list.
-The lowest steering lies in the state A = 1, B = 1 at both corners, 0.28
+The lowest steering lies in the state A = 1, B = 1 at both corners, 0.25
 points over the floor at the slow corner.
 
 The fast corner (mos_ff, 1.32 V, -40 C) is no signoff corner yet.
@@ -82,24 +82,26 @@ after every stage, the lower of the two outputs' swings.
 =====  ==============  ==============
 Stage  Through A       Through B
 =====  ==============  ==============
-1      0.3218 V        0.3140 V
-2      0.3298 V        0.3286 V
-3      0.3308 V        0.3318 V
-4      0.3310 V        0.3324 V
-5      0.3311 V        0.3326 V
-6      0.3311 V        0.3326 V
+1      0.3232 V        0.3153 V
+2      0.3313 V        0.3303 V
+3      0.3323 V        0.3335 V
+4      0.3325 V        0.3342 V
+5      0.3325 V        0.3344 V
+6      0.3325 V        0.3344 V
 =====  ==============  ==============
 
 The first stage is driven at the weakest guaranteed levels (0.27 V apart),
 and every later stage at its predecessor's own swing, so both chains settle
-to 0.331 and 0.333 V by the fourth stage.
+to 0.333 and 0.334 V by the fourth stage.
 
 4 Second methods
 ================
 
 Each figure is checked against a second method by
 ``bench/tests/test_and2.py`` and ``char/tests/test_liberty_transient.py``.
-The results are given in the following table.
+The results given in the following table come from a run before the replica
+bias was redrawn. The ``make test`` run of the redrawn replica passed every
+band again.
 
 ===============  =========================================  ===================  =======
 Figure           Second method                              Values               Band

@@ -63,17 +63,18 @@ tree, 8 cores) are given in the following table.
 ==================  ===============  ===============  =================
 Figure              typ_1p20V_25C    slow_1p08V_125C  Limit
 ==================  ===============  ===============  =================
-swing_v             0.3579 V         0.3039 V         0.30 to 0.48 V
-itail_ua            98.86 uA         75.34 uA         50 to 200 uA
-itail_ratio         0.9919           0.9636           0.95 to 1.05
-delay_ps            27.41 ps         32.58 ps         at most 55 ps
+swing_v             0.3583 V         0.3051 V         0.30 to 0.48 V
+itail_ua            98.70 uA         76.02 uA         50 to 200 uA
+itail_ratio         1.0073 to        0.9902 to        0.95 to 1.05
+                    1.0104           0.9948
+delay_ps            27.47 ps         32.59 ps         at most 55 ps
 rate_gbps           12.75 Gb/s       9.72 Gb/s        at least 3 Gb/s
 ==================  ===============  ===============  =================
 
 The swing is the lowest single-ended swing with the inputs at the weakest
 guaranteed levels, 0.27 V apart, so the off side of the pair still carries
 about 5% of the tail current at the typical corner and more at 125 C. At the
-slow corner it lies 3.9 mV over its floor, against 36 mV for the replica's own
+slow corner it lies 5.1 mV over its floor, against 36 mV for the replica's own
 VDD/3. The rppd loads raised the slow corner's tail current from 51.8 to
 75.3 uA, because their resistance does not rise as the triode loads' did.
 
@@ -87,7 +88,9 @@ over 11 sites is 11.39 uA a site.
 ================
 
 ``bench/tests/test_buf.py`` checks each figure at the typical corner against a
-second method. The results of its run are given in the following table.
+second method. The results given in the following table come from a run
+before the replica bias was redrawn. The ``make test`` run of the redrawn
+replica passed every band again, at 0.1 mV more VBN.
 
 =============  ==========================================  =================  ========
 Figure         Second method                               Values             Band

@@ -213,31 +213,31 @@ held pair that is not on opposite constants and a constant that is not
 1'b0 or 1'b1 each fail the check.
 
 The results of the buffer chains are given in the following table. They
-were made by ``make paths JOBS=3`` on commit 9312356, on a machine with 8
-cores (AMD EPYC, shared with other work), in 4 ngspice runs that took 11.2 s
-of run time and 6.0 s of wall time. Errors are those of OpenSTA against
-ngspice.
+were made by stage 6c of ``make test`` on the change that redrew the replica
+bias amplifier, on a machine with 8 cores, in 8 ngspice runs of the buffer and
+AND2 chains that took 33.1 s of run time and 5.5 s of wall time. Errors are
+those of OpenSTA against ngspice.
 
 ========  ===============  ====  =========  =========  =========  =========  =========
 Path      Corner           Edge  STA min    STA max    ngspice    Error min  Error max
 ========  ===============  ====  =========  =========  =========  =========  =========
-buf6_fo1  typ_1p20V_25C    rise  183.84 ps  185.40 ps  162.09 ps  +13.4%     +14.4%
-buf6_fo1  typ_1p20V_25C    fall  185.81 ps  189.08 ps  163.07 ps  +13.9%     +16.0%
-buf6_fo3  typ_1p20V_25C    rise  355.59 ps  357.53 ps  317.38 ps  +12.0%     +12.6%
-buf6_fo3  typ_1p20V_25C    fall  361.55 ps  362.54 ps  315.12 ps  +14.7%     +15.1%
-buf6_fo1  slow_1p08V_125C  rise  196.08 ps  197.77 ps  188.30 ps  +4.1%      +5.0%
-buf6_fo1  slow_1p08V_125C  fall  203.53 ps  208.40 ps  191.09 ps  +6.5%      +9.1%
-buf6_fo3  slow_1p08V_125C  rise  370.63 ps  372.61 ps  361.99 ps  +2.4%      +2.9%
-buf6_fo3  slow_1p08V_125C  fall  384.40 ps  386.51 ps  365.52 ps  +5.2%      +5.7%
+buf6_fo1  typ_1p20V_25C    rise  182.97 ps  184.40 ps  162.08 ps  +12.9%     +13.8%
+buf6_fo1  typ_1p20V_25C    fall  186.94 ps  190.21 ps  163.42 ps  +14.4%     +16.4%
+buf6_fo3  typ_1p20V_25C    rise  354.45 ps  356.38 ps  317.39 ps  +11.7%     +12.3%
+buf6_fo3  typ_1p20V_25C    fall  362.75 ps  363.82 ps  315.65 ps  +14.9%     +15.3%
+buf6_fo1  slow_1p08V_125C  rise  195.22 ps  196.63 ps  188.09 ps  +3.8%      +4.5%
+buf6_fo1  slow_1p08V_125C  fall  204.90 ps  209.76 ps  191.33 ps  +7.1%      +9.6%
+buf6_fo3  slow_1p08V_125C  rise  369.42 ps  371.25 ps  361.67 ps  +2.1%      +2.6%
+buf6_fo3  slow_1p08V_125C  fall  386.46 ps  388.65 ps  365.91 ps  +5.6%      +6.2%
 ========  ===============  ====  =========  =========  =========  =========  =========
 
-Only buf6_fo3 rising at the slow corner passes. The rising path of buf6_fo1
-at the slow corner misses by 5.03% in its largest arrival. The other six
-miss by 5.2 to 16.0%, and all seven stand on the pending list with their
-figures. OpenSTA overstates every path, because a stage in a chain is faster
-than its table entry for two reasons. Both were measured on one-stage
-variants of the check's deck at the typical corner, against the table's
-30.49 and 31.12 ps (rise and fall of A to Y at 0.06 ns and 4.71 fF).
+Both rising paths at the slow corner pass. The other six miss by 5.6 to
+16.4%, and all six stand on the pending list with their figures. OpenSTA
+overstates every path, because a stage in a chain is faster than its table
+entry for two reasons. Both were measured on one-stage variants of the
+check's deck at the typical corner, on the replica before it was redrawn,
+whose VBN lies 0.1 mV from the present one, against the table's 30.49 and
+31.12 ps (rise and fall of A to Y at 0.06 ns and 4.71 fF).
 
 - A buffer driven by the Liberty's ramp and loaded by 4.71 fF capacitors
   gives 30.52 and 31.17 ps, the table within 0.2%. Loaded by the next buffer
@@ -250,36 +250,33 @@ variants of the check's deck at the typical corner, against the table's
 
 A chain swings 0.34 V at the slow corner, closer to the Liberty's input
 levels, so its paths miss by less. OpenSTA's largest and least arrivals
-differ by up to 4.87 ps (2.4%, buf6_fo1 falling at the slow corner), because
+differ by up to 4.86 ps (2.4%, buf6_fo1 falling at the slow corner), because
 at each output it keeps the slews of both arcs (from A and from A_N), and
 the arcs of A_N give other transitions. A
 largest step of 1 ps in place of 5 ps moves the ngspice delays of buf6_fo1
 at the typical corner by 0.3%.
 
-The results of the AND2 chains are given in the following table. They were
-made by ``make paths JOBS=3`` on commit 97f3e73, on the same machine, in 8
-ngspice runs of the buffer and AND2 chains that took 32.9 s of run time and
-12.6 s of wall time. That run repeated every buffer row of the table above
-within 0.04 ps.
+The results of the AND2 chains are given in the following table, from the
+same run.
 
 ==========  ===============  ====  =========  =========  =========  =========  =========
 Path        Corner           Edge  STA min    STA max    ngspice    Error min  Error max
 ==========  ===============  ====  =========  =========  =========  =========  =========
-and2a6_fo1  typ_1p20V_25C    rise  523.13 ps  533.99 ps  458.38 ps  +14.1%     +16.5%
-and2a6_fo1  typ_1p20V_25C    fall  484.00 ps  486.82 ps  383.97 ps  +26.1%     +26.8%
-and2b6_fo1  typ_1p20V_25C    rise  580.34 ps  585.10 ps  600.56 ps  -3.4%      -2.6%
-and2b6_fo1  typ_1p20V_25C    fall  564.09 ps  569.45 ps  550.35 ps  +2.5%      +3.5%
-and2a6_fo1  slow_1p08V_125C  rise  564.01 ps  575.74 ps  526.24 ps  +7.2%      +9.4%
-and2a6_fo1  slow_1p08V_125C  fall  530.28 ps  534.47 ps  443.96 ps  +19.4%     +20.4%
-and2b6_fo1  slow_1p08V_125C  rise  659.52 ps  664.82 ps  701.76 ps  -6.0%      -5.3%
-and2b6_fo1  slow_1p08V_125C  fall  648.73 ps  657.07 ps  636.71 ps  +1.9%      +3.2%
+and2a6_fo1  typ_1p20V_25C    rise  522.39 ps  533.16 ps  458.13 ps  +14.0%     +16.4%
+and2a6_fo1  typ_1p20V_25C    fall  484.99 ps  487.83 ps  384.15 ps  +26.2%     +27.0%
+and2b6_fo1  typ_1p20V_25C    rise  579.44 ps  584.20 ps  600.71 ps  -3.5%      -2.8%
+and2b6_fo1  typ_1p20V_25C    fall  564.65 ps  570.18 ps  550.49 ps  +2.6%      +3.6%
+and2a6_fo1  slow_1p08V_125C  rise  563.42 ps  574.92 ps  526.19 ps  +7.1%      +9.3%
+and2a6_fo1  slow_1p08V_125C  fall  531.75 ps  535.93 ps  443.57 ps  +19.9%     +20.8%
+and2b6_fo1  slow_1p08V_125C  rise  657.72 ps  662.89 ps  701.17 ps  -6.2%      -5.5%
+and2b6_fo1  slow_1p08V_125C  fall  649.45 ps  657.99 ps  636.37 ps  +2.1%      +3.4%
 ==========  ===============  ====  =========  =========  =========  =========  =========
 
 The chain through B, the lower input, passes at the typical corner and on
 its falling path at the slow corner. Its rising path at the slow corner
-misses by 5.3 to 6.0%, and it is the only path of the check that OpenSTA
-understates. Every path of the chain through A misses, by 14.1 to 26.8% at
-the typical corner and 7.2 to 20.4% at the slow corner, with the falling
+misses by 5.5 to 6.2%, and it is the only path of the check that OpenSTA
+understates. Every path of the chain through A misses, by 14.0 to 27.0% at
+the typical corner and 7.1 to 20.8% at the slow corner, with the falling
 path the worst at both corners. All five misses stand on the pending list
 with their figures.
 

@@ -9,8 +9,9 @@ ipcalm_rbias_1 sets VBN, the bias rail of every row cell, so that a drive 1
 half-cell swings one third of VDD. A replica half-cell compares its own output
 with a reference of 2/3 VDD, and a single-stage amplifier drives VBN until the
 two agree. The replica runs at half current from series pairs of the drive 1
-half-cell's own unit devices (two rppd loads and two tails), which keeps a
-whole half-cell's device area and matching within the cell's 150 uA limit.
+half-cell's own unit devices (two rppd loads, two switches and two tails),
+which keeps a whole half-cell's device area and matching within the cell's
+150 uA limit.
 
 The parts are given in the following table. Sizes are width over length in
 um, and the schematic is ``cdl/ipcalm_rbias_1.cdl``.
@@ -21,57 +22,62 @@ Part                Devices          Size
 Reference divider   XR_D1 to XR_D3   rhigh, w 0.5, three segments of 1.86 each
 Replica loads       XR_R1, XR_R2     rppd 0.5 wide, legs of 3.55 folded once
                                      (b = 1), in series, bulk on VDD
-Replica switch      MN_RS            2/0.13, gate on VDD
+Replica switches    MN_RS, MN_RW     2/0.13 each, in series, gates on VDD
 Replica tails       MN_RU, MN_RL     two fingers of 2/0.5 each, in series
-Amplifier pair      MN_A1, MN_A2     1.3/0.5, one finger on REP, two on VREF
+Amplifier pair      MN_A1, MN_A2     1.3/0.64 on REP, two fingers of 1.3/0.5
+                                     on VREF
 Mirror              MP_M1, MP_M2     1.2/0.2, one finger and two
-Amplifier tail      MN_AT            1.0/0.55
-Amplifier bias      XR_B, MN_D       rhigh, w 0.56, six segments of 1.86,
-                                     diode 1.0/0.6
-Compensation        MC0              MOS capacitor 8.2/2.42, VBN to VSS
+Amplifier tail      MN_AT            2/0.55
+Amplifier bias      XR_B, MP_F,      rhigh, w 0.56, three segments of 1.86, in
+                    MN_D             series with a PMOS of 0.3/1 whose gate is
+                                     on VSS, diode 1/1.15
+Compensation        MC0, MN_Z        MOS capacitor 5.9/2.42 on VBN, an NMOS of
+                                     1/0.5 with its gate on VDD in series to
+                                     VSS
 ==================  ===============  ===========================================
 
 The amplifier's output sits on the mirror side with a ratio of 2, so it
 sources twice its tail current while the replica is still off at power-up and
 VBN needs no start-up circuit. The diode is fed from VDD through its
-resistor, so the amplifier draws current as soon as VDD passes the diode's
-threshold and never depends on VBN for it.
+resistor and the PMOS, which conducts as soon as VDD passes its threshold, so
+the amplifier draws current from power-up and never depends on VBN for it.
 
-The rppd loads raise the replica's VBN at the slow corner from 0.524 to
-0.588 V. With the first amplifier (0.45/0.5 pair, 0.45/0.13 mirror of ratio
-3, 0.75/0.6 tail on seven rhigh segments, 9.6/2.0 capacitor) VBN then took
-1163 ns to settle with 30 pF on the schematic. The amplifier was resized for
-that settling, for the phase margin with 20 fF and for the spread of the
-swing:
+The two switches in series carry the replica's half current at the current
+density of a drive 1 cell's switch, so the replica's tails see the drain
+voltage of a cell's tail. A drive 1 half-cell then draws within 2% of twice
+the replica's current at every corner (section 3).
 
-- The pair has 2.9 times the first pair's gate area per finger. Its offset
-  adds to the replica's swing, and its gate loads REP, whose pole with the
-  8.4 kOhm of the replica's loads sets the phase margin with 20 fF. A 1.5 um
-  pair gave 59.7 degrees at the fast corner on the extracted cell, the 1.3 um
-  pair 61.7.
-- The mirror is 0.2 um long and 1.2 um wide (4.1 times the area of a first
-  mirror finger). Its width keeps V(MIR) at VBN at the slow corner, where
-  VDD - VBN is 0.50 V, so the mirror's output stays in saturation, and its
-  length holds the amplifier's gain at 11.4 (typical), which keeps the static
-  swing error at the fast corner within 5%. A 0.9/0.13 mirror of ratio 3
-  gave 7.1% there (schematic).
-- The bias resistor has six segments of 0.56 um in place of seven of 0.5 um
-  and feeds the diode 20 uA at the typical corner against 15 uA, and the tail
-  draws 20 uA against 13 uA. The transconductance that this buys settles the
-  loop with 30 pF at the slow corner. The fast corner's supply current is
-  141 uA.
-- A mirror ratio of 2 in place of 3 puts a third of the tail current on the
-  diode side, which raises the mirror's pole and gained 8 degrees of phase
-  margin with 20 fF at the typical corner for 136 ns more settling at the
-  slow corner (schematic).
-- The capacitor grows from 19.2 to 20.7 um2, the most that the lower band
-  holds under the mirror and the loads (section 2).
+The amplifier's inputs sit at 2/3 VDD and its output at VBN, 0.52 to 0.62 V.
+At 1.32 V and 125 C with fast devices VREF stands more than a threshold above
+VBN, so MN_A2 runs in triode and REP settles below VREF. MN_A1 is 0.14 um
+longer than MN_A2 and needs more gate voltage as the pair's overdrive rises,
+which lifts REP most where the pair carries most current, at the hot fast
+corners. The replica's swing there is 6.1% above VDD/3, past the 5% of
+rbias_swing_error (signoff/pending, plan:corner:rbias_hot_fast_swing). A
+longer MN_A1 meets 5% there but lowers the swing at the slow corner, where
+buf_swing has the least room. The two devices share their AMP_TAIL column
+but are not interleaved, so a gradient across the pair adds to the offset.
+
+The rhigh resistance falls by 2300 ppm/K and by 25% at its bcs corner,
+while the PMOS's rises with temperature, so their series pair feeds the diode
+between 4.8 uA (ss, 1.08 V, 125 C) and 12.3 uA (ff, 1.32 V, -40 C), 2.6
+times, where the resistor alone gave 3.2 times. The tail has 4.2 times the
+diode's width over length and carries 2.4 to 3.5 times its current, 13 to
+37 uA, which keeps the current that start-up with 30 pF needs at the slow
+corner while the bias branch draws little. The feed conducts once VDD passes
+a PMOS and an NMOS threshold together, and the loop regulates from about
+0.85 V at ss, -40 C.
+
+MN_Z puts a resistor of about 2 kOhm in series with the capacitor, a zero
+that keeps the phase margin with 20 fF on VBN above 60 degrees at every
+crossing with a capacitor of 14.3 um2. With 30 pF on VBN the rail capacitance
+dominates and the zero has no effect.
 
 The divider keeps its area. Its resistors stand in the NWell band, which the
-rppd loads, the mirror and the bias resistor fill (section 2). Four times its
-area would need 36 segments, 24.5 um of band. The mismatch bench (section 4)
-gives VREF a sigma of 8.8 mV at the slow corner, and the window holds with
-it.
+rppd loads, the mirror, the bias resistor and the bias PMOS fill (section 2).
+Four times its area would need 36 segments, 24.5 um of band. The mismatch
+bench (section 4) gives VREF a sigma of 8.3 mV at the slow corner, and the
+window holds with it.
 
 2 Layout
 ========
@@ -84,27 +90,32 @@ Part                        Footprint                        x (um)
 ==========================  ===============================  ==============
 NWell band, y 4.62 to 7.56
 ---------------------------------------------------------------------------
-Divider and bias resistor   15 rhigh segments in one stack,  0.78 to 11.52
-                            implants                         (implants)
-pSD opening of the stack    through the top edge             0.47 to 11.83
+Divider and bias resistor   12 rhigh segments in one stack,  0.78 to 9.30
+                            implants
+pSD opening of the stack    through the top edge             0.47 to 9.61
+Bias PMOS                   1 finger, Activ                  10.45 to 12.28
 Mirror                      3 fingers, Activ                 12.49 to 15.85
 Replica loads               two folded rppd loads stacked,   16.02 to 20.88
                             EXTBlock
 Lower band, y 0.18 to 4.31
 ---------------------------------------------------------------------------
-Replica tails and switch    9 columns, W 2                   0.25 to 5.14
-Diode and amplifier tail    sharing their VSS column         5.35 to 7.69
-Amplifier pair              6 columns, W 1.3                 7.90 to 11.26
-Capacitor                   8.2 x 2.42, Activ                12.58 to 20.78
+Replica tails and switches  10 columns, W 2                  0.25 to 5.65
+Amplifier tail              W 2                              5.86 to 7.18
+Amplifier pair              VREF fingers, then the REP       7.39 to 10.75
+                            device, sharing AMP_TAIL
+Diode and series resistor   sharing their VSS column         10.96 to 13.81
+Capacitor                   5.9 x 2.42, Activ                14.77 to 20.67
 ==========================  ===============================  ==============
 
 The rhigh stack's lower heads and implants reach below the NWell edge to
 y = 4.01 um, so the devices under it stay below y = 3.83 um (pSD.d). The
 capacitor stands under the mirror and the loads, so its Activ rises to
-y = 4.21 um, 0.20 um below the lower load's SalBlock (Sal.d). The bias resistor's
-segments are 0.56 um wide, which makes the stack's opening 11.36 um wide, so
-that the opening overlaps its own image in a mirrored row 23 sites away by
-more than pSD.b.
+y = 4.21 um, 0.20 um below the lower load's SalBlock (Sal.d). Its source
+reaches the series resistor along a Metal1 track, and the REP device stands
+next to the diode, which keeps REP and MIR short: their wiring on the first
+placement of this circuit cost 8 degrees of phase margin with 20 fF. The
+stack's opening is 9.14 um wide, so that two openings in mirrored rows
+23 sites apart keep 1.90 um of pSD between them.
 
 3 Performance
 =============
@@ -120,26 +131,52 @@ Phase margin and start-up are given with 20 fF and with 30 pF on VBN.
 Figure                     Limit      typ 1.20 V    slow 1.08 V   fast 1.32 V
                                       25 C          125 C         -40 C
 =========================  =========  ============  ============  =============
-VBN                                   0.5681 V      0.5886 V      0.5433 V
-Replica swing error        5 %        1.81 %        0.82 %        4.52 %
-Phase margin, 20 fF        60 deg     68.8 deg      78.4 deg      61.7 deg
-Phase margin, 30 pF        60 deg     91.6 deg      92.6 deg      92.3 deg
-Start-up, 20 fF            1000 ns    10.6 ns       13.7 ns       9.8 ns
-Start-up, 30 pF            1000 ns    376 ns        797 ns        179 ns
-Supply current             150 uA     108.8 uA      88.5 uA       141.4 uA
-Tracking of a drive 1      2 %        -1.09 %       -3.62 %       +0.27 %
+VBN                                   0.5682 V      0.5895 V      0.5433 V
+Replica swing error        5 %        0.31 %        2.56 %        3.08 %
+Phase margin, 20 fF        60 deg     76.1 deg      88.0 deg      65.3 deg
+Phase margin, 30 pF        60 deg     91.6 deg      92.8 deg      92.1 deg
+Start-up, 20 fF            1000 ns    10.6 ns       14.1 ns       9.9 ns
+Start-up, 30 pF            1000 ns    368 ns        868 ns        172 ns
+Supply current             150 uA     100.3 uA      76.6 uA       135.5 uA
+Tracking of a drive 1      2 %        +0.45 %       -1.45 %       +1.64 %
 half-cell
 =========================  =========  ============  ============  =============
 
 Tracking is the tail current of a drive 1 half-cell on the replica's VBN
-(switch at the input high level) against twice the replica's current. At the
-slow corner the cell's tail sits lowest and draws 3.6% less, inside
-itail_ratio's 5% but outside the 2% that the architecture aims at
-(signoff/pending, plan:rbias:slow_tracking). The review of the resistor loads
-found 3.4% at the slow corner on schematic devices, so the extracted cells
-lose 0.2% more. The loop is broken for the AC run
-at the replica tails' gates, and a copy of the tails on the amplifier's side
-keeps their gate capacitance on VBN.
+(switch at the input high level) against twice the replica's current. The
+loop is broken for the AC run at the replica tails' gates, and a copy of the
+tails on the amplifier's side keeps their gate capacitance on VBN.
+
+Every corner spans 1.08 to 1.32 V and -40 to 125 C, so
+``bench/tests/test_rbias_crossings.py`` runs the extracted cell at each
+crossing of those ends with typical, slow and fast devices and their own
+resistor corners (mos_tt with res_typ, mos_ss with res_wcs, mos_ff with
+res_bcs). Its figures are given in the following table.
+
+==================  ========  =========  ==========  ==========  =========  =========
+Crossing            Swing     Supply     Phase       Phase       Start-up   Tracking
+                    error     current    margin,     margin,     30 pF
+                                         20 fF       30 pF
+==================  ========  =========  ==========  ==========  =========  =========
+tt, 1.08 V, -40 C   0.43 %    82.8 uA    73.3 deg    91.2 deg    444 ns     -0.95 %
+tt, 1.08 V, 125 C   1.38 %    90.2 uA    88.8 deg    93.3 deg    681 ns     -0.79 %
+tt, 1.32 V, -40 C   1.93 %    113.4 uA   63.2 deg    91.0 deg    226 ns     +1.00 %
+tt, 1.32 V, 125 C   2.08 %    121.7 uA   86.6 deg    95.5 deg    370 ns     +0.86 %
+ss, 1.08 V, -40 C   1.31 %    70.5 uA    73.7 deg    91.1 deg    608 ns     -1.85 %
+ss, 1.08 V, 125 C   2.56 %    76.6 uA    88.0 deg    92.8 deg    868 ns     -1.45 %
+ss, 1.32 V, -40 C   1.09 %    97.3 uA    63.2 deg    90.8 deg    294 ns     +0.24 %
+ss, 1.32 V, 125 C   0.11 %    104.0 uA   82.9 deg    92.8 deg    468 ns     +0.48 %
+ff, 1.08 V, -40 C   0.38 %    99.7 uA    73.2 deg    91.3 deg    328 ns     -0.15 %
+ff, 1.08 V, 125 C   0.41 %    108.8 uA   92.0 deg    95.6 deg    522 ns     -0.34 %
+ff, 1.32 V, -40 C   3.08 %    135.5 uA   65.3 deg    92.1 deg    172 ns     +1.64 %
+ff, 1.32 V, 125 C   6.08 %    146.5 uA   93.6 deg    101.1 deg   289 ns     +1.05 %
+==================  ========  =========  ==========  ==========  =========  =========
+
+The swing error at ff, 1.32 V, 125 C misses its row, a listed miss of the
+test (plan:corner:rbias_hot_fast_swing). With the same devices, supply and
+temperature the error is 8.3% with typical and 10.6% with wcs resistors,
+which the test lists as misses of the same row. Every other figure holds its
+row.
 
 4 Mismatch
 ==========
@@ -158,22 +195,22 @@ mV).
 =============================  =============  =============  =============
 Figure                         typ            slow           fast
 =============================  =============  =============  =============
-Window (3 sigma)               0.356 to       0.305 to       0.410 to
-                               0.450 V        0.383 V        0.513 V
-Half-cell swing, mean          0.4027 V       0.3440 V       0.4614 V
-Half-cell swing, sigma         15.7           12.9           17.2
-Replica swing, sigma           11.7           11.2           11.3
-VREF, sigma                    9.7            8.8            10.5
+Window (3 sigma)               0.361 to       0.310 to       0.414 to
+                               0.455 V        0.389 V        0.519 V
+Half-cell swing, mean          0.4080 V       0.3496 V       0.4666 V
+Half-cell swing, sigma         15.7           13.3           17.4
+Replica swing, sigma           11.3           10.9           11.1
+VREF, sigma                    9.1            8.3            9.9
 Half-cell load only            4.2            3.6
 Half-cell tail only            7.5            5.2
-Replica bias cell only         11.9           10.1
-Root-sum-square of the three   14.7 (0.94)    11.9 (0.92)
+Replica bias cell only         11.9           10.5
+Root-sum-square of the three   14.7 (0.93)    12.3 (0.92)
 =============================  =============  =============  =============
 
-signoff's own samples of rbias_cell_swing on the extracted cell give 0.352 to
-0.452 V at the typical corner and 0.303 to 0.384 V at the slow corner. The
+signoff's own samples of rbias_cell_swing on the extracted cell give 0.363 to
+0.445 V at the typical corner and 0.310 to 0.382 V at the slow corner. The
 table above and signoff's figures come from the ``make test`` run of this
-change on the merged tree, and the mismatch bench from one run of
+change, and the mismatch bench from one run of
 ``bench/replica_mismatch.py`` on the same netlists. The fast corner's window
 passes the row's 0.48 V ceiling and stands on the pending list
 (plan:corner:rbias_fast_window) until the fast corner is signed off.

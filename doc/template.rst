@@ -425,6 +425,10 @@ each gate finger down to a GatPoly contact under the bias rail, an NMOS
 diffusion on VSS reaches the VSS rail through an N+ tongue under the bias
 rail where a contact fits, and a PMOS diffusion on VDD runs its Metal1 strip
 up into the VDD rail. The load gates reach VSS through the router's Metal2.
+A MOS capacitor (``moscap``) takes its gate to the bias rail and its source
+to VSS through a tongue. Its source may instead be on a net of its own, such
+as a resistor in series with the capacitor, and then the router reaches the
+Metal1 that joins its strips.
 
 Every other connection is made by the router (``gen/src/router.cpp``) on the
 tracks of section 1: Metal1 runs along the horizontal tracks 3 to 16, Metal2

@@ -7,17 +7,18 @@ class = "core"
 sites = 44
 ports = ["VBN", "VDD", "VSS"]
 
-# The replica's NMOS devices stand at the cell's left end, and the diode,
-# the amplifier's tail and its pair follow, all under the rhigh stack, whose
-# lower heads and implants reach below the NWell edge. The capacitor stands
-# under the mirror and the rppd loads, which keep inside the band, so its gate
-# can be long. Each MOS row puts its gate contacts on a Metal1 track (2.94,
-# 3.36 and 3.78 um).
+# The replica's NMOS devices stand at the cell's left end, and the
+# amplifier's tail and its pair follow, under the rhigh stack, whose lower
+# heads and implants reach below the NWell edge. The pair's REP device stands
+# next to the diode, so that REP and MIR stay short. The diode shares its VSS
+# column with the capacitor's series resistor, and the capacitor stands under
+# the mirror and the rppd loads, which keep inside the band, so its gate can
+# be long. Each MOS row puts its gate contacts on a Metal1 track (2.94, 3.36
+# and 3.78 um).
 #
-# The stack's pSD opening runs through the top edge. The bias resistor's
-# segments are 0.56 um wide, which makes the opening 11.36 um wide, so that it
-# overlaps its own image in a mirrored row shifted by 23 sites by more than
-# pSD.b.
+# The stack's pSD opening runs through the top edge and is 9.14 um wide, so
+# that two openings in mirrored rows 23 sites apart keep 1.90 um of pSD
+# between them.
 
 [[row]]
 name = "n"
@@ -59,7 +60,7 @@ name = "load_upper"
 kind = "r"
 y    = 5.97
 
-# replica at half current, loads and tails in series
+# replica at half current, loads, switches and tails in series
 [[device]]
 name    = "tail_upper_a"
 type    = "nmos"
@@ -95,15 +96,26 @@ gate    = "VBN"
 source  = "REP_MID"
 
 [[device]]
-name    = "switch"
+name    = "switch_lower"
 type    = "nmos"
 row     = "n"
 column  = 8
 w       = 2.0
 l       = 0.13
-drain   = "REP"
+drain   = "REP_SW"
 gate    = "VDD"
 source  = "REP_TAIL"
+
+[[device]]
+name    = "switch_upper"
+type    = "nmos"
+row     = "n"
+column  = 9
+w       = 2.0
+l       = 0.13
+drain   = "REP"
+gate    = "VDD"
+source  = "REP_SW"
 
 [[device]]
 name    = "load_lower"
@@ -128,9 +140,9 @@ ends    = ["REP_LOAD", "VDD"]
 name    = "amp_rep"
 type    = "nmos"
 row     = "na"
-column  = 15
+column  = 18
 w       = 1.3
-l       = 0.5
+l       = 0.64
 drain   = "MIR"
 gate    = "REP"
 source  = "AMP_TAIL"
@@ -139,7 +151,7 @@ source  = "AMP_TAIL"
 name    = "amp_ref"
 type    = "nmos"
 row     = "na"
-column  = 17
+column  = 14
 w       = 1.3
 l       = 0.5
 fingers = 2
@@ -170,13 +182,13 @@ drain   = "VBN"
 gate    = "MIR"
 source  = "VDD"
 
-# amplifier tail and its resistor-fed diode
+# amplifier tail and its diode, fed through the bias resistor and a PMOS
 [[device]]
 name    = "amp_tail"
 type    = "nmos"
-row     = "nb"
-column  = 12
-w       = 1.0
+row     = "n"
+column  = 11
+w       = 2.0
 l       = 0.55
 drain   = "AMP_TAIL"
 gate    = "NB"
@@ -186,9 +198,9 @@ source  = "VSS"
 name    = "diode"
 type    = "nmos"
 row     = "nb"
-column  = 10
+column  = 21
 w       = 1.0
-l       = 0.6
+l       = 1.15
 drain   = "NB"
 gate    = "NB"
 source  = "VSS"
@@ -231,16 +243,38 @@ row     = "r"
 column  = 13
 w       = 0.56
 l       = 1.86
-fingers = 6
-ends    = ["VDD", "NB"]
+fingers = 3
+ends    = ["VDD", "NBF"]
 
-# compensation
+[[device]]
+name    = "feed"
+type    = "pmos"
+row     = "p"
+column  = 20
+w       = 0.34
+l       = 1.0
+drain   = "NB"
+gate    = "VSS"
+source  = "NBF"
+
+# compensation, the capacitor with an NMOS resistor in series
 [[device]]
 name    = "cap"
 type    = "moscap"
 row     = "cap"
-column  = 23
-w       = 8.2
+column  = 27
+w       = 5.9
 l       = 2.42
 gate    = "VBN"
+source  = "CAP_S"
+
+[[device]]
+name    = "zero"
+type    = "nmos"
+row     = "nb"
+column  = 24
+w       = 1.0
+l       = 0.5
+drain   = "CAP_S"
+gate    = "VDD"
 source  = "VSS"

@@ -22,8 +22,8 @@ module ipcalm_buf_1 (A, A_N, Y, Y_N, VBN);
    specify
       (A => Y) = (0.031, 0.032);
       (A_N => Y) = (0.031, 0.032);
-      (A => Y_N) = (0.031, 0.031);
-      (A_N => Y_N) = (0.031, 0.031);
+      (A => Y_N) = (0.031, 0.032);
+      (A_N => Y_N) = (0.031, 0.032);
    endspecify
 
 endmodule

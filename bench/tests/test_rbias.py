@@ -29,10 +29,12 @@ TYPICAL = [".lib cornerMOSlv.lib mos_tt", ".lib cornerRES.lib res_typ", ".temp 2
 # lie between those of second-order loops 5 degrees either side.
 MARGIN_BAND_DEG = 5
 
-# The amplifier's output sits at V(MIR) when its inputs are equal, because
-# MN_A2 and MP_M2 are two copies of MN_A1 and MP_M1. Moving it to VBN takes
-# an input error of (VBN - V(MIR)) over the DC gain. The 25% covers the gain's
-# change between the two points and the mirror node's own shift.
+# The amplifier's output sits near V(MIR) when its inputs are equal, because
+# MN_A2 and MP_M2 are two copies of MN_A1 and MP_M1 but for MN_A1's longer
+# gate. Moving it to VBN takes an input error of (VBN - V(MIR)) over the DC
+# gain. The longer gate lifts REP by about 5 mV at the typical corner, which
+# only shrinks that error, and the 25% covers the gain's change between the
+# two points and the mirror node's own shift.
 STATIC_ERROR_MARGIN = 1.25
 
 # Kit rhigh model (resistors_mod.lib): width less 0.04 um, and a head

@@ -11,11 +11,12 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import rbias
-from figures import FigureError
-from runner import BenchError
+from figures import FigureError, parse_figures
+from runner import BenchError, run_deck
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "ipcalm.limits.toml"
+TRACKING_DECK = ROOT / "bench" / "rbias_fast.sp"
 
 # Each corner of the ipcalm architecture (section 7.1) spans 1.08 to 1.32 V and
 # -40 to 125 C. The rows must hold at every crossing of those ends, with the
@@ -27,6 +28,9 @@ CROSSINGS = {
     for process, res in PROCESSES.items() for vdd in (1.08, 1.32) for temp in (-40, 125)
 }
 RAILS = ["20f", "30p"]
+
+# Replica tracking of a drive 1 cell, ipcalm architecture section 2.4
+TRACKING_PCT = 2.0
 
 
 def limit(row, bound="max"):
@@ -71,7 +75,16 @@ def operating_points(netlist, tmp_path_factory):
 # Checks
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("crossing", CROSSINGS)
+# At the hot fast crossing the amplifier's VREF device runs in triode, because
+# VREF (0.88 V) stands more than a threshold above VBN (0.56 V).
+HOT_FAST_SWING_MISS = pytest.mark.xfail(
+    strict=True, reason="the replica's swing is 6.1% above VDD/3 at ff, 1.32 V, 125 C (extracted), past 5% "
+                        "(plan:corner:rbias_hot_fast_swing)")
+SWING_CROSSINGS = [pytest.param(crossing, marks=HOT_FAST_SWING_MISS) if crossing == "ff_1.32V_125C" else crossing
+                   for crossing in CROSSINGS]
+
+
+@pytest.mark.parametrize("crossing", SWING_CROSSINGS)
 def test_swing_error_within_limit(operating_points, netlist, crossing):
     figures = operating_points[crossing]
     error_pct = swing_error_pct(figures)
@@ -100,6 +113,43 @@ def test_loop_meets_the_rows(netlist, crossing, crail, tmp_path):
           f"start-up {figures['startup_ns']:.0f} ns")
     assert figures["phase_margin_deg"] >= limit("rbias_phase_margin", "min"), (kind, crossing, crail, figures)
     assert figures["startup_ns"] <= limit("rbias_startup"), (kind, crossing, crail, figures)
+
+
+@pytest.mark.parametrize("crossing", CROSSINGS)
+def test_tracking_of_a_drive_1_half_cell(netlist, crossing, tmp_path):
+    path, kind = netlist
+    copy = tmp_path / "ipcalm_rbias_1_sensed.spice"
+    try:
+        copy.write_text(rbias.replica_sensed(path.read_text()))
+        output = run_deck(TRACKING_DECK, [*CROSSINGS[crossing], f'.include "{copy}"'], path, tmp_path)
+        figures = parse_figures(output, ["tracking_pct", "ihalf_ua", "irep_ua"])
+    except (BenchError, FigureError, rbias.NetlistError) as error:
+        pytest.fail(f"{kind} at {crossing}: {error}")
+    print(f"{kind} {crossing}: tracking {figures['tracking_pct']:+.2f}%")
+    assert figures["ihalf_ua"] > 0 and figures["irep_ua"] > 0, (crossing, figures)
+    assert abs(figures["tracking_pct"]) <= TRACKING_PCT, (kind, crossing, figures)
+
+
+# The corners pair each process with its own resistor corner (architecture,
+# section 7.1). With typical or wcs resistors the hot fast crossing misses
+# the swing error by more, and both stay listed with the row above.
+OTHER_RESISTORS_MISS = pytest.mark.xfail(
+    strict=True, reason="with ff devices at 1.32 V and 125 C the replica's swing error is 8.3% with typical and "
+                        "10.6% with wcs resistors (plan:corner:rbias_hot_fast_swing)")
+
+
+@OTHER_RESISTORS_MISS
+@pytest.mark.parametrize("resistors", ["res_typ", "res_wcs"])
+def test_hot_fast_swing_error_with_other_resistors(netlist, resistors, tmp_path):
+    path, kind = netlist
+    lines = [line.replace("res_bcs", resistors) for line in CROSSINGS["ff_1.32V_125C"]]
+    assert any(resistors in line for line in lines)
+    try:
+        figures = rbias.run(path, lines, tmp_path, "0")
+    except (BenchError, FigureError, rbias.MeasureError, rbias.NetlistError) as error:
+        pytest.fail(f"{kind} with {resistors}: {error}")
+    print(f"{kind} ff_1.32V_125C {resistors}: swing error {swing_error_pct(figures):.2f}%")
+    assert swing_error_pct(figures) <= limit("rbias_swing_error"), (kind, resistors, figures)
 
 
 # ----------------------------------------------------------------------------

@@ -90,17 +90,7 @@ def test_replica_holds_its_swing_at_every_corner(corners, netlist):
         assert error_pct <= limit("rbias_swing_error"), (netlist[2], corner, figures)
 
 
-# With rppd loads the series tails of the replica carry relatively more than
-# a drive 1 tail at the slow corner, where the cell's tail sits lowest.
-SLOW_TRACKING_MISS = pytest.mark.xfail(
-    strict=True, reason="a drive 1 half-cell draws 3.6% less than twice the replica's current at the slow corner "
-                        "(extracted replica with rppd loads), inside itail_ratio's 5% but past 2%")
-
-
-TRACKING_CORNERS = ["typ_1p20V_25C", pytest.param("slow_1p08V_125C", marks=SLOW_TRACKING_MISS), "fast_1p32V_m40C"]
-
-
-@pytest.mark.parametrize("corner", TRACKING_CORNERS)
+@pytest.mark.parametrize("corner", CORNERS)
 def test_tracking_of_a_drive_1_half_cell(corners, netlist, corner, record_property):
     figures = corners[corner]
     assert figures["ihalf_ua"] > 0 and figures["irep_ua"] > 0, (netlist[2], corner, figures)

@@ -133,6 +133,8 @@ Rect draw_ntap(const Symbolic &source, Cell &cell, const SymDevice &device) {
 // reaches VSS through a diffusion tongue under the bias rail, so that no
 // Metal2 is used and the cell's Metal2 stays free. The tongue starts
 // tongue_offset into the body, clear of a substrate tie at column 0.
+// A source on a net of its own takes no tongue, and the router reaches the
+// Metal1 that joins its strips, so that a resistor can stand in series.
 //
 // A packed capacitor stands in a cell with no substrate tie. Its spine lies
 // against the GatPoly side keep-out, its body Cnt.e past the spine's contact
@@ -147,9 +149,12 @@ static_assert(packed_body >= tmpl::keepout_activ);
 
 void draw_moscap(const Symbolic &source, Cell &cell, const SymDevice &device, const SymRow &row) {
     if (device.gate != "VBN") refuse(source, device, "a moscap's gate must be on VBN, the bias rail it reaches");
-    if (device.source != "VSS") refuse(source, device, "a moscap's source must be on VSS, the rail its tongue reaches");
+    if (device.source == "VBN" || device.source == "VDD")
+        refuse(source, device, "a moscap's source is VSS, which its tongue reaches, or a net the router reaches");
+    const bool tongue = device.source == "VSS";
+    if (device.packed && !tongue) refuse(source, device, "a packed moscap's source is on VSS, under its whole body");
     const Coord offset = device.packed ? 0 : tongue_offset;
-    if (device.w < offset + rule::activ_over_cont * 2 + rule::cont_size)
+    if (tongue && device.w < offset + rule::activ_over_cont * 2 + rule::cont_size)
         refuse(source, device, "w is too small to leave room for the tongue to VSS");
     if (row.y < tmpl::bias_centre + rule::cont_size / 2 + rule::poly_cont_activ)
         refuse(source, device, "its row lies too close to the bias rail for the gate contact (Cnt.e)");
@@ -196,6 +201,7 @@ void draw_moscap(const Symbolic &source, Cell &cell, const SymDevice &device, co
              device.source);
 
     // tongue to VSS under the bias rail
+    if (!tongue) return;
     const Coord tongue0 = body0 + offset;
     const auto under = contact_columns(tongue0, body1);
     cell.add(layer::Activ, {tongue0, tongue_bottom, body1, y0}, device.source);

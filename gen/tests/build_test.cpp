@@ -236,9 +236,44 @@ TEST(Build, MoscapGateOnlyOnBias) {
     EXPECT_NE(refusal(moscap("1.20", "VSS")).find("gate must be on VBN"), std::string::npos);
 }
 
-TEST(Build, MoscapSourceOnlyOnVss) {
-    EXPECT_EQ(refusal(moscap("1.20", "VBN", "2.65", "VDD")),
-              "inline.sym:11: device 'cap': a moscap's source must be on VSS, the rail its tongue reaches");
+TEST(Build, MoscapSourceNotOnVddOrBias) {
+    for (const std::string net : {"VDD", "VBN"})
+        EXPECT_EQ(refusal(moscap("1.20", "VBN", "2.65", net)),
+                  "inline.sym:11: device 'cap': a moscap's source is VSS, which its tongue reaches, or a net the "
+                  "router reaches");
+}
+
+TEST(Build, MoscapSourceOnItsOwnNetTakesNoTongue) {
+    // a capacitor in series with an NMOS resistor to VSS
+    std::string text = moscap("1.20", "VBN", "2.65", "CAP_S") + R"(
+[[row]]
+name = "n"
+kind = "n"
+y    = 1.38
+
+[[device]]
+name   = "resistor"
+type   = "nmos"
+row    = "n"
+column = 10
+w      = 1.35
+l      = 0.5
+drain  = "CAP_S"
+gate   = "VDD"
+source = "VSS"
+)";
+    text.replace(text.find("sites = 8"), 9, "sites = 16");
+    const Cell cell = build_cell(parse_symbolic(text, "inline.sym"));
+    for (const Shape &shape : cell.shapes) {
+        if (shape.layer == layer::Activ && shape.net == "CAP_S") {
+            EXPECT_GE(shape.rect.y0, 1200);
+        }
+    }
+    // the router joins the capacitor's strips to the resistor's drain along a Metal1 track
+    bool joined = false;
+    for (const Shape &shape : cell.shapes)
+        joined |= shape.layer == layer::Metal1 && shape.net == "CAP_S" && shape.rect.width() > 2000;
+    EXPECT_TRUE(joined);
 }
 
 TEST(Build, MoscapLeavesRoomForItsTongue) {
@@ -596,6 +631,12 @@ source = "VSS"
 }
 
 }  // namespace
+
+TEST(Build, PackedMoscapSourceOnlyOnVss) {
+    std::string text = packed_cap("1.13", "2.52");
+    text.replace(text.find("source = \"VSS\""), 14, "source = \"CAP_S\"");
+    EXPECT_EQ(refusal(text), "inline.sym:12: device 'cap': a packed moscap's source is on VSS, under its whole body");
+}
 
 TEST(Build, FillWithoutDevicesHoldsTheTemplateOnly) {
     const Cell cell = build_cell(parse_symbolic(fill_head, "inline.sym"));
