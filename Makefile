@@ -160,7 +160,7 @@ unit: $(GEN) | $(PYTHON_READY)
 
 benchtest: $(EXTRACTED) $(LIBS) | $(PYTHON_READY)
 	$(PYTHON) -m pytest -q bench/tests/test_tap.py bench/tests/test_fill.py bench/tests/test_buf_fast.py bench/tests/test_buf.py bench/tests/test_rbias.py bench/tests/test_rbias_fast.py bench/tests/test_rbias_crossings.py bench/tests/test_replica_mismatch.py \
-		bench/tests/test_and2.py bench/tests/test_and2_fast.py bench/tests/test_and2_steering.py \
+		bench/tests/test_and2.py bench/tests/test_and2_fast.py bench/tests/test_and2_crossings.py bench/tests/test_and2_steering.py \
 		bench/tests/test_headroom.py char/tests/test_liberty_transient.py
 
 # OpenSTA with the committed Liberty against ngspice on chains of extracted

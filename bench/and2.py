@@ -20,6 +20,7 @@ BIAS_CELL = "ipcalm_rbias_1"
 DECK = ROOT / "bench" / "and2.sp"
 SCHEMATIC = ROOT / "cdl" / f"{CELL}.cdl"
 STEERING_DECK = ROOT / "bench" / "and2_steering.sp"
+OP_DECK = ROOT / "bench" / "and2_op.sp"
 WAVES = "and2_tran.txt"
 
 # input states as the values of A then B, and the chains by switching input
@@ -230,6 +231,24 @@ def run(netlist, corner, folder, log=sys.stderr):
 
     figures["rate_gbps"], figures["rate_fail_gbps"] = buf.rate_search(passes)
     return figures
+
+
+def operating_point(netlist, corner, folder):
+    """Levels and static figures of the AND2's netlist at corner (lines) from
+    the operating point of every input state, each output unloaded, on the
+    extracted replica."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    bias = extracted_netlist(BIAS_CELL)
+    sensed = folder / f"{BIAS_CELL}_sensed.spice"
+    sensed.write_text(rbias.replica_sensed(bias.read_text()))
+    names = [f"{name}_{state}" for name in ("itail_ua", "y_v", "y_n_v", "irep_ua", "lower_b_ua", "lower_bn_ua")
+             for state in STATES]
+    output = run_deck(OP_DECK, [*corner, f'.include "{bias}"', f'.include "{sensed}"'],
+                      cell_netlist(netlist, folder), folder)
+    # the deck names the cell's supply current itail_ua, as the rail check reads it
+    levels = {name.replace("itail_ua_", "idd_ua_"): value for name, value in parse_figures(output, names).items()}
+    return levels | static_figures(levels)
 
 
 # ----------------------------------------------------------------------------

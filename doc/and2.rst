@@ -64,9 +64,17 @@ The lowest steering lies in the state A = 1, B = 1 at both corners, 0.25
 points over the floor at the slow corner.
 
 The fast corner (mos_ff, 1.32 V, -40 C) is no signoff corner yet.
-``bench/tests/test_and2_fast.py`` runs ``bench/and2_fast.sp`` there on the
+``bench/tests/test_and2_fast.py`` runs ``bench/and2_op.sp`` there on the
 extracted cell in all four states and holds the largest tail current per site
 to the rail's 20 uA. The tail drew 126.2 uA, 5.74 uA a site over 22 sites.
+
+``bench/tests/test_and2_crossings.py`` runs the same operating point at the
+twelve crossings of {tt, ss, ff} x {1.08, 1.32 V} x {-40, 125 C}, each process
+with its own resistor corner, and holds steer_pct, swing, tail current and
+itail_ratio to their rows. Steering misses 95% at every 125 C crossing but
+ss, 1.08 V: 93.7% (tt, 1.08 V), 91.3% (tt, 1.32 V), 93.2% (ss, 1.32 V), 92.5%
+(ff, 1.08 V) and 89.6% (ff, 1.32 V), each a strict expected failure and a
+row of the pending list.
 
 3 Steering chain
 ================

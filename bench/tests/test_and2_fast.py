@@ -10,14 +10,15 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import and2
 from figures import FigureError, agree, parse_figures
 import rbias
-from runner import BenchError, bench_figures, extracted_netlist
+from runner import BenchError, extracted_netlist, run_deck
 from rail import per_site_ok
 
 ROOT = Path(__file__).resolve().parents[2]
 CELL = "ipcalm_and2_1"
-DECK = ROOT / "bench" / "and2_fast.sp"
+DECK = ROOT / "bench" / "and2_op.sp"
 CONFIG = ROOT / "signoff" / "ipcalm.toml"
 CASE_LOG = ROOT / "tests" / "cases" / "bench" / "and2_fast_schematic.out"
 
@@ -51,8 +52,9 @@ def figures(tmp_path_factory):
         sensed = folder / "ipcalm_rbias_1_sensed.spice"
         sensed.write_text(rbias.replica_sensed(bias.read_text()))
         lines = [*CORNER, f'.include "{bias}"', f'.include "{sensed}"']
-        return bench_figures(CELL, DECK, lines, folder, NAMES)
-    except (BenchError, rbias.NetlistError) as error:
+        cell = and2.cell_netlist(extracted_netlist(CELL), folder)
+        return parse_figures(run_deck(DECK, lines, cell, folder), NAMES)
+    except (BenchError, FigureError, rbias.NetlistError) as error:
         pytest.fail(str(error))
 
 

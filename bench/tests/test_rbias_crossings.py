@@ -11,6 +11,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import rbias
+from crossings import CROSSINGS
 from figures import FigureError, parse_figures
 from runner import BenchError, run_deck
 
@@ -18,15 +19,8 @@ ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "ipcalm.limits.toml"
 TRACKING_DECK = ROOT / "bench" / "rbias_fast.sp"
 
-# Each corner of the ipcalm architecture (section 7.1) spans 1.08 to 1.32 V and
-# -40 to 125 C. The rows must hold at every crossing of those ends, with the
+# The rows must hold at every crossing of supply and temperature, with the
 # devices' and resistors' corner of each process.
-PROCESSES = {"tt": "res_typ", "ss": "res_wcs", "ff": "res_bcs"}
-CROSSINGS = {
-    f"{process}_{vdd:.2f}V_{temp}C": [f".lib cornerMOSlv.lib mos_{process}", f".lib cornerRES.lib {res}",
-                                      f".temp {temp}", f".param vdd={vdd}"]
-    for process, res in PROCESSES.items() for vdd in (1.08, 1.32) for temp in (-40, 125)
-}
 RAILS = ["20f", "30p"]
 
 # Replica tracking of a drive 1 cell, ipcalm architecture section 2.4

@@ -1,7 +1,10 @@
-ipcalm AND2 fast-corner operating point
+ipcalm AND2 operating point
 * ============================================================================
-* and2_fast.sp        tail current and output levels of ipcalm_and2_1
+* and2_op.sp          tail current, output levels and steering of ipcalm_and2_1
 * ============================================================================
+
+* The test supplies the corner and a copy of the cell whose lower devices
+* take their tail current through Vsteer_b and Vsteer_bn (bench/and2.py).
 
 .param sites   = 22
 .param in_high = {vdd - 0.03}
@@ -61,9 +64,15 @@ foreach b 0 1
     let itail_state = i(vcell) * 1e6
     let y_level = v(y)
     let y_n_level = v(y_n)
+    let irep_state = i(vrep) * 1e6
+    let lower_b = i(v.xdut.vsteer_b) * 1e6
+    let lower_bn = i(v.xdut.vsteer_bn) * 1e6
     echo itail_ua_$a$b = $&itail_state
     echo y_v_$a$b = $&y_level
     echo y_n_v_$a$b = $&y_n_level
+    echo irep_ua_$a$b = $&irep_state
+    echo lower_b_ua_$a$b = $&lower_b
+    echo lower_bn_ua_$a$b = $&lower_bn
     if itail_state > itail_ua
       let itail_ua = itail_state
     end

@@ -1,0 +1,13 @@
+# ============================================================================
+# crossings.py        supply and temperature crossings of every process corner
+# ============================================================================
+
+# Each corner of the ipcalm architecture (section 7.1) spans 1.08 to 1.32 V and
+# -40 to 125 C, and pairs each process with its own resistor corner. The
+# crossings are the ends of both ranges for every process.
+PROCESSES = {"tt": "res_typ", "ss": "res_wcs", "ff": "res_bcs"}
+CROSSINGS = {
+    f"{process}_{vdd:.2f}V_{temp}C": [f".lib cornerMOSlv.lib mos_{process}", f".lib cornerRES.lib {res}",
+                                      f".temp {temp}", f".param vdd={vdd}"]
+    for process, res in PROCESSES.items() for vdd in (1.08, 1.32) for temp in (-40, 125)
+}
