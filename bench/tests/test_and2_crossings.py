@@ -21,11 +21,9 @@ LIMITS = ROOT / "signoff" / "ipcalm.limits.toml"
 # The crossings at which the extracted AND2 steers less than and2_steer's
 # 95%, with the figure of the run that set the reason.
 STEER_MISSES = {
-    "tt_1.08V_125C": "93.7%",
-    "tt_1.32V_125C": "91.3%",
-    "ss_1.32V_125C": "93.2%",
-    "ff_1.08V_125C": "92.5%",
-    "ff_1.32V_125C": "89.6%",
+    "tt_1.32V_125C": "93.6%",
+    "ff_1.08V_125C": "94.5%",
+    "ff_1.32V_125C": "92.1%",
 }
 
 
@@ -106,6 +104,13 @@ def test_steering_just_past_its_floor(value, passes):
 @pytest.mark.parametrize("value, passes", [(0.299, False), (0.301, True), (0.479, True), (0.481, False)])
 def test_swing_just_past_its_bounds(value, passes):
     assert within(value, "and2_swing") is passes
+
+
+def test_operating_point_fails_without_the_cell(tmp_path):
+    netlist = tmp_path / "empty.spice"
+    netlist.write_text("* no cell\n")
+    with pytest.raises(rbias.NetlistError, match="no subcircuit"):
+        and2.operating_point(netlist, CROSSINGS["tt_1.08V_125C"], tmp_path / "run")
 
 
 def test_missing_row_fails():
