@@ -125,7 +125,12 @@ The figures below were measured on the netlist of ``signoff extract`` by
 through ``bench/rbias.py``), and at the fast corner, which is no signoff
 corner yet, by ``bench/rbias.py`` with the fast corner's models and by
 ``bench/rbias_fast.sp``, as ``bench/tests/test_rbias_fast.py`` runs them.
-Phase margin and start-up are given with 20 fF and with 30 pF on VBN.
+Phase margin and start-up are given with 20 fF and with 30 pF on VBN. One
+replica is specified for 20 fF to 30 pF on VBN, the sum of its region's tail
+gates, taps and fill, with each ipcalm_fill_4 at 34 fF. With more, such as a
+region full of ipcalm_fill_4 (about 48 pF), start-up at the slow corner fails
+the 1000 ns of rbias_startup: one run of ``bench/rbias.py``'s loop deck on the
+extracted cell with 48 pF took 1382 ns, against 868 ns with 30 pF.
 
 =========================  =========  ============  ============  =============
 Figure                     Limit      typ 1.20 V    slow 1.08 V   fast 1.32 V
