@@ -7,6 +7,7 @@ import math
 import os
 import re
 import sys
+import warnings
 from collections import Counter
 from pathlib import Path
 
@@ -241,9 +242,11 @@ def simulable(text):
 
 def cell_netlist(folder):
     """The extracted netlist where it exists, else the schematic written for
-    ngspice into folder, and which of the two it is."""
+    ngspice into folder, and which of the two it is. The schematic comes with
+    a warning that names the missing netlist."""
     if EXTRACTED.exists():
         return EXTRACTED, "extracted"
+    warnings.warn(f"{EXTRACTED} does not exist, so the schematic stands in")
     path = Path(folder) / f"{CELL}.schematic.spice"
     path.write_text(simulable(SCHEMATIC.read_text()))
     return path, "schematic"

@@ -416,14 +416,11 @@ def test_command_fails_on_an_ngspice_error(tmp_path, monkeypatch, capsys):
 # ----------------------------------------------------------------------------
 
 # The second methods run on build/extracted/ipcalm_rbias_1.spice once it
-# exists and on the schematic until then. A warning names the schematic, and
-# every assertion message names the netlist.
+# exists and on the schematic until then. rbias.cell_netlist warns of the
+# schematic, and every assertion message names the netlist.
 @pytest.fixture(scope="module")
 def netlist(tmp_path_factory):
-    path, kind = rbias.cell_netlist(tmp_path_factory.mktemp("netlist"))
-    if kind == "schematic":
-        warnings.warn("build/extracted/ipcalm_rbias_1.spice does not exist, so the second methods run on the schematic")
-    return path, kind
+    return rbias.cell_netlist(tmp_path_factory.mktemp("netlist"))
 
 
 @pytest.fixture(scope="module")
@@ -641,3 +638,23 @@ def test_every_resistor_sits_on_the_nwell(netlist):
     path, kind = netlist
     bulks = resistor_bulks(path.read_text())
     assert set(bulks) == {"VDD"}, (kind, bulks)
+
+
+# ----------------------------------------------------------------------------
+# Netlist choice
+# ----------------------------------------------------------------------------
+
+def test_schematic_stands_in_with_a_warning(monkeypatch, tmp_path):
+    monkeypatch.setattr(rbias, "EXTRACTED", tmp_path / "missing.spice")
+    with pytest.warns(UserWarning, match="missing.spice does not exist"):
+        path, kind = rbias.cell_netlist(tmp_path)
+    assert kind == "schematic" and path.parent == tmp_path and ".SUBCKT" in path.read_text().upper()
+
+
+def test_extracted_netlist_needs_no_warning(monkeypatch, tmp_path):
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text("* stand-in\n")
+    monkeypatch.setattr(rbias, "EXTRACTED", extracted)
+    with warnings.catch_warnings():
+        warnings.simplefilter("error")
+        assert rbias.cell_netlist(tmp_path / "unused") == (extracted, "extracted")

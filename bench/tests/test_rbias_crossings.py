@@ -4,7 +4,6 @@
 
 import sys
 import tomllib
-import warnings
 from pathlib import Path
 
 import pytest
@@ -44,13 +43,10 @@ def swing_error_pct(figures):
 # ----------------------------------------------------------------------------
 
 # The runs take build/extracted/ipcalm_rbias_1.spice once it exists and the
-# schematic until then, which a warning names.
+# schematic until then, which rbias.cell_netlist warns of.
 @pytest.fixture(scope="module")
 def netlist(tmp_path_factory):
-    path, kind = rbias.cell_netlist(tmp_path_factory.mktemp("netlist"))
-    if kind == "schematic":
-        warnings.warn("build/extracted/ipcalm_rbias_1.spice does not exist, so the crossings run the schematic")
-    return path, kind
+    return rbias.cell_netlist(tmp_path_factory.mktemp("netlist"))
 
 
 @pytest.fixture(scope="module")

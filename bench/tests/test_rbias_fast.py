@@ -4,7 +4,6 @@
 
 import sys
 import tomllib
-import warnings
 from pathlib import Path
 
 import pytest
@@ -45,13 +44,12 @@ def tracking_within(tracking_pct):
 # ----------------------------------------------------------------------------
 
 # The operating points are taken on build/extracted/ipcalm_rbias_1.spice once
-# it exists and on the schematic until then, which a warning names.
+# it exists and on the schematic until then, which rbias.cell_netlist warns
+# of.
 @pytest.fixture(scope="module")
 def netlist(tmp_path_factory):
     folder = tmp_path_factory.mktemp("netlist")
     path, kind = rbias.cell_netlist(folder)
-    if kind == "schematic":
-        warnings.warn("build/extracted/ipcalm_rbias_1.spice does not exist, so the operating points are the schematic's")
     copy = folder / "ipcalm_rbias_1_sensed.spice"
     try:
         copy.write_text(rbias.replica_sensed(path.read_text()))

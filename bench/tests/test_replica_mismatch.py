@@ -5,7 +5,6 @@
 import math
 import sys
 import tomllib
-import warnings
 from pathlib import Path
 
 import pytest
@@ -162,13 +161,11 @@ def test_run_fails_when_ngspice_fails(tmp_path):
 # ----------------------------------------------------------------------------
 
 # The study runs on build/extracted/ipcalm_rbias_1.spice once it exists and
-# on the schematic until then, which a warning names.
+# on the schematic until then, which rbias.cell_netlist warns of.
 @pytest.fixture(scope="module")
 def study(tmp_path_factory):
     folder = tmp_path_factory.mktemp("replica_mismatch")
     netlist, kind = rbias.cell_netlist(folder)
-    if kind == "schematic":
-        warnings.warn("build/extracted/ipcalm_rbias_1.spice does not exist, so the study runs on the schematic")
     try:
         return kind, replica_mismatch.study(folder, netlist, jobs=replica_mismatch.JOBS)
     except (BenchError, MeasureError, NetlistError) as error:
