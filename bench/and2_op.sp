@@ -6,7 +6,7 @@ ipcalm AND2 operating point
 * The test supplies the corner and a copy of the cell whose lower devices
 * take their tail current through Vsteer_b and Vsteer_bn (bench/and2.py).
 
-.param sites   = 27
+.param sites   = 22
 .param in_high = {vdd - 0.03}
 .param in_low  = {vdd - 0.30}
 

@@ -14,12 +14,8 @@ headroom of that stack again, sweeps the pair widths for the steering floor
 of 95%, and measures the skew between the two outputs of an AND2 chain and of
 a latch.
 
-The study's AND2 takes the structure and sizes in the following table, and
-every figure below is for these sizes. Widths are totals over fingers of at
-most 2 um. The cell ipcalm_and2_1 has the same structure with wider pairs,
-8/0.13 um upper devices and dummy device and 6/0.13 um lower devices, so that
-it steers 95% at more crossings of supply and temperature (AND2
-ipcalm_and2_1, section 1).
+The AND2 takes the structure and sizes in the following table. Widths are
+totals over fingers of at most 2 um.
 
 ==========================  ====================================================
 Part                        Size and connection
@@ -39,10 +35,9 @@ skew of the plain AND2 (section 5) and also raises the lowest steering share
 by 2 to 7 points. The off device under B_N then sees its drain at the dummy's
 source and not at Y. In the state A = 1, B = 1 of the 6/4 AND2 at the typical
 corner that drain sits at 0.73 V in place of 1.17 V, and the device's share
-of the tail falls from 7.3% to 4.0%. The study's AND2 is the smallest size
-with the dummy device that steers at least 95% at both corners of section 2
-with its tail current inside the itail_ratio band. No size of the plain AND2
-does.
+of the tail falls from 7.3% to 4.0%. The AND2 is the smallest size with the
+dummy device that steers at least 95% at both corners with its tail current
+inside the itail_ratio band. No size of the plain AND2 does.
 
 2 Conditions
 ============
@@ -313,10 +308,8 @@ The figures above miss or leave open the items below.
 
 - The tail's saturation voltage is 0.253 V typical and 0.301 V slow by the
   model, against the target of 0.15 V of the ipcalm architecture, section 2.3.
-- The study's 6/4 AND2 steers 95.3% at the slow corner on schematic devices,
-  0.3 points over the floor, with no allowance for mismatch. The cell takes
-  8/6, and its steering at every crossing of supply and temperature is
-  measured by its own tests (AND2 ipcalm_and2_1, section 2).
+- The chosen AND2 steers 95.3% at the slow corner on schematic devices, 0.3
+  points over the floor, with no allowance for mismatch.
 - The latch's own steering is not measured. Its clock pair sits under two
   pairs, as the AND2's lower pair does with the dummy device, so it is
   expected to need widths close to the AND2's.

@@ -112,35 +112,35 @@ follows it.
 ====================================  ===============  ===============
 Figure                                typ_1p20V_25C    slow_1p08V_125C
 ====================================  ===============  ===============
-Pin capacitance, A                    17.19 fF         15.84 fF
-Pin capacitance, B                    11.57 fF         10.99 fF
-Pin capacitance, B_N                  11.25 fF         10.72 fF
-Leakage (static power)                119.5 uW         83.9 uW
-A to Y rise, 5 fF                     71.2 ps          80.5 ps
-A to Y fall, 5 fF                     63.0 ps          71.4 ps
-B to Y rise, 5 fF                     105.8 ps         122.5 ps
-B to Y fall, 5 fF                     100.2 ps         117.2 ps
-B to Y_N rise, 5 fF                   85.1 ps          99.2 ps
-B to Y_N fall, 5 fF                   96.7 ps          115.7 ps
+Pin capacitance, A                    13.16 fF         12.01 fF
+Pin capacitance, B                    7.73 fF          7.35 fF
+Pin capacitance, B_N                  8.61 fF          8.21 fF
+Leakage (static power)                118.2 uW         82.6 uW
+A to Y rise, 5 fF                     60.2 ps          67.7 ps
+A to Y fall, 5 fF                     54.5 ps          61.4 ps
+B to Y rise, 5 fF                     84.1 ps          97.0 ps
+B to Y fall, 5 fF                     79.7 ps          92.9 ps
+B to Y_N rise, 5 fF                   72.9 ps          84.5 ps
+B to Y_N fall, 5 fF                   77.7 ps          92.1 ps
 ====================================  ===============  ===============
 
 The AND2 takes four tables (A and B, each rising and falling) and one set of
 four operating points at each corner. In the run of ``make`` with 8 workers
-that built the 8/6 AND2, its 5 runs took 71.6 s (1.19 core-minutes) at the
-typical corner and 76.1 s (1.27 core-minutes) at the slow corner, against the
-buffer's 0.37 and 0.32 core-minutes in the same run. That is 19 to 27% over
+on the tree of this change, its 5 runs took 67.6 s (1.13 core-minutes) at the
+typical corner and 60.6 s (1.01 core-minutes) at the slow corner, against the
+buffer's 0.40 and 0.37 core-minutes in the same run. That is 1 to 13% over
 the 1 core-minute for each combinational cell and corner that the ipcalm
-architecture, section 10, estimates. The characteriser prints each cell's runs and core-minutes at
-each corner.
+architecture, section 10, estimates. The characteriser prints each cell's
+runs and core-minutes at each corner.
 
 signoff's arcs check re-simulated a sample of table points, every bend of the
 tables, the pin capacitances, leakage states and energies, and found every
-one within its limit. In the signoff run of ``make test`` on the change that
-widened the AND2's pairs the largest difference of 216 delays and slews was
-2.4 ps on a 454.5 ps fall transition of the AND2 at the slow corner (0.5%),
-and the largest share 0.17 ps on a delay of 17.2 ps (1.0%). The energies
-agreed within 0.1% (buffer) and 1.7% (AND2), and every capacitance lay
-within 0.1% of the largest that ngspice gave over the input states.
+one within its limit. In the signoff run of ``make test`` on this change the
+largest difference of 216 delays and slews was 2.3 ps on a fall transition
+of the AND2 that ngspice gave as 461.3 ps at the slow corner (0.5%), and the
+largest share 0.17 ps on a delay of 17.2 ps (1.0%). The energies agreed
+within 0.2%, and every capacitance lay within 0.1% of the largest that
+ngspice gave over the input states.
 
 Second methods check one delay at two points. ``tests/cases/char/buf_delay_check.sp``
 and ``tests/cases/char/buf_delay_check_0p25.sp`` are decks written apart from
@@ -213,9 +213,9 @@ held pair that is not on opposite constants and a constant that is not
 1'b0 or 1'b1 each fail the check.
 
 The results of the buffer chains are given in the following table. They
-were made by stage 6c of ``make test`` on the change that widened the AND2's
-pairs, on a machine with 8 cores, in 8 ngspice runs of the buffer and AND2
-chains that took 28.1 s of run time and 4.6 s of wall time. Errors are
+were made by stage 6c of ``make test`` on this change, on a machine with 8
+cores, in 8 ngspice runs of the buffer and AND2 chains that took 24.7 s of
+run time and 4.2 s of wall time. Errors are
 those of OpenSTA against ngspice.
 
 ========  ===============  ====  =========  =========  =========  =========  =========
@@ -262,22 +262,23 @@ same run.
 ==========  ===============  ====  =========  =========  =========  =========  =========
 Path        Corner           Edge  STA min    STA max    ngspice    Error min  Error max
 ==========  ===============  ====  =========  =========  =========  =========  =========
-and2a6_fo1  typ_1p20V_25C    rise  663.83 ps  673.45 ps  554.62 ps  +19.7%     +21.4%
-and2a6_fo1  typ_1p20V_25C    fall  620.24 ps  623.28 ps  500.89 ps  +23.8%     +24.4%
-and2b6_fo1  typ_1p20V_25C    rise  787.33 ps  793.56 ps  789.84 ps  -0.3%      +0.5%
-and2b6_fo1  typ_1p20V_25C    fall  762.90 ps  765.82 ps  723.63 ps  +5.4%      +5.8%
-and2a6_fo1  slow_1p08V_125C  rise  717.84 ps  729.14 ps  638.92 ps  +12.4%     +14.1%
-and2a6_fo1  slow_1p08V_125C  fall  680.34 ps  684.63 ps  574.94 ps  +18.3%     +19.1%
-and2b6_fo1  slow_1p08V_125C  rise  892.68 ps  897.19 ps  918.34 ps  -2.8%      -2.3%
-and2b6_fo1  slow_1p08V_125C  fall  876.80 ps  882.96 ps  833.51 ps  +5.2%      +5.9%
+and2a6_fo1  typ_1p20V_25C    rise  522.39 ps  533.16 ps  458.13 ps  +14.0%     +16.4%
+and2a6_fo1  typ_1p20V_25C    fall  484.99 ps  487.83 ps  384.15 ps  +26.2%     +27.0%
+and2b6_fo1  typ_1p20V_25C    rise  579.44 ps  584.20 ps  600.71 ps  -3.5%      -2.8%
+and2b6_fo1  typ_1p20V_25C    fall  564.65 ps  570.18 ps  550.49 ps  +2.6%      +3.6%
+and2a6_fo1  slow_1p08V_125C  rise  563.42 ps  574.92 ps  526.19 ps  +7.1%      +9.3%
+and2a6_fo1  slow_1p08V_125C  fall  531.75 ps  535.93 ps  443.57 ps  +19.9%     +20.8%
+and2b6_fo1  slow_1p08V_125C  rise  657.72 ps  662.89 ps  701.17 ps  -6.2%      -5.5%
+and2b6_fo1  slow_1p08V_125C  fall  649.45 ps  657.99 ps  636.37 ps  +2.1%      +3.4%
 ==========  ===============  ====  =========  =========  =========  =========  =========
 
-The chain through B, the lower input, passes on its rising paths, the slow
-one understated by 2.3 to 2.8%, and its falling paths miss by 5.2 to 5.9%.
-Every path of the chain through A misses, by 19.7 to 24.4% at the typical
-corner and 12.4 to 19.1% at the slow corner, with the falling path the worst
-at both corners. All six misses stand on the pending list with their
-figures.
+The chain through B, the lower input, passes at the typical corner and on
+its falling path at the slow corner. Its rising path at the slow corner
+misses by 5.5 to 6.2%, and it is the only path of the check that OpenSTA
+understates. Every path of the chain through A misses, by 14.0 to 27.0% at
+the typical corner and 7.1 to 20.8% at the slow corner, with the falling
+path the worst at both corners. All five misses stand on the pending list
+with their figures.
 
 A chain of AND2 cells swings 0.39 V (through A) and 0.40 V (through B) at
 the typical corner and 0.33 and 0.34 V at the slow corner, against the
@@ -290,21 +291,22 @@ capacitance of the next pair.
 =====  ==============  ==========================  ====================  =====================
 Input  OpenSTA         Loaded by pin capacitance   Loaded by next cell   Capacitance of pair
 =====  ==============  ==========================  ====================  =====================
-A      103.62, 91.32   103.56, 91.02               99.51, 79.67          17.19 and 16.91 fF
-B      124.53, 118.74  124.51, 118.78              124.11, 110.15        11.57 and 11.25 fF
+A      81.09, 72.19    81.00, 71.83                77.68, 62.27          13.16 and 12.61 fF
+B      91.72, 87.27    91.58, 87.20                91.26, 81.91          7.73 and 8.61 fF
 =====  ==============  ==========================  ====================  =====================
 
 Delays are in ps, rise and then fall of the driven true pin to Y, from one
-run of each variant on the 8/6 AND2: ``char/paths.py``'s own run of a
-one-stage chain, and the same deck with the second cell and its load
-replaced by two capacitors. The variants are not part of ``make test``. With capacitors of the pins' Liberty capacitance both stages
-lie within 0.4% of the table. Loaded by the next cell's pair, a stage
-through A is 4.0% (rise) and 12.8% (fall) faster than the table, so an A pin
+run of each variant on the extracted cell of this change:
+``char/paths.py``'s own run of a one-stage chain, and the same deck with the
+second cell and its load replaced by two capacitors. The variants are not
+part of ``make test``. With capacitors of the pins' Liberty capacitance both
+stages lie within 0.5% of the table. Loaded by the next cell's pair, a stage
+through A is 4.2% (rise) and 13.7% (fall) faster than the table, so an A pin
 loads a net less than its Liberty capacitance, most on a falling edge. That
-is 11.7 ps of the 20.1 ps a stage by which OpenSTA overstates the falling
-path through A at the typical corner. A B pin does the same by 7.2% on a
-falling edge and by 0.3% on a rising one, which matches the chain through
-B: its falling paths miss and its rising paths pass.
+is 9.9 ps of the 16.8 to 17.3 ps a stage by which OpenSTA overstates the
+falling path through A at the typical corner. A B pin does the same by 6.1%
+on a falling edge and by 0.5% on a rising one. Why the rising path through B
+at the slow corner comes out slower than OpenSTA is not measured.
 
 A second method holds the OpenSTA side. ``char/tests/test_paths.py`` sums
 the A to Y table values of buf6_fo1 at the typical corner stage by stage,

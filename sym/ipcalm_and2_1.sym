@@ -4,18 +4,17 @@
 
 cell  = "ipcalm_and2_1"
 class = "core"
-sites = 27
+sites = 22
 ports = ["A", "A_N", "B", "B_N", "Y", "Y_N", "VBN", "VDD", "VSS"]
 
 # Every device is 2 um wide, so the whole stack stands in one NMOS row and
-# one diffusion, from column 1 to column 22, with no gap: the upper pair's
-# four-finger devices have UP on both ends and meet each other and the lower
-# device B there; B and B_N (three fingers each) meet the tail on TAIL, and
-# the dummy device's four fingers end on DN, which B_N shares. Column 0
-# stays free under the loads' heads. Of 4,000 random pin placements for each
-# of four device orders at 25 and at 26 sites none routed with three access
-# points a pin; at 27 sites 16 of 34,000 did with this order, and the pins
-# are those of the one whose extracted chain was fastest.
+# one diffusion, from column 1 to column 18. The lower pair B is split into
+# two single fingers on either side of the tail, whose gates and VSS tongue
+# leave the Metal2 tracks over it free. The B pin runs on track 9 from one B
+# gate to the other, and the A_N pin on track 10 from its gate to over the
+# tail, so both are reached from below there. Column 0 stays free under the
+# loads' heads. At 21 sites no placement of the pins both routed and gave
+# B_N three access points, so the cell takes 22.
 [[row]]
 name = "n"
 kind = "n"
@@ -31,7 +30,7 @@ name = "upper"
 kind = "r"
 y    = 5.97
 
-# upper pair A and A_N, the lower device B, the tail, B_N and the dummy
+# upper pair A, then B, the tail and B again
 [[device]]
 name    = "pair_a"
 type    = "nmos"
@@ -39,31 +38,18 @@ row     = "n"
 column  = 1
 w       = 2.0
 l       = 0.13
-fingers = 4
+fingers = 3
 drain   = "Y_N"
 gate    = "A"
 source  = "UP"
 
 [[device]]
-name    = "pair_a_n"
+name    = "pair_b_left"
 type    = "nmos"
 row     = "n"
-column  = 5
+column  = 4
 w       = 2.0
 l       = 0.13
-fingers = 4
-drain   = "Y"
-gate    = "A_N"
-source  = "UP"
-
-[[device]]
-name    = "pair_b"
-type    = "nmos"
-row     = "n"
-column  = 9
-w       = 2.0
-l       = 0.13
-fingers = 3
 drain   = "UP"
 gate    = "B"
 source  = "TAIL"
@@ -72,7 +58,7 @@ source  = "TAIL"
 name    = "tail"
 type    = "nmos"
 row     = "n"
-column  = 12
+column  = 5
 w       = 2.0
 l       = 0.5
 fingers = 2
@@ -81,29 +67,54 @@ gate    = "VBN"
 source  = "VSS"
 
 [[device]]
+name    = "pair_b_right"
+type    = "nmos"
+row     = "n"
+column  = 9
+w       = 2.0
+l       = 0.13
+drain   = "UP"
+gate    = "B"
+source  = "TAIL"
+
+# upper pair A_N, the dummy device and the lower pair B_N
+[[device]]
+name    = "pair_a_n"
+type    = "nmos"
+row     = "n"
+column  = 10
+w       = 2.0
+l       = 0.13
+fingers = 3
+drain   = "Y"
+gate    = "A_N"
+source  = "UP"
+
+[[device]]
+name    = "dummy"
+type    = "nmos"
+row     = "n"
+column  = 13
+w       = 2.0
+l       = 0.13
+fingers = 3
+drain   = "Y"
+gate    = "VDD"
+source  = "DN"
+
+[[device]]
 name    = "pair_b_n"
 type    = "nmos"
 row     = "n"
 column  = 16
 w       = 2.0
 l       = 0.13
-fingers = 3
+fingers = 2
 drain   = "DN"
 gate    = "B_N"
 source  = "TAIL"
 
-[[device]]
-name    = "dummy"
-type    = "nmos"
-row     = "n"
-column  = 19
-w       = 2.0
-l       = 0.13
-fingers = 4
-drain   = "Y"
-gate    = "VDD"
-source  = "DN"
-
+# loads, VDD on each upper head
 [[device]]
 name   = "load_y_n"
 type   = "rppd"
@@ -125,41 +136,41 @@ ends   = ["Y", "VDD"]
 [[pin]]
 name      = "A"
 direction = "input"
-track     = 15
-from      = 14
-to        = 17
+track     = 16
+from      = 2
+to        = 7
 
 [[pin]]
 name      = "A_N"
 direction = "input"
 track     = 10
-from      = 14
-to        = 19
+from      = 6
+to        = 14
 
 [[pin]]
 name      = "B"
 direction = "input"
-track     = 11
-from      = 13
-to        = 16
+track     = 9
+from      = 5
+to        = 10
 
 [[pin]]
 name      = "B_N"
 direction = "input"
-track     = 14
-from      = 17
-to        = 22
+track     = 16
+from      = 15
+to        = 19
 
 [[pin]]
 name      = "Y"
 direction = "output"
-track     = 16
+track     = 15
 from      = 12
-to        = 16
+to        = 17
 
 [[pin]]
 name      = "Y_N"
 direction = "output"
-track     = 16
+track     = 14
 from      = 4
-to        = 9
+to        = 8

@@ -20,14 +20,14 @@ module ipcalm_and2_1 (A, A_N, B, B_N, Y, Y_N, VBN);
    // path delays, written by char/specify.py from ipcalm_typ_1p20V_25C.lib
    // at an input transition of 0.06 ns and a load of 0.005 pF
    specify
-      (A => Y) = (0.071, 0.063);
-      (A_N => Y) = (0.071, 0.063);
-      (B => Y) = (0.106, 0.100);
-      (B_N => Y) = (0.106, 0.100);
-      (A => Y_N) = (0.051, 0.049);
-      (A_N => Y_N) = (0.051, 0.049);
-      (B => Y_N) = (0.085, 0.097);
-      (B_N => Y_N) = (0.085, 0.097);
+      (A => Y) = (0.060, 0.055);
+      (A_N => Y) = (0.060, 0.055);
+      (B => Y) = (0.084, 0.080);
+      (B_N => Y) = (0.084, 0.080);
+      (A => Y_N) = (0.043, 0.044);
+      (A_N => Y_N) = (0.043, 0.044);
+      (B => Y_N) = (0.073, 0.078);
+      (B_N => Y_N) = (0.073, 0.078);
    endspecify
 
 endmodule

@@ -36,7 +36,7 @@ TAIL_AGREE_PCT = 1
 # rows that the extracted AND2 misses, by name, with the figures of the run
 # that set the reason
 MISSES = {
-    "and2_delay": "the chain through B rises in 118.6 ps at the typical corner (140.9 ps slow), against 65 ps",
+    "and2_delay": "the chain through B rises in 95.8 ps at the typical corner (114.6 ps slow), against 65 ps",
 }
 
 

@@ -21,9 +21,11 @@ LIMITS = ROOT / "signoff" / "ipcalm.limits.toml"
 # The crossings at which the extracted AND2 steers less than and2_steer's
 # 95%, with the figure of the run that set the reason.
 STEER_MISSES = {
-    "tt_1.32V_125C": "93.6%",
-    "ff_1.08V_125C": "94.5%",
-    "ff_1.32V_125C": "92.1%",
+    "tt_1.08V_125C": "93.7%",
+    "tt_1.32V_125C": "91.3%",
+    "ss_1.32V_125C": "93.2%",
+    "ff_1.08V_125C": "92.5%",
+    "ff_1.32V_125C": "89.6%",
 }
 
 

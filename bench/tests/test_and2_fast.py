@@ -23,7 +23,7 @@ CONFIG = ROOT / "signoff" / "ipcalm.toml"
 CASE_LOG = ROOT / "tests" / "cases" / "bench" / "and2_fast_schematic.out"
 
 VDD = 1.32
-SITES = 27
+SITES = 22
 CORNER = [".lib cornerMOSlv.lib mos_ff", ".lib cornerRES.lib res_bcs", ".temp -40", f".param vdd={VDD}"]
 STATES = ("00", "10", "01", "11")
 

@@ -136,8 +136,8 @@ def test_schematic_copy_senses_both_lower_devices():
     copy = and2.steer_sensed(SCHEMATIC).splitlines()
     assert copy[0] == ".subckt ipcalm_and2_1 A A_N B B_N Y Y_N VBN VDD VSS"
     assert copy[1:3] == ["Vsteer_b STEER_B TAIL 0", "Vsteer_bn STEER_BN TAIL 0"]
-    assert "XMN_B UP B STEER_B VSS sg13_lv_nmos m=3 w=2u l=0.13u ng=1" in copy
-    assert "XMN_BN DN B_N STEER_BN VSS sg13_lv_nmos m=3 w=2u l=0.13u ng=1" in copy
+    assert "XMN_B UP B STEER_B VSS sg13_lv_nmos m=2 w=2u l=0.13u ng=1" in copy
+    assert "XMN_BN DN B_N STEER_BN VSS sg13_lv_nmos m=2 w=2u l=0.13u ng=1" in copy
     assert "XMN_TL TAIL VBN VSS VSS sg13_lv_nmos m=2 w=2u l=0.5u ng=1" in copy
 
 

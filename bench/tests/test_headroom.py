@@ -17,7 +17,7 @@ from runner import BenchError
 ROOT = Path(__file__).resolve().parents[2]
 CASE_LOG = ROOT / "tests" / "cases" / "bench" / "headroom_run.out"
 
-# the study's AND2: 6 um upper pair, 4 um lower pair, one dummy device under B_N
+# chosen AND2: 6 um upper pair, 4 um lower pair, one dummy device under B_N
 CHOSEN = Variant(6, 4, "device")
 
 

@@ -19,7 +19,7 @@ built yet, and signoff/pending names each of them.
 | Cell           | Function                                         | Size            |
 |----------------|--------------------------------------------------|-----------------|
 | ipcalm_buf_1   | buffer and inverter, drive 1                     | 5.28 x 7.56 um  |
-| ipcalm_and2_1  | AND2 and NAND2, drive 1                          | 12.96 x 7.56 um |
+| ipcalm_and2_1  | AND2 and NAND2, drive 1                          | 10.56 x 7.56 um |
 | ipcalm_rbias_1 | replica bias, sets VBN for a swing of VDD/3      | 21.12 x 7.56 um |
 | ipcalm_tap_1   | substrate and NWell ties, VBN decoupling to VSS  | 3.84 x 7.56 um  |
 | ipcalm_fill_1  | fill, rails, bias rail and wells                 | 0.48 x 7.56 um  |
