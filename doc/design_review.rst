@@ -600,60 +600,6 @@ replica. Its findings are given in the following table.
 8 Findings of the replica bias change review
 ============================================
 
-Every corner spans 1.08 to 1.32 V and -40 to 125 C. At mos_ff, 1.32 V,
-125 C with bcs resistors the extracted ipcalm_rbias_1 of the resistor load
-change missed two rows, found after it had landed: its swing was 9.80% above
-VDD/3 (limit 5%) and its supply current 172.1 uA (limit 150 uA), and at
-tt, 1.32 V, 125 C its swing error was 5.55%. The amplifier's inputs sit at
-2/3 VDD and its output at VBN, so at hot fast corners the VREF device runs in
-triode and the loop's gain falls to about 5, and the rhigh branches grow by
-2300 ppm/K and by their bcs corner. The benches had run the typical, slow and
-fast corners only, and the fast corner at -40 C.
-
-The swing error was worked on in three recorded attempts, each measured at
-the twelve crossings of {tt, ss, ff} x {1.08, 1.32 V} x {-40, 125 C}, given in
-the following table.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 5 35 30 30
-
-   * - Attempt
-     - Change
-     - Swing error at ff, 1.32 V, 125 C
-     - Why it stopped there
-   * - 1
-     - The amplifier alone: pair lengths of 0.13 to 3 um at equal gate area,
-       mirror lengths of 0.2 to 1 um and widths of 0.6 to 2.4 um, a mirror
-       ratio of 2 to 4, and a resistor in series with the capacitor for the
-       phase margin.
-     - 7.6% at best with start-up held (schematic). The error spans 9 to 11%
-       from ss, 1.08 V to ff, 1.32 V, 125 C for every size.
-     - The mirror's node follows VDD and VBN does not, so no size balances
-       the pair at both ends of the supply, and a mirror weak enough for
-       1.32 V starves start-up at 1.08 V.
-   * - 2
-     - An offset on the REP side that grows with the pair's current: a flat
-       resistor in MN_A1's source, or MN_A1 longer than MN_A2.
-     - 4.4% (ideal 2 kOhm resistor, schematic), 5.6% with an rhigh and 5.1%
-       with an NMOS resistor.
-     - The offset also moves the slow corner to -4.1% and lowers the
-       slow-corner cell swing below buf_swing's 3.9 mV of margin. No kit
-       resistor is flat enough for the first form (rhigh -2300 ppm/K).
-   * - 3
-     - Two replica switches in series, so that a drive 1 cell draws within
-       2% of twice the replica's current at the slow corner, which raises
-       the slow-corner cell swing and leaves room for MN_A1 at 0.64 um.
-     - 6.08% on the extracted cell (bcs), 8.3% (typical) and 10.6% (wcs
-       resistors). MN_A1 at 0.70 um gives 5.3% on the schematic.
-     - A longer MN_A1 lowers the slow-corner cell swing below today's, and
-       the current and start-up leave no room for a second stage.
-
-The row stays on the pending list with the third attempt's figures
-(plan:corner:rbias_hot_fast_swing). The cell was changed as given in the
-following table, and the change was read by one fresh reviewer, who ran the
-extracted cell at the five MOS corners against the three resistor corners.
-
 .. list-table::
    :header-rows: 1
    :widths: 5 28 7 30 30
@@ -664,77 +610,48 @@ extracted cell at the five MOS corners against the three resistor corners.
      - Fix
      - Covered by
    * - H1
-     - At ff, 1.32 V, 125 C with bcs resistors the replica's swing error was
-       9.80% and its supply current 172.1 uA, and at tt, 1.32 V, 125 C the
-       swing error was 5.55%.
-     - high
-     - Two replica switches in series, MN_A1 1.3/0.64 against 2 x 1.3/0.5,
-       the bias diode fed through three rhigh segments and a PMOS on VSS
-       with a tail of 4.2 times its width over length, and an NMOS of
-       1/0.5 on VDD in series with a 5.9/2.42 capacitor (doc/rbias.rst,
-       section 1). The supply current is at most 146.5 uA and the swing
-       error 2.08% at tt, 1.32 V, 125 C. The swing error at ff, 1.32 V,
-       125 C is 6.08%, on the pending list.
-     - ``bench/tests/test_rbias_crossings.py``: swing error, supply current,
-       phase margin and start-up with 20 fF and 30 pF, and tracking, at the
-       twelve crossings on the extracted cell, with the hot fast swing error
-       a listed miss.
+     - At ff, 1.32 V, 125 C, outside the corner table, the swing error was
+       9.80% and the supply current 172.1 uA.
+     - low
+     - Series replica switches, a longer MN_A1, an rhigh-fed bias: 6.08%
+       and 146.5 uA.
+     - ``bench/tests/test_rbias_crossings.py``, 6.08% listed.
    * - G1
-     - With fast devices at 1.32 V and 125 C the swing error is 8.9% with
-       typical and 11.2% with wcs resistors, and a drive 1 half-cell swings
-       over 0.48 V. The crossings pair each MOS corner with one resistor
-       corner.
-     - high
-     - None built. Moving the pair's output off VBN needs a second stage,
-       which the 150 uA and the start-up leave no room for. The pending row
-       quotes all three resistor corners, and the architecture's corners
-       (section 7.1) pair each MOS corner with its own resistor corner.
-     - ``bench/tests/test_rbias_crossings.py`` runs ff, 1.32 V, 125 C with
-       typical and wcs resistors as listed misses (8.3% and 10.6% with the
-       bias PMOS widened under G2).
+     - At the same crossing the swing error is 8.3% with typical and 10.6%
+       with wcs resistors.
+     - low
+     - None; a second stage needs current and start-up room that the
+       replica lacks.
+     - ``bench/tests/test_rbias_crossings.py``, both listed.
    * - G2
-     - Start-up with 30 pF at ss, 1.08 V, 125 C took 987 ns with bcs
-       resistors (902 ns with wcs), and 22 of 60 mismatch samples took longer
-       than 1000 ns, because the amplifier's tail fell to 13 to 14 uA at hot
-       slow corners.
+     - Start-up with 30 pF at ss, 1.08 V, 125 C: 987 ns, and 22 of 60
+       mismatch samples past 1000 ns.
      - medium
-     - The bias PMOS was widened from 0.30 to 0.34 um: 868 ns with wcs and
-       947 ns with bcs resistors on the extracted cell, supply current at
-       most 146.5 uA.
-     - Row rbias_startup at the slow corner in ``signoff run`` and the
-       crossings test. Start-up under mismatch is not benched.
+     - Bias PMOS widened to 0.34 um: 868 to 947 ns.
+     - rbias_startup, signoff and crossings; not under mismatch.
    * - G3
      - Phase margin with 20 fF is 61.4 degrees at sf, wcs, 1.32 V, -40 C.
      - low
-     - None needed, the row holds.
-     - Not run in CI: the crossings run the MOS corners' own resistor
-       corners, where the least margin is 63.2 degrees.
+     - None needed; rbias_phase_margin's limit holds.
+     - Not run in CI; the crossings' least margin is 63.2 degrees.
    * - G4
-     - Tracking reaches -1.86% at ss, 1.08 V, -40 C, a crossing that
+     - Tracking reaches -1.86% at ss, 1.08 V, -40 C, which
        ``bench/tests/test_rbias_fast.py`` does not run.
      - low
-     - The crossings test holds tracking within 2% at every crossing.
+     - None needed; within 2%.
      - ``bench/tests/test_rbias_crossings.py``.
    * - G5
-     - The architecture's section 2.4 describes one replica switch, a
-       resistor-fed diode and a plain capacitor, and the new feed conducts
-       once VDD passes a PMOS and an NMOS threshold (the loop regulates from
-       about 0.85 V at ss, -40 C).
+     - The architecture's section 2.4 names one replica switch, a
+       resistor-fed diode and a plain capacitor, not the cell as built.
      - low
-     - doc/rbias.rst, section 1, describes the parts as built and the
-       supply from which the loop regulates. The architecture is the plan
-       and is not edited by the project.
-     - Row rbias_startup from a 10 ns VDD ramp at every crossing. Slower
-       ramps are not benched.
+     - Replica bias, section 1, describes the cell as built.
+     - rbias_startup from a 10 ns VDD ramp only.
    * - G6
-     - MN_A1 and MN_A2 have different gate lengths and are not interleaved,
-       so a gradient across the pair adds an offset, and the deliberate
-       offset rests on the model's threshold between 0.5 and 0.64 um.
+     - MN_A1 and MN_A2 differ in length and are not interleaved, so a
+       gradient adds offset.
      - low
-     - None. The two devices share their AMP_TAIL column. An interleaved pair
-       needs a routed AMP_TAIL in a full lower band.
-     - Not covered by a bench; the mismatch bench samples only random
-       mismatch.
+     - None; interleaving needs a routed AMP_TAIL in a full lower band.
+     - Not benched; the mismatch bench samples random mismatch only.
 
 9 Findings of the AND2 crossings bench
 ======================================

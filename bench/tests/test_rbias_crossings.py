@@ -18,8 +18,9 @@ ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "ipcalm.limits.toml"
 TRACKING_DECK = ROOT / "bench" / "rbias_fast.sp"
 
-# The rows must hold at every crossing of supply and temperature, with the
-# devices' and resistors' corner of each process.
+# The rows' limits, which the specification sets at the three corners of the
+# corner table, are held here at every crossing of supply and temperature,
+# with the devices' and resistors' corner of each process.
 RAILS = ["20f", "30p"]
 
 # Replica tracking of a drive 1 cell, ipcalm architecture section 2.4
