@@ -233,21 +233,28 @@ def run(netlist, corner, folder, log=sys.stderr):
     return figures
 
 
-def operating_point(netlist, corner, folder):
-    """Levels and static figures of the AND2's netlist at corner (lines) from
-    the operating point of every input state, each output unloaded, on the
-    extracted replica."""
+def op_figures(netlist, corner, folder, names):
+    """The figures names that bench/and2_op.sp prints for the AND2's netlist
+    at corner (lines), each output unloaded, on the extracted replica."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     bias = extracted_netlist(BIAS_CELL)
     sensed = folder / f"{BIAS_CELL}_sensed.spice"
     sensed.write_text(rbias.replica_sensed(bias.read_text()))
-    names = [f"{name}_{state}" for name in ("itail_ua", "y_v", "y_n_v", "irep_ua", "lower_b_ua", "lower_bn_ua")
-             for state in STATES]
     output = run_deck(OP_DECK, [*corner, f'.include "{bias}"', f'.include "{sensed}"'],
                       cell_netlist(netlist, folder), folder)
+    return parse_figures(output, names)
+
+
+def operating_point(netlist, corner, folder):
+    """Levels and static figures of the AND2's netlist at corner (lines) from
+    the operating point of every input state, each output unloaded, on the
+    extracted replica."""
+    names = [f"{name}_{state}" for name in ("itail_ua", "y_v", "y_n_v", "irep_ua", "lower_b_ua", "lower_bn_ua")
+             for state in STATES]
     # the deck names the cell's supply current itail_ua, as the rail check reads it
-    levels = {name.replace("itail_ua_", "idd_ua_"): value for name, value in parse_figures(output, names).items()}
+    levels = {name.replace("itail_ua_", "idd_ua_"): value
+              for name, value in op_figures(netlist, corner, folder, names).items()}
     return levels | static_figures(levels)
 
 

@@ -13,12 +13,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import and2
 from figures import FigureError, agree, parse_figures
 import rbias
-from runner import BenchError, extracted_netlist, run_deck
+from runner import BenchError, extracted_netlist
 from rail import per_site_ok
 
 ROOT = Path(__file__).resolve().parents[2]
 CELL = "ipcalm_and2_1"
-DECK = ROOT / "bench" / "and2_op.sp"
+DECK = and2.OP_DECK
 CONFIG = ROOT / "signoff" / "ipcalm.toml"
 CASE_LOG = ROOT / "tests" / "cases" / "bench" / "and2_fast_schematic.out"
 
@@ -46,14 +46,8 @@ MIRROR_BAND_PCT = 10
 
 @pytest.fixture(scope="module")
 def figures(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("and2_fast")
     try:
-        bias = extracted_netlist("ipcalm_rbias_1")
-        sensed = folder / "ipcalm_rbias_1_sensed.spice"
-        sensed.write_text(rbias.replica_sensed(bias.read_text()))
-        lines = [*CORNER, f'.include "{bias}"', f'.include "{sensed}"']
-        cell = and2.cell_netlist(extracted_netlist(CELL), folder)
-        return parse_figures(run_deck(DECK, lines, cell, folder), NAMES)
+        return and2.op_figures(extracted_netlist(CELL), CORNER, tmp_path_factory.mktemp("and2_fast"), NAMES)
     except (BenchError, FigureError, rbias.NetlistError) as error:
         pytest.fail(str(error))
 
